@@ -1,0 +1,3 @@
+"""Measured receiver pin capacitance and coupled-wire reference data for sky130_fd_sc_hd."""
+
+__version__ = "0.1.0"
