@@ -12,6 +12,7 @@ STEPS = {
     "merge": ("pincouple.liberty.writer", "main_merge"),
     "readback": ("pincouple.liberty.readback", "main"),
     "report": ("pincouple.pincap.report", "main"),
+    "kitproof": ("pincouple.pincap.kitproof", "main"),
     "pending": ("pincouple.pending", "main"),
 }
 

@@ -84,8 +84,14 @@ def read_pending(path) -> list[Row]:
 
 
 def accuracy_rows(rows) -> list[Row]:
+    """Rows keyed to an accuracy check. The one exception is a 'tool:' row on the check's run item,
+    which says that signoff could not run the check at all, so no figure of ours stands behind it."""
     # Compare without case so that a respelled check name can't slip through.
-    return [row for row in rows if row.check.lower() in ACCURACY_CHECKS]
+    return [
+        row
+        for row in rows
+        if row.check.lower() in ACCURACY_CHECKS and not (row.item == "run" and row.reason.startswith("tool:"))
+    ]
 
 
 def main(argv) -> int:

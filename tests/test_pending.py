@@ -146,3 +146,18 @@ def test_dispatcher_runs_guard():
     assert result.stdout.startswith("Pending rows in ")
     assert "pincouple:liberty:sky130_fd_sc_hd__mux4_2/tt/present  not built yet" in result.stdout
     assert "*:arcs:sky130_fd_sc_hd__inv_1/tt/A" in result.stderr
+
+
+# a tool row on the run item of an accuracy check
+
+
+@pytest.mark.parametrize("name", ["arcs_run_tool.txt", "reference_run_tool.txt"])
+def test_tool_row_on_the_run_item_passes(name):
+    assert accuracy_rows(read_pending(CASES / name)) == []
+    assert main([str(CASES / name)]) == 0
+
+
+@pytest.mark.parametrize("name", ["arcs_run_plain.txt", "arcs_item_tool.txt"])
+def test_accuracy_row_without_both_conditions_fails(name):
+    assert len(accuracy_rows(read_pending(CASES / name))) == 1
+    assert main([str(CASES / name)]) == 1

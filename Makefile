@@ -1,0 +1,90 @@
+# pincouple: netlists, measurements and Liberty of the built cells, at tt, for both netlist columns
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+LIBRARY := sky130_fd_sc_hd
+CELLS := clkinv_8 a2bb2oi_1
+COLUMNS := extracted plain
+CORNER := tt
+CORNER_NAME := tt_025C_1v80
+
+# the tree's own package comes first, so a copy of the project runs its own code
+export PYTHONPATH := $(CURDIR)
+
+full = $(addprefix $(LIBRARY)__,$(1))
+SOURCES := $(wildcard pincouple/*.py pincouple/*/*.py) $(wildcard decks/*.sp)
+NETLIST_SOURCES := pincouple/netlists.py tcl/extract.tcl
+
+.PHONY: all venv netlists lib samples report lvs readback test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: lib
+
+# virtual environment
+venv: $(STAMP)
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# netlists
+build/netlists/extracted/%.spice build/netlists/connectivity/%.spice &: $(NETLIST_SOURCES) | $(STAMP)
+	$(PY) -m pincouple extract $* --out build/netlists
+
+build/netlists/plain/%.spice: $(NETLIST_SOURCES) | $(STAMP)
+	$(PY) -m pincouple plain $* --out build/netlists
+
+netlists: $(foreach column,$(COLUMNS) connectivity,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(CELLS))))
+
+# measurements, cell groups and merged libraries
+define column_rules
+build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(SOURCES) | $(STAMP)
+	$(PY) -m pincouple measure $$* --column $(1) --corner $(CORNER) --out $$@
+
+build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json $(SOURCES)
+	$(PY) -m pincouple cellgroup $$< --out $$@
+
+build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS)))
+	$(PY) -m pincouple kitproof $$^ --column $(1) --out $$@
+
+build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json
+	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json --column $(1) --corner $(CORNER) --out $$@
+endef
+$(foreach column,$(COLUMNS),$(eval $(call column_rules,$(column))))
+
+LIBS := $(foreach column,$(COLUMNS),build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib)
+MEASUREMENTS := $(foreach column,$(COLUMNS),$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))))
+
+lib: $(LIBS)
+
+# committed samples and reports
+samples: $(LIBS)
+	mkdir -p liberty
+	cp $(LIBS) liberty/
+
+report: reports/pincap_$(CORNER).md
+reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(SOURCES)
+	$(PY) -m pincouple report $(MEASUREMENTS) --out $@
+
+# checks
+lvs: netlists
+	$(PY) -m pincouple lvs $(call full,$(CELLS)) --out build/netlists
+
+readback: lib
+	$(foreach column,$(COLUMNS),$(PY) -m pincouple readback build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib \
+		$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --proof build/proof/$(column)/$(CORNER)/kit.json &&) true
+
+pytest: lib
+	$(PY) -m pytest -q
+
+signoff: lib
+	signoff run signoff/pincouple.toml -D column=extracted
+	signoff run signoff/pincouple.toml -D column=plain
+
+test: lib lvs readback pytest signoff
+
+clean:
+	rm -rf build

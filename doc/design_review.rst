@@ -1,0 +1,144 @@
+Design review
+=============
+
+Each row is a failing case found in the plan, with its severity, the fix, and the test or run
+that covers it. A row whose test or run is marked "not built yet" stands on signoff/pending too.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A settling window of five ramp times ends before a multi-stage cell switches (mux4_2 S0 at
+       0.01 ns crosses 50% about 330 ps late), so the charge is read 12% short.
+     - high
+     - The run lasts at least 2 ns past the ramp, every output must end within 1% of a rail, and
+       the whole-swing charge must move less than 0.1% over the last fifth of the window. A run that
+       has not settled is run again with the window doubled, at most three times, and then fails.
+       The doubling was needed on a2bb2oi_1 (A2_N falling with A1_N high), whose PMOS stack passes
+       a low level slowly and moved 0.12% in the last fifth of a 2.1 ns window.
+     - tests/test_method.py, a case on each side of each limit. The mux4_2 S0 case and its short
+       window: not built yet (plan:R1:cell-mux4_2).
+   * - R2
+     - Whole-swing charge depends only on the end states, so rise and fall come out equal (18.0 fF
+       on clkinv_8 A) and differ by 7% and 38% from the loads that reproduce real delays.
+     - high
+     - The written value is the charge up to the pin's 50% crossing over the voltage change to it;
+       the whole-swing value is reported beside it. signoff's rough comparison is declared
+       ``differs`` with the measured numbers.
+     - tests/test_pincap_reference.py: a linear 10 fF capacitor measures 10 fF within 0.1% by both
+       definitions through the real bench. The direct-run proof on clkinv_8 with inv_1 and inv_4:
+       not built yet (plan:R1:direct-run-proof).
+   * - R3
+     - With whole-swing values the direct-run proof misses the receiver's Miller charge, so the clean
+       library fails and the held-value fault passes.
+     - high
+     - The threshold definition of R2. The held-value fault is planted on the pin with the largest
+       Miller share (clkinv_8 A, 19.6% of the whole-swing charge, -0.7% of the threshold value).
+     - signoff fault liberty_held_as_free, caught by the Liberty readback (make readback). Its catch
+       by the direct-run proof: not built yet.
+   * - R4
+     - Single-input cells and fa_2 had no held value, so the Miller report had holes.
+     - medium
+     - The held value clamps every output at its level before the edge.
+     - tests/test_pincap_reference.py: Cg to ground plus Cm to an ideal inverting node measures
+       Cg + 2Cm free and Cg + Cm clamped. clkinv_8 stands in reports/pincap_tt.md. fa_2: not built
+       yet (plan:R1:cell-fa_2).
+   * - R5
+     - sdfrtp_1 side states included RESET_B low with Q high, which cannot exist.
+     - medium
+     - Only states that the function allows are run, and the report lists those left out.
+     - not built yet (plan:R1:cell-sdfrtp_1).
+   * - R6
+     - Direct-run searches alone would take about 1,600 decks at 6 s of model loading each.
+     - high
+     - One deck per cell and column with a bracket of lumped loads, interpolation and one confirming
+       deck. Every budget counts decks.
+     - The build prints decks and ngspice runs per cell (make lib); the issue's closing note gives
+       the CI time. The direct-run decks: not built yet.
+   * - R7
+     - A Co and Cm swap in the SPEF writer moves the middle line of a met1 bundle by 0.5%, far
+       inside the 10% path gate.
+     - high
+     - A SPEF readback check to 1%, and bundles on met1 and met2.
+     - not built yet (plan:R3:faults).
+   * - R8
+     - LVS of the R+C netlist fails on every clean cell, so the doubled-length fault could never be
+       caught.
+     - high
+     - Magic also writes a connectivity-only netlist for netgen, and ``make lvs`` is a check of its
+       own.
+     - tests/test_netlists.py: LVS passes on clkinv_8, a2bb2oi_1, inv_1 and inv_4, and fails naming
+       the length on a copy with one transistor's length doubled. The planted mux4_2 fault: not
+       built yet (plan:R1:fault-mux4_2-length).
+   * - R9
+     - The 2% arrival limit is wider than the 0.88 ps mode split, so swapped or merged modes pass.
+     - medium to high
+     - Each mode is timed on its modal voltage, the split must lie within 0.05 ps, and the ladder
+       starts at 320 segments.
+     - not built yet (plan:R2:ngspice-pair).
+   * - R10
+     - Decks of 160 sdfrtp_1 instances saving every vector wrote 679 MB raw files and broke the
+       memory and copy budgets.
+     - medium
+     - At most 32 instances per deck, only the measured vectors saved, and a raw-file budget of
+       900 kB per deck that sets the instance count at fast slews.
+     - tests/test_measure_decks.py asserts the saved vector list and the budget; make lib prints
+       the largest raw file.
+
+Second review of the plan
+-------------------------
+
+Each case was tried with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - ``make lvs`` compares the connectivity netlist, so a device-size error in the simulated R+C
+       netlist, such as the planted doubled length, passes unseen.
+     - high
+     - LVS also compares the R+C netlist with the connectivity netlist device by device: the
+       multiset of (model, W, L) must be equal. The fault is to be planted in the R+C netlist only.
+     - tests/test_netlists.py: a copy of the R+C netlist with one length doubled fails while the
+       connectivity netlist is untouched. The planted mux4_2 fault: not built yet.
+   * - S2
+     - The held value differs from the written one by 0.8% on clkinv_8 A rise, well inside the
+       direct-run limit of 5%, so the held-as-Miller fault passes the direct-run proof.
+     - high
+     - A Liberty readback: every written capacitance and range must equal the free measurement for
+       its pin, edge and state to the printed precision, and the written state must give the
+       greatest value. Measured here: 23.476 fF free against 23.663 fF held.
+     - make readback, run by make test; signoff faults liberty_held_as_free, liberty_rise_fall_swap
+       and liberty_ff_as_pf, each caught by it.
+   * - S3
+     - The plan's Co = 2.196 and Cm = 2.230 (met1 at the kit's pitch) are Sakurai and Tamaru's
+       isolated-line and neighbour terms without the Mido and Asada distribution function, so hand
+       values, code and decks would all agree on the wrong split. Recomputed here: 2.1961 and 2.2298.
+     - high
+     - Apply the distribution function in the formulas and test one closely spaced point against
+       the reference document.
+     - not built yet (plan:R2:formulas).
+   * - S4
+     - If CI sampled side states, it could sign off a value from a listed state while make lib
+       publishes a greater one from an unlisted state.
+     - medium
+     - CI builds every side state and slew of the built cells. Once it samples, the list must hold
+       every state that make lib chose, with all five slews, and make lib must fail on one that is
+       not listed.
+     - CI runs the same make lib as a full build. The sample list: not built yet
+       (plan:R1:ci-sample).

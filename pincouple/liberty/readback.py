@@ -1,0 +1,144 @@
+"""Liberty readback: every written capacitance equals the free-output measurement it stands for."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from pincouple import kit
+from pincouple.pincap.method import MeasurementError
+from pincouple.pincap.summary import index_records, lookup
+
+PRINTED_DECIMALS = 7
+EDGES = ("rise", "fall")
+
+
+class ReadbackError(RuntimeError):
+    pass
+
+
+def _float(text: str, where: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise ReadbackError(f"{where}: {text!r} is not a number") from None
+
+
+def library_pins(path: Path) -> tuple[float, dict]:
+    """Capacitance unit in farads, and cell -> pin -> written values in that unit."""
+    library = kit.read_liberty(path)
+    units = [args for name, args, _ in library.complex if name == "capacitive_load_unit"]
+    if len(units) != 1 or len(units[0]) != 2 or units[0][1].lower() not in ("pf", "ff"):
+        raise ReadbackError(f"{path}: capacitive_load_unit is missing or garbled")
+    unit = _float(units[0][0], f"{path} capacitive_load_unit") * {"pf": 1e-12, "ff": 1e-15}[units[0][1].lower()]
+
+    pins = {}
+    for cell in library.groups:
+        if cell.name != "cell":
+            continue
+        for pin in cell.groups:
+            if pin.name != "pin" or pin.attributes.get("direction", ("",))[0] != "input":
+                continue
+            where = f"{path}:{pin.line} {cell.args[0]} {pin.args[0]}"
+            entry = {}
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if key not in pin.attributes:
+                    raise ReadbackError(f"{where}: {key} is missing")
+                entry[key] = _float(pin.attributes[key][0], f"{where} {key}")
+            for edge in EDGES:
+                ranges = [args for name, args, _ in pin.complex if name == f"{edge}_capacitance_range"]
+                if len(ranges) != 1 or len(ranges[0]) != 2:
+                    raise ReadbackError(f"{where}: {edge}_capacitance_range is missing or garbled")
+                entry[f"{edge}_capacitance_range"] = [_float(value, f"{where} range") for value in ranges[0]]
+            pins.setdefault(cell.args[0], {})[pin.args[0]] = entry
+    return unit, pins
+
+
+def expected_values(measurement: dict) -> dict:
+    """Recompute each pin's figures from the raw records: the greatest free threshold value at the
+    written slew over every side state, and the least and greatest over the grid for that state."""
+    index = index_records(measurement["records"])
+    slew = measurement["written_slew_ns"]
+    expected = {}
+    for pin in sorted({record["pin"] for record in measurement["records"]}):
+        entry = {}
+        for edge in EDGES:
+            free = [
+                record for record in measurement["records"]
+                if record["pin"] == pin and record["edge"] == edge and record["mode"] == "free" and record["slew_ns"] == slew
+            ]
+            if not free:
+                raise ReadbackError(f"{measurement['cell']} {pin} {edge}: no free record at {slew} ns")
+            greatest = max(record["threshold_ff"] for record in free)
+            state = measurement["written_states"][f"{pin}/{edge}"]
+            written = lookup(index, pin, edge, state, "free", slew)["threshold_ff"]
+            if written != greatest:
+                raise ReadbackError(
+                    f"{measurement['cell']} {pin} {edge}: the written state gives {written:.4f} fF, "
+                    f"but another state gives {greatest:.4f} fF"
+                )
+            grid = [lookup(index, pin, edge, state, "free", grid_slew)["threshold_ff"] for grid_slew in measurement["slew_grid_ns"]]
+            entry[f"{edge}_capacitance"] = written
+            entry[f"{edge}_capacitance_range"] = [min(grid), max(grid)]
+        entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+        expected[pin] = entry
+    return expected
+
+
+def compare(library: Path, measurements: list[dict], left_out: list[str]) -> list[str]:
+    unit, written = library_pins(library)
+    tolerance = 0.5 * 10 ** -PRINTED_DECIMALS * (1 + 1e-9)
+    problems = []
+    seen = set()
+    for measurement in measurements:
+        cell = measurement["cell"]
+        if cell in left_out:
+            if cell in written:
+                problems.append(f"{cell} is left out by the kit proof but stands in {library}")
+            continue
+        if cell not in written:
+            problems.append(f"{cell} is measured but not in {library}")
+            continue
+        seen.add(cell)
+        try:
+            expected = expected_values(measurement)
+        except (ReadbackError, MeasurementError) as error:
+            problems.append(str(error))
+            continue
+        if set(expected) != set(written[cell]):
+            problems.append(f"{cell}: pins in Liberty {sorted(written[cell])}, measured {sorted(expected)}")
+            continue
+        for pin, values in expected.items():
+            for key, value in values.items():
+                ours = written[cell][pin][key]
+                pairs = zip(ours, value) if isinstance(value, list) else [(ours, value)]
+                for printed, measured in pairs:
+                    in_unit = measured * 1e-15 / unit
+                    if abs(printed - in_unit) > tolerance:
+                        problems.append(
+                            f"{cell} {pin} {key}: Liberty holds {printed:.7f}, the free measurement gives {in_unit:.7f}"
+                        )
+    for cell in set(written) - seen:
+        problems.append(f"{cell} is in {library} but has no measurement")
+    return problems
+
+
+def main(argv) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pincouple readback")
+    parser.add_argument("library", type=Path)
+    parser.add_argument("measurements", type=Path, nargs="+")
+    parser.add_argument("--proof", type=Path, required=True)
+    options = parser.parse_args(argv)
+    try:
+        measurements = [json.loads(path.read_text()) for path in options.measurements]
+        problems = compare(options.library, measurements, json.loads(options.proof.read_text())["left_out"])
+    except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"readback: {problem}", file=sys.stderr)
+    if problems:
+        print(f"readback: FAIL, {len(problems)} figures of {options.library} differ from the measurements")
+        return 1
+    print(f"readback: {options.library} agrees with {len(measurements)} measurement files")
+    return 0

@@ -1,0 +1,376 @@
+"""Pin capacitance of every input pin, edge and side state, free and with the outputs clamped."""
+
+import argparse
+import json
+import sys
+import time as clock
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pincouple import cells, kit
+from pincouple.pincap.method import (
+    SETTLE_AFTER_RAMP_S,
+    MeasurementError,
+    NotSettled,
+    check_settled,
+    cumulative_charge,
+    logic_level,
+    pin_charge,
+)
+from pincouple.spice import deck, runner
+
+SLEW_GRID_NS = (0.01, 0.04, 0.15, 0.5, 1.5)
+WRITTEN_SLEW_NS = 0.15
+OUTPUT_LOAD_F = 5e-15
+RAMP_START_S = 0.1e-9
+MAX_STEP_S = 2e-12
+STEPS_PER_RAMP = 25
+RAW_BUDGET_BYTES = 900_000
+FIRST_SETTLE_S = 1.05 * SETTLE_AFTER_RAMP_S
+WINDOW_DOUBLINGS = 3
+EDGES = ("rise", "fall")
+MODES = ("free", "clamped")
+
+CORNERS = {"tt": {"liberty": "tt_025C_1v80", "models": "tt"}}
+
+
+@dataclass(frozen=True)
+class Spec:
+    pin: str
+    edge: str
+    state: tuple[tuple[str, int], ...]
+    mode: str
+    slew_ns: float
+
+    @property
+    def state_text(self) -> str:
+        return " ".join(f"{name}={value}" for name, value in self.state) or "none"
+
+
+@dataclass
+class Record:
+    pin: str
+    edge: str
+    state: dict
+    mode: str
+    slew_ns: float
+    threshold_ff: float
+    swing_ff: float
+    switching: bool
+    outputs_before: dict
+    outputs_after: dict
+
+
+@dataclass(frozen=True)
+class Bench:
+    cell: cells.Cell
+    column: str
+    corner: str
+    netlist: Path
+    vdd: float
+    temp: float
+    threshold: dict   # edge -> input threshold fraction
+    slew_span: dict   # edge -> slew threshold span fraction
+
+
+def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path) -> Bench:
+    header = kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
+    conditions = header.operating_conditions[header.default_operating_conditions]
+    cell = cells.cell(cell_name)
+    netlist = Path(netlist_dir) / column / f"{cell.name}.spice"
+    if not netlist.is_file():
+        raise MeasurementError(f"netlist {netlist} is missing")
+    return Bench(
+        cell=cell,
+        column=column,
+        corner=corner,
+        netlist=netlist,
+        vdd=float(conditions["voltage"]),
+        temp=float(conditions["temperature"]),
+        threshold={edge: header.input_threshold(edge) for edge in EDGES},
+        slew_span={edge: header.slew_span(edge) for edge in EDGES},
+    )
+
+
+def ramp_time_s(bench: Bench, spec: Spec) -> float:
+    """A Liberty slew is measured between the header's slew thresholds, so the full ramp is longer."""
+    return spec.slew_ns * 1e-9 / bench.slew_span[spec.edge]
+
+
+def step_s(bench: Bench, slew_ns: float) -> float:
+    return min(MAX_STEP_S, slew_ns * 1e-9 / bench.slew_span["rise"] / STEPS_PER_RAMP)
+
+
+def stop_s(bench: Bench, slew_ns: float, settle_s: float = FIRST_SETTLE_S) -> float:
+    ramp = max(slew_ns * 1e-9 / bench.slew_span[edge] for edge in EDGES)
+    return RAMP_START_S + ramp + settle_s
+
+
+def instance_name(index: int) -> str:
+    return f"u{index:02d}"
+
+
+def saved_vectors(bench: Bench, spec: Spec, name: str) -> list[str]:
+    vectors = [f"i(v{name})", f"v({name}_{spec.pin})".lower()]
+    if spec.mode == "free":
+        vectors += [f"v({name}_{output})".lower() for output in bench.cell.outputs]
+    return vectors
+
+
+def levels(bench: Bench, spec: Spec) -> tuple[dict, dict]:
+    """Function values before and after the edge."""
+    start = 0 if spec.edge == "rise" else 1
+    before = dict(spec.state, **{spec.pin: start})
+    after = dict(spec.state, **{spec.pin: 1 - start})
+    return cells.outputs_for(bench.cell, before), cells.outputs_for(bench.cell, after)
+
+
+def instance_lines(bench: Bench, spec: Spec, name: str) -> str:
+    cell = bench.cell
+    rail = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    nodes = [rail[port] if port in cell.power else f"{name}_{port}" for port in cell.ports]
+    start, end = (0.0, bench.vdd) if spec.edge == "rise" else (bench.vdd, 0.0)
+    before, _ = levels(bench, spec)
+
+    fixture = []
+    for side, value in spec.state:
+        fixture.append(f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}")
+    for output in cell.outputs:
+        if spec.mode == "free":
+            fixture.append(f"c{name}_{output} {name}_{output} 0 {OUTPUT_LOAD_F:g}")
+        else:
+            fixture.append(f"v{name}_{output} {name}_{output} 0 {before[output] * bench.vdd:g}")
+    return deck.render_template(
+        "pincap_instance",
+        name=name,
+        pin=spec.pin,
+        edge=spec.edge,
+        mode=spec.mode,
+        slew_ns=f"{spec.slew_ns:g}",
+        state=spec.state_text,
+        start=f"{start:g}",
+        end=f"{end:g}",
+        t0=f"{RAMP_START_S:.6g}",
+        t1=f"{RAMP_START_S + ramp_time_s(bench, spec):.6g}",
+        ports=" ".join(nodes),
+        cell=cell.name,
+        fixture="\n".join(fixture),
+    )
+
+
+def estimated_points(bench: Bench, slew_ns: float, settle_s: float = FIRST_SETTLE_S) -> int:
+    return int(1.3 * stop_s(bench, slew_ns, settle_s) / step_s(bench, slew_ns)) + 200
+
+
+def plan_decks(bench: Bench, specs: list[Spec], settle_s: float = FIRST_SETTLE_S) -> list[list[Spec]]:
+    """Group by slew and fill each deck up to 32 instances or the raw-file budget."""
+    decks = []
+    for slew in sorted({spec.slew_ns for spec in specs}):
+        points = estimated_points(bench, slew, settle_s)
+        current, vectors = [], 1
+        for spec in [spec for spec in specs if spec.slew_ns == slew]:
+            count = 2 + (len(bench.cell.outputs) if spec.mode == "free" else 0)
+            full = len(current) >= runner.MAX_INSTANCES or (vectors + count) * points * 8 > RAW_BUDGET_BYTES
+            if current and full:
+                decks.append(current)
+                current, vectors = [], 1
+            current.append(spec)
+            vectors += count
+        if current:
+            decks.append(current)
+    return decks
+
+
+def build_job(bench: Bench, specs: list[Spec], label: str, settle_s: float = FIRST_SETTLE_S) -> runner.Job:
+    slews = {spec.slew_ns for spec in specs}
+    if len(slews) != 1:
+        raise MeasurementError(f"{label}: one deck holds one slew, got {sorted(slews)}")
+    slew = slews.pop()
+    names = [instance_name(index) for index in range(len(specs))]
+    vectors = [vector for spec, name in zip(specs, names) for vector in saved_vectors(bench, spec, name)]
+    text = deck.render_template(
+        "pincap",
+        cell=bench.cell.name,
+        column=bench.column,
+        corner=bench.corner,
+        label=label,
+        models=kit.model_library(),
+        netlist=bench.netlist.name,
+        temp=f"{bench.temp:g}",
+        seed=runner.SEED,
+        vdd=f"{bench.vdd:g}",
+        instances="\n".join(instance_lines(bench, spec, name) for spec, name in zip(specs, names)),
+        vectors=" ".join(vectors),
+        step=f"{step_s(bench, slew):.4g}",
+        stop=f"{stop_s(bench, slew, settle_s):.6g}",
+        raw=runner.RAW_NAME,
+    )
+    return runner.Job(deck=text, vectors=tuple(vectors), includes=(bench.netlist,), label=label, instances=len(specs))
+
+
+def evaluate(bench: Bench, spec: Spec, name: str, vectors: dict) -> Record:
+    label = f"{bench.cell.name} {bench.column} {spec.pin} {spec.edge} {spec.mode} {spec.slew_ns:g} ns [{spec.state_text}]"
+    time = vectors["time"]
+    pin_voltage = vectors[f"v({name}_{spec.pin})".lower()]
+    current = vectors[f"i(v{name})"]
+    threshold_v = bench.threshold[spec.edge] * bench.vdd
+    charge = pin_charge(time, pin_voltage, current, RAMP_START_S, threshold_v)
+
+    outputs = {}
+    if spec.mode == "free":
+        outputs = {output: vectors[f"v({name}_{output})".lower()] for output in bench.cell.outputs}
+    swing_charge = cumulative_charge(time, -np.asarray(current))
+    check_settled(time, swing_charge, outputs, RAMP_START_S, RAMP_START_S + ramp_time_s(bench, spec), bench.vdd, label)
+
+    before, after = levels(bench, spec)
+    if spec.mode == "free":
+        start_index = int(np.searchsorted(time, RAMP_START_S))
+        for output, voltage in outputs.items():
+            seen_before = logic_level(float(voltage[start_index]), bench.vdd, f"{label} {output} before the edge")
+            seen_after = logic_level(float(voltage[-1]), bench.vdd, f"{label} {output} after the edge")
+            if (seen_before, seen_after) != (before[output], after[output]):
+                raise MeasurementError(
+                    f"{label}: simulation and function disagree on {output}: ngspice gives {seen_before} to "
+                    f"{seen_after}, the function {before[output]} to {after[output]}"
+                )
+    switching = any(before[output] != after[output] for output in bench.cell.outputs)
+    return Record(
+        pin=spec.pin,
+        edge=spec.edge,
+        state=dict(spec.state),
+        mode=spec.mode,
+        slew_ns=spec.slew_ns,
+        threshold_ff=charge.threshold_f * 1e15,
+        swing_ff=charge.swing_f * 1e15,
+        switching=switching,
+        outputs_before=before,
+        outputs_after=after,
+    )
+
+
+def run_specs(bench: Bench, specs: list[Spec], cache: Path, workers: int | None, tally: dict) -> list[Record]:
+    """Run every spec. Instances that have not settled are run again in a deck of their own with
+    the settling time doubled, at most three times, because a weak device passing a level can take
+    tens of nanoseconds to finish an internal node (a2bb2oi_1's PMOS stack, for one)."""
+    found: dict[Spec, Record] = {}
+    waiting = list(specs)
+    settle = FIRST_SETTLE_S
+    for attempt in range(WINDOW_DOUBLINGS + 1):
+        groups = plan_decks(bench, waiting, settle)
+        jobs = [
+            build_job(bench, group, f"{bench.cell.name} {bench.column} {group[0].slew_ns:g} ns deck {index}", settle)
+            for index, group in enumerate(groups)
+        ]
+        results = runner.run_all(jobs, cache, workers)
+        unsettled = []
+        for group, result in zip(groups, results):
+            tally["decks"] += 1
+            tally["ngspice_runs"] += 0 if result.cached else 1
+            tally["largest_raw_bytes"] = max(tally["largest_raw_bytes"], result.raw_bytes)
+            for index, spec in enumerate(group):
+                try:
+                    found[spec] = evaluate(bench, spec, instance_name(index), result.vectors)
+                except NotSettled as error:
+                    unsettled.append((spec, error))
+        if not unsettled:
+            break
+        if attempt == WINDOW_DOUBLINGS:
+            raise NotSettled(f"{unsettled[0][1]} (still after {WINDOW_DOUBLINGS} doublings of the window)")
+        tally["rerun_longer"] = tally.get("rerun_longer", 0) + len(unsettled)
+        waiting = [spec for spec, _ in unsettled]
+        settle *= 2
+    return [found[spec] for spec in specs]
+
+
+def first_specs(bench: Bench) -> list[Spec]:
+    specs = []
+    for pin in bench.cell.inputs:
+        for state in cells.side_states(bench.cell, pin):
+            for edge in EDGES:
+                for mode in MODES:
+                    specs.append(Spec(pin, edge, tuple(sorted(state.items())), mode, WRITTEN_SLEW_NS))
+    return specs
+
+
+def pick_written(records: list[Record], pin: str, edge: str) -> Record:
+    """The greatest free threshold value at the written slew; on a tie the first state in state order wins."""
+    candidates = [
+        record
+        for record in records
+        if record.pin == pin and record.edge == edge and record.mode == "free" and record.slew_ns == WRITTEN_SLEW_NS
+    ]
+    if not candidates:
+        raise MeasurementError(f"no free measurement of {pin} {edge} at {WRITTEN_SLEW_NS} ns")
+    best = candidates[0]
+    for record in candidates[1:]:
+        if record.threshold_ff > best.threshold_ff:
+            best = record
+    return best
+
+
+def grid_specs(bench: Bench, written: dict) -> list[Spec]:
+    specs = []
+    for (pin, edge), record in written.items():
+        for slew in SLEW_GRID_NS:
+            if slew == WRITTEN_SLEW_NS:
+                continue
+            for mode in MODES:
+                specs.append(Spec(pin, edge, tuple(sorted(record.state.items())), mode, slew))
+    return specs
+
+
+def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, cache: Path, workers=None) -> dict:
+    started = clock.time()
+    bench = bench_for(cell_name, column, corner, netlist_dir)
+    tally = {"decks": 0, "ngspice_runs": 0, "largest_raw_bytes": 0}
+
+    records = run_specs(bench, first_specs(bench), cache, workers, tally)
+    written = {(pin, edge): pick_written(records, pin, edge) for pin in bench.cell.inputs for edge in EDGES}
+    records += run_specs(bench, grid_specs(bench, written), cache, workers, tally)
+
+    return {
+        "generator": "python -m pincouple measure",
+        "cell": bench.cell.name,
+        "column": column,
+        "corner": corner,
+        "vdd": bench.vdd,
+        "temp": bench.temp,
+        "netlist": str(bench.netlist),
+        "threshold": bench.threshold,
+        "slew_span": bench.slew_span,
+        "written_slew_ns": WRITTEN_SLEW_NS,
+        "slew_grid_ns": list(SLEW_GRID_NS),
+        "output_load_ff": OUTPUT_LOAD_F * 1e15,
+        "written_states": {f"{pin}/{edge}": record.state for (pin, edge), record in written.items()},
+        "records": [asdict(record) for record in records],
+        "tally": dict(tally, seconds=round(clock.time() - started, 1)),
+    }
+
+
+def main(argv) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pincouple measure")
+    parser.add_argument("cell")
+    parser.add_argument("--column", required=True, choices=("extracted", "plain"))
+    parser.add_argument("--corner", default="tt", choices=tuple(CORNERS))
+    parser.add_argument("--netlists", type=Path, default=Path("build/netlists"))
+    parser.add_argument("--cache", type=Path, default=Path("build/cache"))
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--jobs", type=int, default=None)
+    options = parser.parse_args(argv)
+    try:
+        result = measure_cell(options.cell, options.column, options.corner, options.netlists, options.cache, options.jobs)
+    except (MeasurementError, runner.SimulationError, kit.KitError, KeyError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = options.out.with_suffix(".part")
+    temporary.write_text(json.dumps(result, indent=1) + "\n")
+    temporary.rename(options.out)
+    tally = result["tally"]
+    print(
+        f"{result['cell']} {options.column}: {len(result['records'])} measurements in {tally['decks']} decks, "
+        f"{tally['ngspice_runs']} ngspice runs, largest raw {tally['largest_raw_bytes']} bytes, {tally['seconds']} s"
+    )
+    return 0

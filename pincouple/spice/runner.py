@@ -1,0 +1,199 @@
+"""ngspice runs, one process per deck, behind a cache keyed on everything that sets the result."""
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from pincouple import kit
+from pincouple.spice.raw import RawError, read_raw
+
+RAW_NAME = "out.raw"
+DECK_NAME = "deck.sp"
+LOG_NAME = "run.txt"
+MARKER = "complete"
+MAX_INSTANCES = 32
+SEED = 1
+
+# A hung ngspice is a failure. The limit is far above any deck we write (about 10 s).
+PROCESS_LIMIT_S = 900
+
+ERROR_LINE = re.compile(
+    r"^.*(\berror\b|timestep too small|singular matrix|no such vector|could not find|unknown (model|subckt|parameter)"
+    r"|aborted|fatal|gmin stepping failed|source stepping failed).*$",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    """A rendered deck, the project-built files it includes by name, and the vectors we read."""
+
+    deck: str
+    vectors: tuple[str, ...]
+    includes: tuple[Path, ...] = ()
+    label: str = ""
+    instances: int = 1
+
+    def __post_init__(self):
+        if self.instances > MAX_INSTANCES:
+            raise SimulationError(f"{self.label}: {self.instances} instances in one deck, the limit is {MAX_INSTANCES}")
+        names = [path.name for path in self.includes]
+        if len(set(names)) != len(names):
+            raise SimulationError(f"{self.label}: two included files share a name: {names}")
+
+
+@dataclass
+class Result:
+    key: str
+    vectors: dict[str, np.ndarray]
+    raw_bytes: int
+    cached: bool
+    entry: Path = field(repr=False)
+
+
+def _sha256_file(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+@lru_cache(maxsize=None)
+def model_identity() -> str:
+    """Hash of the kit's whole combined model tree, so that any edit of a model file changes every key."""
+    root = kit.model_library().parent
+    digest = hashlib.sha256()
+    for path in sorted(root.rglob("*")):
+        if path.is_file():
+            digest.update(str(path.relative_to(root)).encode())
+            digest.update(_sha256_file(path).encode())
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    try:
+        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    for line in output.splitlines():
+        if "ngspice-" in line:
+            return line.strip().strip("*").strip()
+    raise SimulationError(f"ngspice -v printed no version line: {output!r}")
+
+
+def cache_key(job: Job) -> str:
+    digest = hashlib.sha256()
+    digest.update(job.deck.encode())
+    for path in job.includes:
+        if not path.is_file():
+            raise SimulationError(f"{job.label}: included file {path} is missing")
+        digest.update(f"\0include {path.name} {_sha256_file(path)}".encode())
+    digest.update(f"\0models {model_identity()}".encode())
+    digest.update(f"\0ngspice {ngspice_version()}".encode())
+    return digest.hexdigest()
+
+
+def _check_log(log: str, label: str, log_path: Path) -> None:
+    match = ERROR_LINE.search(log)
+    if match:
+        raise SimulationError(f"{label}: ngspice log {log_path} has an error line: {match.group(0).strip()}")
+
+
+def _read_vectors(raw_path: Path, vectors: tuple[str, ...], label: str) -> dict[str, np.ndarray]:
+    try:
+        plots = read_raw(raw_path)
+    except RawError as error:
+        raise SimulationError(f"{label}: {error}") from error
+    if len(plots) != 1:
+        raise SimulationError(f"{label}: {raw_path} holds {len(plots)} plots, one was expected")
+    plot = plots[0]
+    found = {}
+    for name in ("time",) + tuple(vectors):
+        try:
+            found[name] = plot.vector(name)
+        except RawError as error:
+            raise SimulationError(f"{label}: vector {name} is missing from {raw_path}") from error
+    return found
+
+
+def run(job: Job, cache_dir: Path) -> Result:
+    cache_dir = Path(cache_dir)
+    key = cache_key(job)
+    entry = cache_dir / key[:2] / key
+
+    # cached entry
+    if (entry / MARKER).is_file():
+        vectors = _read_vectors(entry / RAW_NAME, job.vectors, job.label)
+        return Result(key, vectors, (entry / RAW_NAME).stat().st_size, True, entry)
+    if entry.exists():
+        shutil.rmtree(entry)
+
+    # fresh run in a folder of this worker's own
+    work = cache_dir / "runs" / f"{key}.{os.getpid()}"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    (work / DECK_NAME).write_text(job.deck)
+    for path in job.includes:
+        shutil.copyfile(path, work / path.name)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(work))
+    try:
+        process = subprocess.run(
+            ["ngspice", "-b", DECK_NAME],
+            cwd=work,
+            env=environment,
+            capture_output=True,
+            text=True,
+            timeout=PROCESS_LIMIT_S,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{job.label}: ngspice did not finish within {PROCESS_LIMIT_S} s in {work}") from error
+    log = process.stdout + process.stderr
+    (work / LOG_NAME).write_text(log)
+    if process.returncode != 0:
+        raise SimulationError(f"{job.label}: ngspice exited with {process.returncode}, log in {work / LOG_NAME}")
+    _check_log(log, job.label, work / LOG_NAME)
+    raw_path = work / RAW_NAME
+    if not raw_path.is_file():
+        raise SimulationError(f"{job.label}: ngspice wrote no raw file in {work}")
+    vectors = _read_vectors(raw_path, job.vectors, job.label)
+    raw_bytes = raw_path.stat().st_size
+
+    # publish: drop the copied includes, write the marker last, then move into place
+    for path in job.includes:
+        (work / path.name).unlink()
+    (work / MARKER).write_text(key + "\n")
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        work.rename(entry)
+    except OSError:
+        if not (entry / MARKER).is_file():
+            raise
+        shutil.rmtree(work)
+    return Result(key, vectors, raw_bytes, False, entry)
+
+
+def _run_one(arguments):
+    job, cache_dir = arguments
+    return run(job, cache_dir)
+
+
+def run_all(jobs: list[Job], cache_dir: Path, workers: int | None = None) -> list[Result]:
+    """Run every job in a process pool; the first failure is raised after the pool is shut down."""
+    if workers is None:
+        workers = int(os.environ.get("PINCOUPLE_JOBS", os.cpu_count() or 1))
+    if workers <= 1 or len(jobs) <= 1:
+        return [run(job, cache_dir) for job in jobs]
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        return list(pool.map(_run_one, [(job, cache_dir) for job in jobs]))
+

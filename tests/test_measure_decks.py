@@ -1,0 +1,69 @@
+from pathlib import Path
+
+import pytest
+
+from pincouple import cells
+from pincouple.pincap import measure
+from pincouple.pincap.method import MeasurementError
+from pincouple.spice import runner
+
+
+def bench(name="a2bb2oi_1"):
+    return measure.Bench(
+        cell=cells.cell(name),
+        column="extracted",
+        corner="tt",
+        netlist=Path("cell.spice"),
+        vdd=1.8,
+        temp=25.0,
+        threshold={"rise": 0.5, "fall": 0.5},
+        slew_span={"rise": 0.6, "fall": 0.6},
+    )
+
+
+STATE = (("A1_N", 0), ("A2_N", 0), ("B1", 1))
+
+
+def test_saved_vectors_of_a_pin_capacitance_deck():
+    free = measure.Spec("B2", "rise", STATE, "free", 0.15)
+    held = measure.Spec("B2", "rise", STATE, "clamped", 0.15)
+    job = measure.build_job(bench(), [free, held], "vectors")
+    assert job.vectors == ("i(vu00)", "v(u00_b2)", "v(u00_y)", "i(vu01)", "v(u01_b2)")
+    assert "save i(vu00) v(u00_b2) v(u00_y) i(vu01) v(u01_b2)\n" in job.deck
+
+
+def test_instance_fixture_and_ramp():
+    spec = measure.Spec("B2", "rise", STATE, "clamped", 0.15)
+    text = measure.instance_lines(bench(), spec, "u07")
+    # 0.15 ns between 20% and 80% is a 0.25 ns ramp
+    assert "vu07 u07_B2 0 pwl(0 0 1e-10 0 3.5e-10 1.8)" in text
+    assert "vu07_A1_N u07_A1_N 0 0" in text and "vu07_B1 u07_B1 0 1.8" in text
+    # before the edge Y = !((!A1_N & !A2_N) | (B1 & B2)) = 0, so the clamp holds 0 V
+    assert "vu07_Y u07_Y 0 0" in text
+    assert "xu07 u07_A1_N u07_A2_N u07_B1 u07_B2 0 0 vdd vdd u07_Y sky130_fd_sc_hd__a2bb2oi_1" in text
+    free = measure.instance_lines(bench(), measure.Spec("B2", "fall", STATE, "free", 0.15), "u08")
+    assert "vu08 u08_B2 0 pwl(0 1.8 1e-10 1.8 3.5e-10 0)" in free and "cu08_Y u08_Y 0 5e-15" in free
+
+
+def test_decks_hold_one_slew_and_at_most_32_instances():
+    specs = measure.first_specs(bench())
+    assert len(specs) == 4 * 8 * 2 * 2
+    groups = measure.plan_decks(bench(), specs)
+    assert all(len(group) <= runner.MAX_INSTANCES for group in groups)
+    assert sum(len(group) for group in groups) == len(specs)
+    mixed = [measure.Spec("B2", "rise", STATE, "free", slew) for slew in (0.15, 1.5)]
+    assert len(measure.plan_decks(bench(), mixed)) == 2
+    with pytest.raises(MeasurementError):
+        measure.build_job(bench(), mixed, "mixed")
+
+
+def test_raw_budget_limits_instances_at_fast_slews():
+    specs = [measure.Spec("B2", "rise", STATE, "free", 0.01)] * 32
+    for group in measure.plan_decks(bench(), specs):
+        vectors = 1 + 3 * len(group)
+        assert vectors * measure.estimated_points(bench(), 0.01) * 8 <= measure.RAW_BUDGET_BYTES
+
+
+def test_step_resolves_the_fastest_ramp():
+    assert measure.step_s(bench(), 0.01) == pytest.approx(0.01e-9 / 0.6 / 25)
+    assert measure.step_s(bench(), 1.5) == measure.MAX_STEP_S

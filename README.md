@@ -1,0 +1,29 @@
+# pincouple
+
+pincouple gives EDA developers reference data on receiver pin capacitance in sky130_fd_sc_hd, and later on coupled-wire effects along timed paths. Every number comes from our own ngspice runs on two netlist columns of each cell: the layout re-extracted by Magic with parasitic R and C (extracted), and the kit's CDL converted to ngspice (plain). The results leave the project as Liberty files that OpenSTA and Yosys read.
+
+## Set-up on a fresh machine
+
+```
+make lib     # netlists, measurements and the Liberty library of each column at tt
+make test    # lib, LVS, the Liberty readback, pytest and signoff on both columns
+```
+
+Both commands create the virtual environment `.venv` with the pinned packages of pyproject.toml. They need the process kit in `$PDK_ROOT/sky130A` and these tools on PATH: ngspice 45, Magic, netgen, Yosys, Icarus Verilog and `signoff`.
+
+`signoff` is the project's sign-off command and is installed on the machine. `make test` runs it once per column. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints.
+
+## How a value is made
+
+Each input pin is driven by an ideal ramp in every side state of the other inputs, with every output loaded by 5 fF (free) or clamped by a DC source at its level before the edge (held). The written rise or fall capacitance is the charge from the start of the ramp to the pin's 50% crossing, over the voltage change to it, taken at a slew of 0.15 ns in the side state that gives the greatest value. The charge over the whole swing is reported beside it. A run must settle (2 ns after the ramp at least, outputs within 1% of a rail, whole-swing charge moving less than 0.1% over the last fifth of the window), or it is run again with the window doubled, at most three times, and then fails. The range attributes hold the least and greatest value of the written state over slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns.
+
+| Make target | Output |
+|---|---|
+| `make netlists` | build/netlists/{extracted,connectivity,plain}/CELL.spice |
+| `make lib` | build/lib/COLUMN/tt/pincouple_COLUMN__tt_025C_1v80.lib, with build/meas and build/proof |
+| `make lvs` | build/lvs/CELL.txt, netgen and the R+C device comparison |
+| `make readback` | every written capacitance against the measurement it stands for |
+| `make report` | reports/pincap_tt.md |
+| `make samples` | liberty/*.lib, the committed samples that signoff compares with the rebuild |
+
+The Python packages are NumPy, SciPy, SymPy, matplotlib and pytest. The table of the design reviews, with the test that covers each case, is doc/design_review.rst.
