@@ -33,6 +33,7 @@ def render(measurements: list[dict]) -> str:
 
     decks = sum(m["tally"]["decks"] for m in measurements)
     largest = max(m["tally"]["largest_raw_bytes"] for m in measurements)
+    longer = sum(m["tally"].get("rerun_longer", 0) for m in measurements)
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     out = [
         f"# Pin capacitance at {corner}",
@@ -45,7 +46,8 @@ def render(measurements: list[dict]) -> str:
         "Values are in fF. The threshold value is the charge from the start of the ramp to the pin's 50% crossing "
         "over the voltage change to it, and the whole-swing value is the charge over the full swing. "
         "Free runs load every output with 5 fF; held runs clamp every output at its level before the edge. "
-        "The written value is the greatest free threshold value over the side states at 0.15 ns.",
+        "The written value is the greatest free threshold value over the side states at 0.15 ns. "
+        f"{longer} instances had not settled in the first window and were run again with it doubled.",
         "",
         "## Kit comparison",
         "",
