@@ -24,7 +24,8 @@ First review of the plan
        the whole-swing charge must move less than 0.1% over the last fifth of the window. A run that
        has not settled is run again with the window doubled, at most three times, and then fails.
        The doubling was needed on a2bb2oi_1 (A2_N falling with A1_N high), whose PMOS stack passes
-       a low level slowly and moved 0.12% in the last fifth of a 2.1 ns window.
+       a low level slowly. That case is run in tests/test_settling_real.py, where the first window
+       alone fails and the doubled one settles.
      - tests/test_method.py, a case on each side of each limit. The mux4_2 S0 case and its short
        window: not built yet (plan:R1:cell-mux4_2).
    * - R2
@@ -42,7 +43,8 @@ First review of the plan
        library fails and the held-value fault passes.
      - high
      - The threshold definition of R2. The held-value fault is planted on the pin with the largest
-       Miller share (clkinv_8 A, 19.6% of the whole-swing charge, -0.7% of the threshold value).
+       Miller share (clkinv_8 A fall, 19.6% of the whole-swing charge and -0.7% of the threshold
+       value in the runs of reports/pincap_tt.md).
      - signoff fault liberty_held_as_free, caught by the Liberty readback (make readback). Its catch
        by the direct-run proof: not built yet.
    * - R4
@@ -122,13 +124,14 @@ Each case was tried with the shortest run that shows it.
      - high
      - A Liberty readback: every written capacitance and range must equal the free measurement for
        its pin, edge and state to the printed precision, and the written state must give the
-       greatest value. Measured here: 23.476 fF free against 23.663 fF held.
+       greatest value. The runs of reports/pincap_tt.md give 23.476 fF free against 23.663 fF held.
      - make readback, run by make test; signoff faults liberty_held_as_free, liberty_rise_fall_swap
        and liberty_ff_as_pf, each caught by it.
    * - S3
      - The plan's Co = 2.196 and Cm = 2.230 (met1 at the kit's pitch) are Sakurai and Tamaru's
        isolated-line and neighbour terms without the Mido and Asada distribution function, so hand
-       values, code and decks would all agree on the wrong split. Recomputed here: 2.1961 and 2.2298.
+       values, code and decks would all agree on the wrong split. The two terms at that point give
+       2.1961 and 2.2298, as the case says.
      - high
      - Apply the distribution function in the formulas and test one closely spaced point against
        the reference document.
