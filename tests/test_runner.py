@@ -100,3 +100,14 @@ def test_deck_fields():
         deck.render("a {x}", x=1, z=2)
     with pytest.raises(deck.DeckError):
         deck.template("nokit_bench")
+
+
+def test_model_identity_walks_every_include():
+    models = CASES / "models"
+    names = sorted(path.name for path in runner.included_files(models / "top.lib.spice"))
+    assert names == ["corner.spice", "extra.spice", "fet.spice", "top.lib.spice"]
+
+
+def test_missing_model_file_raises():
+    with pytest.raises(runner.SimulationError, match="nokit"):
+        runner.included_files(CASES / "models" / "broken.lib.spice")

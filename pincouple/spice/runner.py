@@ -67,15 +67,38 @@ def _sha256_file(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
+# ".include FILE" and ".lib FILE SECTION"; a ".lib SECTION" line opens a section and names no file
+INCLUDE_LINE = re.compile(
+    r"^[ \t]*\.(?:include|inc)[ \t]+\"?([^\"\s]+)\"?|^[ \t]*\.lib[ \t]+\"?([^\"\s]+)\"?[ \t]+\S+",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def included_files(top: Path) -> list[Path]:
+    """Every file that a model library reaches through .include and .lib lines, the top one first.
+    The kit's corner files reach outside libs.tech/combined (the special FET models in libs.ref)."""
+    seen = []
+    waiting = [Path(top).resolve()]
+    while waiting:
+        path = waiting.pop()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise SimulationError(f"model file {path} is missing")
+        seen.append(path)
+        for include, library in INCLUDE_LINE.findall(path.read_text(errors="replace")):
+            waiting.append((path.parent / (include or library)).resolve())
+    return seen
+
+
 @lru_cache(maxsize=None)
 def model_identity() -> str:
-    """Hash of the kit's whole combined model tree, so that any edit of a model file changes every key."""
-    root = kit.model_library().parent
+    """Hash of every model file the kit's library reaches, so that any edit of one changes every key."""
+    top = kit.model_library()
     digest = hashlib.sha256()
-    for path in sorted(root.rglob("*")):
-        if path.is_file():
-            digest.update(str(path.relative_to(root)).encode())
-            digest.update(_sha256_file(path).encode())
+    for path in sorted(included_files(top)):
+        digest.update(str(path.relative_to(kit.kit_dir())).encode() if path.is_relative_to(kit.kit_dir()) else str(path).encode())
+        digest.update(_sha256_file(path).encode())
     return digest.hexdigest()
 
 

@@ -1,0 +1,4 @@
+* names a file that is not there
+.lib tt
+.include "sub/nokit.spice"
+.endl tt

@@ -1,0 +1,4 @@
+* corner file
+.lib tt
+.include "../models/sub/extra.spice"
+.endl tt
