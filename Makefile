@@ -66,8 +66,9 @@ samples: $(LIBS)
 	cp $(LIBS) liberty/
 
 report: reports/pincap_$(CORNER).md
-reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(SOURCES)
-	$(PY) -m pincouple report $(MEASUREMENTS) --out $@
+PROOFS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/kit.json)
+reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(SOURCES)
+	$(PY) -m pincouple report $(MEASUREMENTS) $(addprefix --proof ,$(PROOFS)) --out $@
 
 # checks
 lvs: netlists

@@ -87,7 +87,7 @@ THRESHOLD_KEYS = (
 UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 
 _TIME_SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
-_CAP_SCALE = {"pf": 1e-12, "ff": 1e-15}
+CAP_SCALE = {"pf": 1e-12, "ff": 1e-15}
 
 _TOKEN = re.compile(
     r"""
@@ -277,7 +277,7 @@ class Header:
     @property
     def cap_unit_farads(self) -> float:
         scale, unit = self.capacitive_load_unit
-        return scale * _CAP_SCALE[unit.lower()]
+        return scale * CAP_SCALE[unit.lower()]
 
     @property
     def time_unit_seconds(self) -> float:
@@ -337,7 +337,7 @@ def read_header(path: Path | None = None) -> Header:
     if not loads:
         raise KitError(f"{path}: header lacks capacitive_load_unit")
     args, line = loads[0]
-    if len(loads) > 1 or len(args) != 2 or args[1].lower() not in _CAP_SCALE:
+    if len(loads) > 1 or len(args) != 2 or args[1].lower() not in CAP_SCALE:
         raise KitError(f"{path}:{line}: capacitive_load_unit must be given once as (scale, pf or ff)")
     try:
         load_unit = (float(args[0]), args[1])

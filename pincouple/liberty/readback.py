@@ -6,11 +6,10 @@ import sys
 from pathlib import Path
 
 from pincouple import kit
-from pincouple.pincap.method import MeasurementError
+from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import index_records, lookup
 
 PRINTED_DECIMALS = 7
-EDGES = ("rise", "fall")
 
 
 class ReadbackError(RuntimeError):
@@ -28,9 +27,9 @@ def library_pins(path: Path) -> tuple[float, dict]:
     """Capacitance unit in farads, and cell -> pin -> written values in that unit."""
     library = kit.read_liberty(path)
     units = [args for name, args, _ in library.complex if name == "capacitive_load_unit"]
-    if len(units) != 1 or len(units[0]) != 2 or units[0][1].lower() not in ("pf", "ff"):
+    if len(units) != 1 or len(units[0]) != 2 or units[0][1].lower() not in kit.CAP_SCALE:
         raise ReadbackError(f"{path}: capacitive_load_unit is missing or garbled")
-    unit = _float(units[0][0], f"{path} capacitive_load_unit") * {"pf": 1e-12, "ff": 1e-15}[units[0][1].lower()]
+    unit = _float(units[0][0], f"{path} capacitive_load_unit") * kit.CAP_SCALE[units[0][1].lower()]
 
     pins = {}
     for cell in library.groups:

@@ -11,6 +11,7 @@ import numpy as np
 
 from pincouple import cells, kit
 from pincouple.pincap.method import (
+    EDGES,
     SETTLE_AFTER_RAMP_S,
     MeasurementError,
     NotSettled,
@@ -30,7 +31,6 @@ STEPS_PER_RAMP = 25
 RAW_BUDGET_BYTES = 900_000
 FIRST_SETTLE_S = 1.05 * SETTLE_AFTER_RAMP_S
 WINDOW_DOUBLINGS = 3
-EDGES = ("rise", "fall")
 MODES = ("free", "clamped")
 
 CORNERS = {"tt": {"liberty": "tt_025C_1v80", "models": "tt"}}
@@ -100,7 +100,8 @@ def ramp_time_s(bench: Bench, spec: Spec) -> float:
 
 
 def step_s(bench: Bench, slew_ns: float) -> float:
-    return min(MAX_STEP_S, slew_ns * 1e-9 / bench.slew_span["rise"] / STEPS_PER_RAMP)
+    ramp = min(slew_ns * 1e-9 / bench.slew_span[edge] for edge in EDGES)
+    return min(MAX_STEP_S, ramp / STEPS_PER_RAMP)
 
 
 def stop_s(bench: Bench, slew_ns: float, settle_s: float = FIRST_SETTLE_S) -> float:
@@ -129,8 +130,8 @@ def levels(bench: Bench, spec: Spec) -> tuple[dict, dict]:
 
 def instance_lines(bench: Bench, spec: Spec, name: str) -> str:
     cell = bench.cell
-    rail = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    nodes = [rail[port] if port in cell.power else f"{name}_{port}" for port in cell.ports]
+    rail = {"VPWR": "vdd", "VGND": "0"}
+    nodes = [rail[cell.power[port]] if port in cell.power else f"{name}_{port}" for port in cell.ports]
     start, end = (0.0, bench.vdd) if spec.edge == "rise" else (bench.vdd, 0.0)
     before, _ = levels(bench, spec)
 

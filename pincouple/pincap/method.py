@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+EDGES = ("rise", "fall")
+
 # settling rule
 SETTLE_AFTER_RAMP_S = 2e-9
 RAIL_FRACTION = 0.01

@@ -7,7 +7,6 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from pincouple import kit
-from pincouple.pincap import kitproof
 from pincouple.pincap.measure import CORNERS, EDGES
 from pincouple.pincap.summary import miller_share, summarize
 from pincouple.spice import runner
@@ -21,14 +20,16 @@ def short(cell: str) -> str:
     return kit.short_name(cell)
 
 
-def render(measurements: list[dict]) -> str:
+def render(measurements: list[dict], proofs: dict) -> str:
+    """proofs are the kit-proof files that make lib wrote and merged by, one per column."""
     corner = {measurement["corner"] for measurement in measurements}
     if len(corner) != 1:
         raise ValueError(f"measurements of several corners: {sorted(corner)}")
     corner = corner.pop()
     columns = sorted({measurement["column"] for measurement in measurements})
     summaries = {(m["cell"], m["column"]): summarize(m) for m in measurements}
-    proofs = {column: kitproof.proof([m for m in measurements if m["column"] == column], column) for column in columns}
+    if sorted(proofs) != columns:
+        raise ValueError(f"kit proofs of columns {sorted(proofs)} for measurements of {columns}")
     errors = {column: proofs[column]["errors"] for column in columns}
 
     decks = sum(m["tally"]["decks"] for m in measurements)
@@ -145,11 +146,16 @@ def render(measurements: list[dict]) -> str:
 def main(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple report")
     parser.add_argument("measurements", type=Path, nargs="+")
+    parser.add_argument("--proof", type=Path, action="append", required=True)
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
         measurements = [json.loads(path.read_text()) for path in options.measurements]
-        text = render(measurements)
+        proofs = {}
+        for path in options.proof:
+            proof = json.loads(path.read_text())
+            proofs[proof["column"]] = proof
+        text = render(measurements, proofs)
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

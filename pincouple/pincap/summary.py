@@ -1,8 +1,6 @@
 """Written values, ranges and the Miller split from a cell's measurement records."""
 
-from pincouple.pincap.method import MeasurementError
-
-EDGES = ("rise", "fall")
+from pincouple.pincap.method import EDGES, MeasurementError
 
 
 def _key(record: dict) -> tuple:

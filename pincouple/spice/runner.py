@@ -97,7 +97,7 @@ def model_identity() -> str:
     top = kit.model_library()
     digest = hashlib.sha256()
     for path in sorted(included_files(top)):
-        digest.update(str(path.relative_to(kit.kit_dir())).encode() if path.is_relative_to(kit.kit_dir()) else str(path).encode())
+        digest.update(str(path).encode())
         digest.update(_sha256_file(path).encode())
     return digest.hexdigest()
 
