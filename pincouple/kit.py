@@ -65,7 +65,12 @@ def netgen_setup(kit: str = KIT_NAME) -> Path:
 
 
 def full_name(cell: str) -> str:
-    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+    # A name with "__" already carries a library prefix, and only our own library is accepted.
+    if "__" not in cell:
+        return f"{LIBRARY}__{cell}"
+    if not cell.startswith(LIBRARY + "__") or "__" in cell.removeprefix(LIBRARY + "__"):
+        raise KitError(f"{cell} is not a cell of {LIBRARY}")
+    return cell
 
 
 def short_name(cell: str) -> str:
@@ -422,18 +427,52 @@ def lef_size(cell: str, path: Path | None = None) -> tuple[float, float]:
     raise KitError(f"cell {name} is not in {path}")
 
 
+_COMMENT_OR_STRING = re.compile(r'"[^"]*"|/\*')
+
+
+def _blank_comments(line: str, in_comment: bool) -> tuple[str, bool]:
+    """The line with its comments turned to spaces, and whether a comment is still open at its end."""
+    if not in_comment and "/*" not in line:
+        return line, False
+    parts = []
+    position = 0
+    while position < len(line):
+        if in_comment:
+            end = line.find("*/", position)
+            stop = len(line) if end < 0 else end + 2
+            parts.append(" " * (stop - position))
+            position = stop
+            in_comment = end < 0
+            continue
+        match = _COMMENT_OR_STRING.search(line, position)
+        if match is None:
+            parts.append(line[position:])
+            break
+        if match.group() == "/*":
+            parts.append(line[position:match.start()] + "  ")
+            in_comment = True
+        else:
+            parts.append(line[position:match.end()])
+        position = match.end()
+    return "".join(parts), in_comment
+
+
 def kit_pin_caps(cell: str, corner: str = "tt_025C_1v80", path: Path | None = None) -> dict[str, dict[str, float]]:
     name = full_name(cell)
     path = Path(path) if path is not None else shipped_liberty(corner)
     opening = re.compile(r'\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)')
 
     # Find the cell with a plain text match and parse its group only. A full
-    # parse of the 13 MB file takes about a second per call.
+    # parse of the 13 MB file takes about a second per call. Comments are
+    # blanked first, because a library can hold an old copy of a cell in one.
+    in_comment = False
     with _open(path) as handle:
         for number, line in enumerate(handle, 1):
-            if name in line and opening.match(line):
+            visible, in_comment = _blank_comments(line, in_comment)
+            if name in visible and opening.match(visible):
+                start = len(visible) - len(visible.lstrip())
                 root = _parse_liberty(
-                    itertools.chain([(number, line)], enumerate(handle, number + 1)), path, single=True
+                    itertools.chain([(number, line[start:])], enumerate(handle, number + 1)), path, single=True
                 )
                 break
         else:

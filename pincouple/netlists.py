@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -87,6 +88,7 @@ class Extraction:
     resistors: int
     capacitors: int
     reordered: bool
+    work: Path
 
 
 @dataclass
@@ -348,6 +350,13 @@ def order_ports(text: str, cell: str, ports: list[str], source: str) -> tuple[st
     return "\n".join(lines[:start] + header + lines[end:]) + "\n", True
 
 
+def work_folder(cell: str, out: Path | str = DEFAULT_OUT) -> Path:
+    """A new folder under work/CELL for one extraction, so that runs of one cell at the same time never meet."""
+    parent = Path(out) / "work" / kit.full_name(cell)
+    parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"run-{os.getpid()}-", dir=parent))
+
+
 def extract(cell: str, out: Path | str = DEFAULT_OUT) -> Extraction:
     cell = kit.full_name(cell)
     out = Path(out)
@@ -363,10 +372,7 @@ def extract(cell: str, out: Path | str = DEFAULT_OUT) -> Extraction:
     reference = read_cdl_cell(cell)
     ports = reference.ports
 
-    work = out / "work" / cell
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    work = work_folder(cell, out)
 
     environment = dict(
         os.environ,
@@ -408,11 +414,14 @@ def extract(cell: str, out: Path | str = DEFAULT_OUT) -> Extraction:
     if reference.devices() and not rc.devices():
         raise NetlistError(f"{rc_path}: no devices in {cell}")
 
-    extracted.parent.mkdir(parents=True, exist_ok=True)
-    connectivity.parent.mkdir(parents=True, exist_ok=True)
-    extracted.write_text(rc_text)
-    connectivity.write_text(connectivity_text)
-    return Extraction(cell, extracted, connectivity, seconds, rc.count("R"), rc.count("C"), reordered)
+    # Each netlist is written in the run's folder and then renamed into place,
+    # so that another run of the cell never reads a half-written file.
+    for path, text in ((extracted, rc_text), (connectivity, connectivity_text)):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        finished = work / f"{path.parent.name}_in_cdl_order.spice"
+        finished.write_text(text)
+        os.replace(finished, path)
+    return Extraction(cell, extracted, connectivity, seconds, rc.count("R"), rc.count("C"), reordered, work)
 
 
 # device comparisons

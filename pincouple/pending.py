@@ -55,6 +55,7 @@ def read_pending(path) -> list[Row]:
         raise PendingError(f"{path}: cannot read the pending list ({error.strerror or error})") from error
 
     rows = []
+    first_lines: dict[str, int] = {}
     for number, raw in enumerate(data.split(b"\n"), start=1):
         try:
             text = raw.decode("utf-8").strip()
@@ -70,6 +71,9 @@ def read_pending(path) -> list[Row]:
         problem = _key_problem(key)
         if problem:
             raise PendingError(f"{path}:{number}: {problem}: {key}")
+        if key in first_lines:
+            raise PendingError(f"{path}:{number}: row {key} is given twice (first on line {first_lines[key]})")
+        first_lines[key] = number
 
         fields = key.split(":")
         rows.append(Row(
@@ -84,14 +88,9 @@ def read_pending(path) -> list[Row]:
 
 
 def accuracy_rows(rows) -> list[Row]:
-    """Rows keyed to an accuracy check. The one exception is a 'tool:' row on the check's run item,
-    which says that signoff could not run the check at all, so no figure of ours stands behind it."""
+    """Rows keyed to an accuracy check, whatever their item or reason. A 'tool:' reason excuses none."""
     # Compare without case so that a respelled check name can't slip through.
-    return [
-        row
-        for row in rows
-        if row.check.lower() in ACCURACY_CHECKS and not (row.item == "run" and row.reason.startswith("tool:"))
-    ]
+    return [row for row in rows if row.check.lower() in ACCURACY_CHECKS]
 
 
 def main(argv) -> int:

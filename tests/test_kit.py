@@ -173,6 +173,25 @@ def test_missing_file_fails(tmp_path):
         kit.read_header(tmp_path / "absent.lib")
 
 
+# cell names
+
+def test_full_name_of_short_and_full_names():
+    assert kit.full_name("clkinv_8") == "sky130_fd_sc_hd__clkinv_8"
+    assert kit.full_name("sky130_fd_sc_hd__clkinv_8") == "sky130_fd_sc_hd__clkinv_8"
+
+
+@pytest.mark.parametrize("cell", [
+    "sky130_ef_sc_hd__decap_12",
+    "sky130_fd_sc_hdll__inv_1",
+    "sky130_fd_sc_hd__sky130_ef_sc_hd__decap_12",
+])
+def test_full_name_of_another_library_fails(cell):
+    with pytest.raises(KitError, match=cell):
+        kit.full_name(cell)
+    with pytest.raises(KitError, match=cell):
+        kit.lef_size(cell)
+
+
 # LEF sizes
 
 def test_lef_size_of_clkinv_8():
@@ -249,3 +268,18 @@ def test_kit_pin_caps_of_unclosed_cell_fails(tmp_path):
     path.write_text(text[: text.index("        pin (Y) {")])
     with pytest.raises(KitError, match=r":63: unbalanced '\{', the cell group"):
         kit.kit_pin_caps("casework_nand2_1", path=path)
+
+
+def test_kit_pin_caps_skip_cells_named_in_comments():
+    path = CASES / "commented_cells.lib"
+    assert [group.args for group in kit.read_liberty(path).groups if group.name == "cell"] == [
+        ["sky130_fd_sc_hd__casework_inv_1"], ["sky130_fd_sc_hd__casework_buf_1"],
+    ]
+    assert kit.kit_pin_caps("casework_inv_1", path=path) == {
+        "A": {"capacitance": 1, "rise_capacitance": 1.25, "fall_capacitance": 0.75},
+    }
+    assert kit.kit_pin_caps("casework_buf_1", path=path) == {
+        "A": {"capacitance": 2, "rise_capacitance": 2.25, "fall_capacitance": 1.75},
+    }
+    with pytest.raises(KitError, match="cell sky130_fd_sc_hd__casework_and2_1 is not in"):
+        kit.kit_pin_caps("casework_and2_1", path=path)

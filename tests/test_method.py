@@ -3,6 +3,7 @@ import pytest
 
 from pincouple.pincap.measure import Record, pick_written
 from pincouple.pincap.method import (
+    SETTLE_AFTER_RAMP_S,
     MeasurementError,
     check_settled,
     cumulative_charge,
@@ -74,6 +75,28 @@ def test_garbled_input_fails(mangle):
         pin_charge(*mangle(time, voltage, current), 0.1e-9, VDD / 2)
 
 
+def test_three_points_are_enough():
+    # 10 fF driven by a 1 ns ramp, with the current back to zero by the last point
+    current = 10e-15 * VDD / 1e-9
+    time = np.array([0.0, 1e-9, 2e-9])
+    voltage = np.array([0.0, VDD, VDD])
+    into_pin = np.array([current, current, -current])
+    charge = pin_charge(time, voltage, -into_pin, 0.0, VDD / 2)
+    assert charge.threshold_f == pytest.approx(10e-15)
+    assert charge.swing_f == pytest.approx(10e-15)
+    assert charge.crossing_s == pytest.approx(0.5e-9)
+
+
+def test_pin_that_returns_to_its_start_fails():
+    time, voltage, current = ramp_case()
+    falling = time > 1.0e-9
+    voltage = np.where(falling, np.clip(VDD - VDD * (time - 1.0e-9) / 0.25e-9, 0, VDD), voltage)
+    assert voltage[-1] == 0.0
+    # Measure from 0.05 ns, where the pin still sits at exactly 0 V, so the swing is exactly zero.
+    with pytest.raises(MeasurementError, match="does not move"):
+        pin_charge(time, voltage, current, 0.05e-9, VDD / 2)
+
+
 def test_ramp_start_outside_the_run_fails():
     time, voltage, current = ramp_case()
     with pytest.raises(MeasurementError):
@@ -91,6 +114,16 @@ def test_window_just_short_of_two_nanoseconds_fails():
     check_settled(*settled_case(stop_after_ramp=2.0e-9), VDD)
     with pytest.raises(MeasurementError, match="after the ramp"):
         check_settled(*settled_case(stop_after_ramp=1.99e-9), VDD)
+
+
+def test_run_ending_at_the_settling_limit_passes():
+    check_settled(*settled_case(stop_after_ramp=SETTLE_AFTER_RAMP_S), VDD)
+
+    # The rule allows one part in 1e9 for rounding of the time axis, so the
+    # last accepted end lies that far short of 2 ns.
+    time, charge, outputs, start, end = settled_case(stop_after_ramp=SETTLE_AFTER_RAMP_S * (1 - 1e-9))
+    assert time[-1] - end == SETTLE_AFTER_RAMP_S * (1 - 1e-9)
+    check_settled(time, charge, outputs, start, end, VDD)
 
 
 def test_output_just_outside_one_percent_of_a_rail_fails():

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -36,6 +37,11 @@ def sizes_case(name):
     return netlists.read_subcircuit((CASES / "sizes.spice").read_text(), name, "sizes.spice")
 
 
+def unnamed_elements(subcircuit):
+    return Counter((element.letter, element.nodes, element.model, tuple(sorted(element.parameters.items())))
+                   for element in subcircuit.elements)
+
+
 def with_doubled_length(source, target, instance):
     lines = source.read_text().splitlines()
     index = next(number for number, line in enumerate(lines) if line.split()[:1] == [instance])
@@ -56,7 +62,8 @@ def test_extraction_of_clkinv_8(built):
 
     assert result.extracted == out / "extracted" / "sky130_fd_sc_hd__clkinv_8.spice"
     assert result.connectivity == out / "connectivity" / "sky130_fd_sc_hd__clkinv_8.spice"
-    assert (out / "work" / "sky130_fd_sc_hd__clkinv_8" / "magic.txt").is_file()
+    assert result.work.parent == out / "work" / "sky130_fd_sc_hd__clkinv_8"
+    assert (result.work / "magic.txt").is_file()
     assert rc.count("R") == result.resistors > 0
     assert rc.count("C") == result.capacitors > 0
     assert connectivity.count("R") == connectivity.count("C") == 0
@@ -70,6 +77,34 @@ def test_extraction_of_a2bb2oi_1_keeps_cdl_ports(built):
     result = extractions["a2bb2oi_1"]
     for path in (result.extracted, result.connectivity):
         assert netlists.read_netlist(path, "a2bb2oi_1", "netlist").ports == netlists.read_cdl_cell("a2bb2oi_1").ports
+
+
+def test_every_run_gets_its_own_work_folder(tmp_path):
+    folders = [netlists.work_folder("clkinv_8", tmp_path) for _ in range(2)]
+    assert folders[0] != folders[1]
+    for folder in folders:
+        assert folder.is_dir() and not any(folder.iterdir())
+        assert folder.parent == tmp_path / "work" / "sky130_fd_sc_hd__clkinv_8"
+
+
+def test_extractions_of_one_cell_at_the_same_time(built, tmp_path):
+    reference, _ = built
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = list(pool.map(lambda _: netlists.extract("clkinv_8", tmp_path), range(3)))
+    assert len({result.work for result in results}) == 3
+    for result in results:
+        assert (result.work / "magic.txt").is_file()
+        assert result.extracted == tmp_path / "extracted" / "sky130_fd_sc_hd__clkinv_8.spice"
+
+    # Magic writes the coupling capacitors in an order that changes from run to
+    # run, and names them by that order, so the netlists are compared unnamed.
+    for column in ("extracted", "connectivity"):
+        written, built_before = (
+            netlists.read_netlist(netlists.netlist_path(column, "clkinv_8", out), "clkinv_8", column)
+            for out in (tmp_path, reference)
+        )
+        assert written.ports == built_before.ports
+        assert unnamed_elements(written) == unnamed_elements(built_before)
 
 
 def test_ports_are_put_in_cdl_order():

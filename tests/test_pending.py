@@ -117,6 +117,15 @@ def test_garbled_row_fails(case, line, words, capsys):
     assert f"{case}.txt:{line}:" in capsys.readouterr().err
 
 
+def test_repeated_key_fails_with_both_lines(capsys):
+    path = CASES / "duplicate.txt"
+    with pytest.raises(PendingError, match=r"duplicate\.txt:4: .*plan:R1:direct-run-proof.*line 2"):
+        read_pending(path)
+    assert main([str(path)]) == 2
+    err = capsys.readouterr().err
+    assert "duplicate.txt:4:" in err and "line 2" in err
+
+
 def test_missing_file_fails(capsys):
     path = CASES / "absent.txt"
     assert not path.exists()
@@ -148,16 +157,22 @@ def test_dispatcher_runs_guard():
     assert "*:arcs:sky130_fd_sc_hd__inv_1/tt/A" in result.stderr
 
 
-# a tool row on the run item of an accuracy check
+# tool rows on accuracy checks
 
-
-@pytest.mark.parametrize("name", ["arcs_run_tool.txt", "reference_run_tool.txt"])
-def test_tool_row_on_the_run_item_passes(name):
-    assert accuracy_rows(read_pending(CASES / name)) == []
-    assert main([str(CASES / name)]) == 0
+@pytest.mark.parametrize("name, key", [
+    ("arcs_run_tool.txt", "pincouple:arcs:run"),
+    ("reference_run_tool.txt", "pincouple:reference:run"),
+    ("reference_run_tool_capitals.txt", "pincouple:Reference:run"),
+])
+def test_tool_row_on_the_run_item_fails(name, key, capsys):
+    rows = read_pending(CASES / name)
+    assert rows[0].reason.startswith("tool:")
+    assert [row.key for row in accuracy_rows(rows)] == [key]
+    assert main([str(CASES / name)]) == 1
+    assert f"{name}:1: {key} waives" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["arcs_run_plain.txt", "arcs_item_tool.txt"])
-def test_accuracy_row_without_both_conditions_fails(name):
+def test_accuracy_row_on_run_item_or_with_tool_reason_fails(name):
     assert len(accuracy_rows(read_pending(CASES / name))) == 1
     assert main([str(CASES / name)]) == 1
