@@ -18,7 +18,7 @@ full = $(addprefix $(LIBRARY)__,$(1))
 SOURCES := $(wildcard pincouple/*.py pincouple/*/*.py) $(wildcard decks/*.sp)
 NETLIST_SOURCES := pincouple/netlists.py tcl/extract.tcl
 
-.PHONY: all venv netlists lib samples report lvs readback test pytest signoff clean
+.PHONY: all venv netlists models lib samples report lvs readback test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -39,10 +39,20 @@ build/netlists/plain/%.spice: $(NETLIST_SOURCES) | $(STAMP)
 
 netlists: $(foreach column,$(COLUMNS) connectivity,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(CELLS))))
 
+# device-model subset of the kit library
+MODELS := build/models/$(CORNER)/sky130_subset.lib.spice
+MODEL_NETLISTS := $(foreach column,$(COLUMNS),$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(CELLS))))
+KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
+
+$(MODELS): $(MODEL_NETLISTS) $(KIT_MODELS) pincouple/spice/models.py | $(STAMP)
+	$(PY) -m pincouple models --corner $(CORNER) --out $@ $(MODEL_NETLISTS)
+
+models: $(MODELS)
+
 # measurements, cell groups and merged libraries
 define column_rules
-build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(SOURCES) | $(STAMP)
-	$(PY) -m pincouple measure $$* --column $(1) --corner $(CORNER) --out $$@
+build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCES) | $(STAMP)
+	$(PY) -m pincouple measure $$* --column $(1) --corner $(CORNER) --models $(MODELS) --out $$@
 
 build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json $(SOURCES)
 	$(PY) -m pincouple cellgroup $$< --out $$@

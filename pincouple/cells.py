@@ -4,86 +4,14 @@ import itertools
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .kit import LIBRARY, full_name, short_name, verilog_file
 
 PIN_CLASSES = ("data", "select", "carry", "clock", "reset", "scan", "enable", "three-state output")
 RAIL_LEVELS = ("VPWR", "VGND")
-
-
-@dataclass(frozen=True)
-class Cell:
-    name: str
-    ports: tuple[str, ...]
-    inputs: tuple[str, ...]
-    outputs: tuple[str, ...]
-    functions: dict[str, str]
-    pin_class: dict[str, str]
-    power: dict[str, str]
-
-    def __post_init__(self):
-        problems = []
-        if len(set(self.ports)) != len(self.ports):
-            problems.append("a port is listed twice")
-        named = [*self.inputs, *self.outputs, *self.power]
-        if sorted(named) != sorted(self.ports):
-            problems.append("inputs, outputs and supplies do not cover the ports exactly once")
-        if tuple(pin for pin in self.ports if pin in self.inputs) != self.inputs:
-            problems.append("inputs are not in port order")
-        if set(self.functions) != set(self.outputs):
-            problems.append("every output needs one function")
-        if set(self.pin_class) != set(self.inputs):
-            problems.append("every input needs one pin class")
-        if not set(self.pin_class.values()) <= set(PIN_CLASSES):
-            problems.append(f"pin classes must be among {', '.join(PIN_CLASSES)}")
-        if not set(self.power.values()) <= set(RAIL_LEVELS):
-            problems.append("supply ports must sit at VPWR or VGND")
-        if problems:
-            raise ValueError(f"cell {self.name}: " + "; ".join(problems))
-
-
-# Bias ports follow their rails, so the wells sit at vdd and 0.
-_POWER = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
-
-
-def _inverter(base: str) -> Cell:
-    return Cell(
-        name=f"{LIBRARY}__{base}",
-        ports=("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
-        inputs=("A",),
-        outputs=("Y",),
-        functions={"Y": "!A"},
-        pin_class={"A": "data"},
-        power=dict(_POWER),
-    )
-
-
-CELLS: dict[str, Cell] = {
-    entry.name: entry
-    for entry in (
-        _inverter("clkinv_8"),
-        Cell(
-            name=f"{LIBRARY}__a2bb2oi_1",
-            ports=("A1_N", "A2_N", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "Y"),
-            inputs=("A1_N", "A2_N", "B1", "B2"),
-            outputs=("Y",),
-            functions={"Y": "!((!A1_N & !A2_N) | (B1 & B2))"},
-            pin_class={"A1_N": "data", "A2_N": "data", "B1": "data", "B2": "data"},
-            power=dict(_POWER),
-        ),
-        _inverter("inv_1"),
-        _inverter("inv_4"),
-    )
-}
-
-
-def cell(name: str) -> Cell:
-    try:
-        return CELLS[full_name(name)]
-    except KeyError:
-        raise KeyError(f"no cell description for {name}") from None
+THREE_STATE_CLASS = "three-state output"
 
 
 # Liberty function expressions
@@ -191,10 +119,197 @@ def evaluate(expression: str, values: dict[str, int]) -> int:
     return _Evaluator(expression, {pin: int(value) for pin, value in values.items()}).run()
 
 
-def outputs_for(cell: Cell, values: dict[str, int]) -> dict[str, int]:
-    if set(values) != set(cell.inputs):
-        raise ValueError(f"{cell.name} needs values for exactly {', '.join(cell.inputs)}, got {', '.join(values)}")
-    return {pin: evaluate(cell.functions[pin], values) for pin in cell.outputs}
+# Cell descriptions
+
+@dataclass(frozen=True)
+class FlipFlop:
+    # the ff ("IQ", "IQ_N") group of Liberty
+    state: str
+    inverted_state: str
+    clocked_on: str
+    next_state: str
+    clear: str | None = None
+
+    @property
+    def variables(self) -> tuple[str, str]:
+        return (self.state, self.inverted_state)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: dict[str, str]
+    pin_class: dict[str, str]
+    power: dict[str, str]
+    three_state: dict[str, str] = field(default_factory=dict)
+    ff: FlipFlop | None = None
+
+    def __post_init__(self):
+        problems = []
+        if len(set(self.ports)) != len(self.ports):
+            problems.append("a port is listed twice")
+        named = [*self.inputs, *self.outputs, *self.power]
+        if sorted(named) != sorted(self.ports):
+            problems.append("inputs, outputs and supplies do not cover the ports exactly once")
+        if tuple(pin for pin in self.ports if pin in self.inputs) != self.inputs:
+            problems.append("inputs are not in port order")
+        if set(self.functions) != set(self.outputs):
+            problems.append("every output needs one function")
+        if not set(self.three_state) <= set(self.outputs):
+            problems.append("a three_state expression names a pin that is not an output")
+        if set(self.pin_class) != set(self.inputs) | set(self.three_state):
+            problems.append("every input and three-state output needs one pin class")
+        if not set(self.pin_class.values()) <= set(PIN_CLASSES):
+            problems.append(f"pin classes must be among {', '.join(PIN_CLASSES)}")
+        elif {pin for pin, kind in self.pin_class.items() if kind == THREE_STATE_CLASS} != set(self.three_state):
+            problems.append(f"exactly the outputs with a three_state expression are of class {THREE_STATE_CLASS}")
+        if not set(self.power.values()) <= set(RAIL_LEVELS):
+            problems.append("supply ports must sit at VPWR or VGND")
+
+        # every expression must parse and name only pins it may use
+        state = self.ff.variables if self.ff else ()
+        if self.ff and (len(set(state)) != 2 or set(state) & set(self.ports)):
+            problems.append("the ff state variables must be two names that are not ports")
+        expressions = [(f"function of {pin}", text, (*self.inputs, *state)) for pin, text in self.functions.items()]
+        expressions += [(f"three_state of {pin}", text, self.inputs) for pin, text in self.three_state.items()]
+        if self.ff:
+            expressions += [("ff clocked_on", self.ff.clocked_on, self.inputs)]
+            expressions += [("ff next_state", self.ff.next_state, (*self.inputs, *state))]
+            if self.ff.clear is not None:
+                expressions += [("ff clear", self.ff.clear, self.inputs)]
+        for owner, text, allowed in expressions:
+            try:
+                evaluate(text, dict.fromkeys(allowed, 0))
+            except ValueError as error:
+                problems.append(f"{owner}: {error}")
+
+        if problems:
+            raise ValueError(f"cell {self.name}: " + "; ".join(problems))
+
+    @property
+    def state_variables(self) -> tuple[str, ...]:
+        return self.ff.variables if self.ff else ()
+
+
+# Bias ports follow their rails, so the wells sit at vdd and 0.
+_POWER = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+
+
+def _inverter(base: str) -> Cell:
+    return Cell(
+        name=f"{LIBRARY}__{base}",
+        ports=("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+        inputs=("A",),
+        outputs=("Y",),
+        functions={"Y": "!A"},
+        pin_class={"A": "data"},
+        power=dict(_POWER),
+    )
+
+
+CELLS: dict[str, Cell] = {
+    entry.name: entry
+    for entry in (
+        _inverter("clkinv_8"),
+        Cell(
+            name=f"{LIBRARY}__a2bb2oi_1",
+            ports=("A1_N", "A2_N", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "Y"),
+            inputs=("A1_N", "A2_N", "B1", "B2"),
+            outputs=("Y",),
+            functions={"Y": "!((!A1_N & !A2_N) | (B1 & B2))"},
+            pin_class={"A1_N": "data", "A2_N": "data", "B1": "data", "B2": "data"},
+            power=dict(_POWER),
+        ),
+        _inverter("inv_1"),
+        _inverter("inv_4"),
+        Cell(
+            name=f"{LIBRARY}__mux4_2",
+            ports=("A0", "A1", "A2", "A3", "S0", "S1", "VGND", "VNB", "VPB", "VPWR", "X"),
+            inputs=("A0", "A1", "A2", "A3", "S0", "S1"),
+            outputs=("X",),
+            functions={"X": "(A0 & !S0 & !S1) | (A1 & S0 & !S1) | (A2 & !S0 & S1) | (A3 & S0 & S1)"},
+            pin_class={"A0": "data", "A1": "data", "A2": "data", "A3": "data", "S0": "select", "S1": "select"},
+            power=dict(_POWER),
+        ),
+        Cell(
+            name=f"{LIBRARY}__fa_2",
+            ports=("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"),
+            inputs=("A", "B", "CIN"),
+            outputs=("COUT", "SUM"),
+            functions={"COUT": "(A & B) | (A & CIN) | (B & CIN)", "SUM": "A ^ B ^ CIN"},
+            pin_class={"A": "data", "B": "data", "CIN": "carry"},
+            power=dict(_POWER),
+        ),
+        # Z is off while TE_B is high, as in Liberty's three_state attribute.
+        Cell(
+            name=f"{LIBRARY}__ebufn_4",
+            ports=("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"),
+            inputs=("A", "TE_B"),
+            outputs=("Z",),
+            functions={"Z": "A"},
+            pin_class={"A": "data", "TE_B": "enable", "Z": THREE_STATE_CLASS},
+            power=dict(_POWER),
+            three_state={"Z": "TE_B"},
+        ),
+        Cell(
+            name=f"{LIBRARY}__sdfrtp_1",
+            ports=("CLK", "D", "RESET_B", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+            inputs=("CLK", "D", "RESET_B", "SCD", "SCE"),
+            outputs=("Q",),
+            functions={"Q": "IQ"},
+            pin_class={"CLK": "clock", "D": "data", "RESET_B": "reset", "SCD": "scan", "SCE": "scan"},
+            power=dict(_POWER),
+            ff=FlipFlop(
+                state="IQ",
+                inverted_state="IQ_N",
+                clocked_on="CLK",
+                next_state="(D & !SCE) | (SCD & SCE)",
+                clear="!RESET_B",
+            ),
+        ),
+    )
+}
+
+
+def cell(name: str) -> Cell:
+    try:
+        return CELLS[full_name(name)]
+    except KeyError:
+        raise KeyError(f"no cell description for {name}") from None
+
+
+def expression_pins(expression: str) -> set[str]:
+    return {text for kind, text in _expression_tokens(expression) if kind == "name"}
+
+
+def outputs_for(cell: Cell, values: dict[str, int]) -> dict[str, int | None]:
+    """Output levels, with None for an output whose three_state expression holds (the driver is off).
+
+    A flop's outputs also need its state variable (IQ), and the inverted one is derived from it.
+    """
+    names = [*cell.inputs, *cell.state_variables[:1]]
+    if set(values) != set(names):
+        raise ValueError(f"{cell.name} needs values for exactly {', '.join(names)}, got {', '.join(values)}")
+    inputs = {pin: values[pin] for pin in cell.inputs}
+    values = dict(values)
+    if cell.ff:
+        state = values[cell.ff.state]
+        if state not in (0, 1):
+            raise ValueError(f"state {cell.ff.state} is {state!r}, not 0 or 1")
+        values[cell.ff.inverted_state] = 1 - state
+
+    levels = {}
+    for pin in cell.outputs:
+        if pin not in cell.functions:
+            raise ValueError(f"{cell.name} has no function for {pin}")
+        if pin in cell.three_state and evaluate(cell.three_state[pin], inputs):
+            levels[pin] = None
+        else:
+            levels[pin] = evaluate(cell.functions[pin], values)
+    return levels
 
 
 def side_states(cell: Cell, pin: str) -> list[dict[str, int]]:
@@ -203,6 +318,29 @@ def side_states(cell: Cell, pin: str) -> list[dict[str, int]]:
     others = [name for name in cell.ports if name in cell.inputs and name != pin]
     # the first of the other inputs is the most significant bit
     return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
+
+
+def clock_of(cell: Cell) -> tuple[str, str]:
+    """The clock pin of a flop and its active edge, "rise" or "fall"."""
+    if cell.ff is None:
+        raise ValueError(f"{cell.name} has no ff group")
+    pins = expression_pins(cell.ff.clocked_on)
+    if len(pins) != 1:
+        raise ValueError(f"{cell.name}: clocked_on {cell.ff.clocked_on!r} must name exactly one pin")
+    (pin,) = pins
+    low, high = (evaluate(cell.ff.clocked_on, {pin: level}) for level in (0, 1))
+    if low == high:
+        raise ValueError(f"{cell.name}: clocked_on {cell.ff.clocked_on!r} never changes")
+    return pin, "rise" if high else "fall"
+
+
+def state_after(cell: Cell, values: dict[str, int], state: int, clocked: bool) -> int:
+    """The flop's state once the inputs have settled, with or without an active clock edge."""
+    if cell.ff.clear is not None and evaluate(cell.ff.clear, values):
+        return 0
+    if not clocked:
+        return state
+    return evaluate(cell.ff.next_state, {**values, cell.ff.state: state, cell.ff.inverted_state: 1 - state})
 
 
 # Check against the kit's functional Verilog
@@ -239,8 +377,92 @@ def testbench(cell: Cell) -> str:
     return "\n".join(lines)
 
 
-def compare_printout(cell: Cell, text: str) -> int:
-    seen = set()
+FLOP_PHASES = ("load", "held", "clocked", "released")
+
+
+def _data_pins(cell: Cell) -> list[str]:
+    clock, _ = clock_of(cell)
+    return [pin for pin in cell.inputs if pin != clock]
+
+
+def _data_values(cell: Cell, bits: str, clock_level: int) -> dict[str, int]:
+    clock, _ = clock_of(cell)
+    values = {pin: int(bit) for pin, bit in zip(_data_pins(cell), bits)}
+    return {pin: clock_level if pin == clock else values[pin] for pin in cell.inputs}
+
+
+def loading_vector(cell: Cell, state: int) -> str:
+    """The first data vector that clocks the given state in whatever state the flop holds."""
+    clock, edge = clock_of(cell)
+    active = 1 if edge == "rise" else 0
+    width = len(_data_pins(cell))
+    for bits in itertools.product("01", repeat=width):
+        values = _data_values(cell, "".join(bits), active)
+        if cell.ff.clear is not None and evaluate(cell.ff.clear, values):
+            continue
+        if all(state_after(cell, values, prior, clocked=True) == state for prior in (0, 1)):
+            return "".join(bits)
+    raise VerilogCheckError(f"{cell.name}: no data vector loads state {state}")
+
+
+def flop_testbench(cell: Cell) -> str:
+    # Every trial loads a known state, applies one data vector with the clock
+    # idle, then gives one active clock edge and releases the clock.
+    clock, edge = clock_of(cell)
+    data = _data_pins(cell)
+    width = len(data)
+    if width == 0:
+        raise VerilogCheckError(f"{cell.name}: a flop without data inputs cannot be checked")
+    idle = 0 if edge == "rise" else 1
+    connections = [f".{clock}(clock)"]
+    connections += [f".{pin}(vector[{width - 1 - index}])" for index, pin in enumerate(data)]
+    connections += [f".{pin}(out_{pin})" for pin in cell.outputs]
+    outputs = ", ".join(f"out_{pin}" for pin in cell.outputs)
+    formats = " %b" * len(cell.outputs)
+
+    def show(phase):
+        return f'$display("state %b vector %b {phase}{formats}", state, test, {outputs});'
+
+    lines = [
+        "`timescale 1ns / 1ps",
+        "module pincouple_tb;",
+        f"  reg [{width - 1}:0] vector;",
+        "  reg clock;",
+        *(f"  wire out_{pin};" for pin in cell.outputs),
+        "  integer index;",
+        "",
+        f"  {cell.name} dut ({', '.join(connections)});",
+        "",
+        f"  task trial(input state, input [{width - 1}:0] load, input [{width - 1}:0] test);",
+        "    begin",
+        "      vector = load;",
+        f"      #10 clock = {1 - idle};",
+        f"      #10 clock = {idle};",
+        f"      #10 {show('load')}",
+        "      vector = test;",
+        f"      #10 {show('held')}",
+        f"      clock = {1 - idle};",
+        f"      #10 {show('clocked')}",
+        f"      clock = {idle};",
+        f"      #10 {show('released')}",
+        "    end",
+        "  endtask",
+        "",
+        "  initial begin",
+        f"    clock = {idle};",
+        f"    for (index = 0; index < {2 ** width}; index = index + 1) begin",
+        f"      trial(1'b0, {width}'b{loading_vector(cell, 0)}, index);",
+        f"      trial(1'b1, {width}'b{loading_vector(cell, 1)}, index);",
+        "    end",
+        '    $display("end");',
+        "  end",
+        "endmodule",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _printout_rows(cell: Cell, text: str):
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -251,7 +473,38 @@ def compare_printout(cell: Cell, text: str) -> int:
         if fields == ["end"]:
             ended = True
             continue
+        yield number, fields, line
+    if not ended:
+        raise VerilogCheckError(f"{cell.name}: printout has no end marker")
 
+
+def _printed_levels(cell: Cell, vector: str, levels: list[str], number: int, line: str) -> dict[str, int | None]:
+    # z is a level only on an output that can be off; x never is
+    for bit in vector:
+        if bit in "xXzZ":
+            raise VerilogCheckError(f"{cell.name} line {number}: x or z in {line!r}")
+        if bit not in "01":
+            raise VerilogCheckError(f"{cell.name} line {number}: cannot parse {line!r}")
+    printed = {}
+    for pin, bit in zip(cell.outputs, levels):
+        if bit in "01":
+            printed[pin] = int(bit)
+        elif bit in "zZ" and pin in cell.three_state:
+            printed[pin] = None
+        elif bit in "xXzZ":
+            raise VerilogCheckError(f"{cell.name} line {number}: x or z in {line!r}")
+        else:
+            raise VerilogCheckError(f"{cell.name} line {number}: cannot parse {line!r}")
+    return printed
+
+
+def _shown(levels: dict[str, int | None]) -> dict[str, int | str]:
+    return {pin: "z" if level is None else level for pin, level in levels.items()}
+
+
+def compare_printout(cell: Cell, text: str) -> int:
+    seen = set()
+    for number, fields, line in _printout_rows(cell, text):
         shape_ok = (
             fields[0] == "vector"
             and len(fields) == 2 + len(cell.outputs)
@@ -260,29 +513,70 @@ def compare_printout(cell: Cell, text: str) -> int:
         )
         if not shape_ok:
             raise VerilogCheckError(f"{cell.name} line {number}: cannot parse {line!r}")
-        bits = "".join(fields[1:])
-        if re.search(r"[xXzZ]", bits):
-            raise VerilogCheckError(f"{cell.name} line {number}: x or z in {line!r}")
-        if set(bits) - {"0", "1"}:
-            raise VerilogCheckError(f"{cell.name} line {number}: cannot parse {line!r}")
+        printed = _printed_levels(cell, fields[1], fields[2:], number, line)
         if fields[1] in seen:
             raise VerilogCheckError(f"{cell.name} line {number}: vector {fields[1]} is printed twice")
         seen.add(fields[1])
 
         values = {pin: int(bit) for pin, bit in zip(cell.inputs, fields[1])}
-        printed = {pin: int(bit) for pin, bit in zip(cell.outputs, fields[2:])}
         expected = outputs_for(cell, values)
         if printed != expected:
-            raise VerilogCheckError(f"{cell.name} line {number}: {values} gives {printed} in Verilog, {expected} from our functions")
+            raise VerilogCheckError(
+                f"{cell.name} line {number}: {values} gives {_shown(printed)} in Verilog, {_shown(expected)} from our functions"
+            )
 
-    if not ended:
-        raise VerilogCheckError(f"{cell.name}: printout has no end marker")
     if len(seen) != 2 ** len(cell.inputs):
         raise VerilogCheckError(f"{cell.name}: {len(seen)} vectors printed, {2 ** len(cell.inputs)} expected")
     return len(seen)
 
 
+def compare_flop_printout(cell: Cell, text: str) -> int:
+    """Returns the number of trials, two loaded states times every data vector."""
+    _, edge = clock_of(cell)
+    active = 1 if edge == "rise" else 0
+    data = _data_pins(cell)
+    seen = set()
+    for number, fields, line in _printout_rows(cell, text):
+        shape_ok = (
+            len(fields) == 5 + len(cell.outputs)
+            and fields[0] == "state"
+            and fields[1] in ("0", "1")
+            and fields[2] == "vector"
+            and len(fields[3]) == len(data)
+            and fields[4] in FLOP_PHASES
+            and all(len(bit) == 1 for bit in fields[5:])
+        )
+        if not shape_ok:
+            raise VerilogCheckError(f"{cell.name} line {number}: cannot parse {line!r}")
+        state, vector, phase = int(fields[1]), fields[3], fields[4]
+        printed = _printed_levels(cell, vector, fields[5:], number, line)
+        if (state, vector, phase) in seen:
+            raise VerilogCheckError(f"{cell.name} line {number}: state {state} vector {vector} {phase} is printed twice")
+        seen.add((state, vector, phase))
+
+        if phase == "load":
+            values = _data_values(cell, loading_vector(cell, state), 1 - active)
+            now = state
+        else:
+            clock_level = active if phase == "clocked" else 1 - active
+            values = _data_values(cell, vector, clock_level)
+            now = state_after(cell, values, state, clocked=phase != "held")
+        expected = outputs_for(cell, {**values, cell.ff.state: now})
+        if printed != expected:
+            shown = {pin: values[pin] for pin in data}
+            raise VerilogCheckError(
+                f"{cell.name} line {number}: state {state}, {shown}, {phase}: {_shown(printed)} in Verilog, "
+                f"{_shown(expected)} from our ff description"
+            )
+
+    trials = 2 * 2 ** len(data)
+    if len(seen) != trials * len(FLOP_PHASES):
+        raise VerilogCheckError(f"{cell.name}: {len(seen)} lines printed, {trials * len(FLOP_PHASES)} expected")
+    return trials
+
+
 def check_verilog(cell: Cell, folder: Path, timeout: float = 120) -> int:
+    """Runs every input vector (every data vector from both states for a flop) and returns the count."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise VerilogCheckError(f"{tool} is not on PATH")
@@ -295,7 +589,7 @@ def check_verilog(cell: Cell, folder: Path, timeout: float = 120) -> int:
     folder = Path(folder)
     bench = folder / f"{short_name(cell.name)}_tb.v"
     image = folder / f"{short_name(cell.name)}.vvp"
-    bench.write_text(testbench(cell))
+    bench.write_text(flop_testbench(cell) if cell.ff else testbench(cell))
 
     # FUNCTIONAL selects the zero-delay models. The sequential models in the
     # same file expand UNIT_DELAY, so it must be defined for the file to compile.
@@ -311,4 +605,6 @@ def check_verilog(cell: Cell, folder: Path, timeout: float = 120) -> int:
             raise VerilogCheckError(f"{command[0]} timed out after {timeout} s for {cell.name}") from None
         if result.returncode != 0:
             raise VerilogCheckError(f"{command[0]} failed for {cell.name} (exit {result.returncode}):\n{result.stderr}{result.stdout}")
+    if cell.ff:
+        return compare_flop_printout(cell, result.stdout)
     return compare_printout(cell, result.stdout)

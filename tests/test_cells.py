@@ -6,16 +6,24 @@ import pytest
 from pincouple import kit
 from pincouple.cells import (
     CELLS,
+    FlipFlop,
     VerilogCheckError,
     cell,
     check_verilog,
+    clock_of,
+    compare_flop_printout,
     compare_printout,
     evaluate,
+    loading_vector,
     outputs_for,
     side_states,
 )
 
 CASES = Path(__file__).parent / "cases" / "cells"
+PRINTOUTS = Path(__file__).parent / "cases" / "timing" / "printouts"
+
+# The flop is checked over loaded states and clock edges instead of input vectors alone.
+COMBINATIONAL = sorted(name for name, entry in CELLS.items() if entry.ff is None)
 
 
 # expressions
@@ -76,12 +84,16 @@ def test_evaluate_rejects_values_other_than_bits():
 
 # descriptions
 
-def test_four_cells():
+def test_described_cells():
     assert sorted(CELLS) == [
         "sky130_fd_sc_hd__a2bb2oi_1",
         "sky130_fd_sc_hd__clkinv_8",
+        "sky130_fd_sc_hd__ebufn_4",
+        "sky130_fd_sc_hd__fa_2",
         "sky130_fd_sc_hd__inv_1",
         "sky130_fd_sc_hd__inv_4",
+        "sky130_fd_sc_hd__mux4_2",
+        "sky130_fd_sc_hd__sdfrtp_1",
     ]
 
 
@@ -130,6 +142,46 @@ def test_inconsistent_description_fails(change, message):
         dataclasses.replace(cell("inv_1"), **change)
 
 
+def test_pin_classes_of_the_new_cells():
+    assert cell("mux4_2").pin_class == {"A0": "data", "A1": "data", "A2": "data", "A3": "data", "S0": "select", "S1": "select"}
+    assert cell("fa_2").pin_class == {"A": "data", "B": "data", "CIN": "carry"}
+    assert cell("ebufn_4").pin_class == {"A": "data", "TE_B": "enable", "Z": "three-state output"}
+    assert cell("sdfrtp_1").pin_class == {"CLK": "clock", "D": "data", "RESET_B": "reset", "SCD": "scan", "SCE": "scan"}
+
+
+def test_flop_and_three_state_descriptions():
+    assert cell("ebufn_4").three_state == {"Z": "TE_B"}
+    assert cell("ebufn_4").ff is None
+    flop = cell("sdfrtp_1").ff
+    assert (flop.state, flop.inverted_state, flop.clocked_on, flop.clear) == ("IQ", "IQ_N", "CLK", "!RESET_B")
+    assert cell("sdfrtp_1").functions == {"Q": "IQ"}
+    assert clock_of(cell("sdfrtp_1")) == ("CLK", "rise")
+    for name in ("clkinv_8", "a2bb2oi_1", "inv_1", "inv_4", "mux4_2", "fa_2"):
+        assert cell(name).three_state == {} and cell(name).ff is None
+
+
+@pytest.mark.parametrize(
+    "name, change, message",
+    [
+        ("ebufn_4", {"three_state": {}}, "three-state output"),
+        ("ebufn_4", {"three_state": {"TE_B": "A"}}, "not an output"),
+        ("ebufn_4", {"pin_class": {"A": "data", "TE_B": "enable"}}, "every input and three-state output"),
+        ("ebufn_4", {"pin_class": {"A": "three-state output", "TE_B": "enable", "Z": "three-state output"}}, "three-state output"),
+        ("ebufn_4", {"three_state": {"Z": "OE"}}, "three_state of Z: unknown pin OE"),
+        ("fa_2", {"functions": {"COUT": "(A & B) | (A & CIN) | (B & CIN)"}}, "every output needs one function"),
+        ("fa_2", {"functions": {"COUT": "(A & B) | (A & CIN", "SUM": "A ^ B ^ CIN"}}, "function of COUT: garbled"),
+        ("mux4_2", {"functions": {"X": "IQ"}}, "function of X: unknown pin IQ"),
+        ("sdfrtp_1", {"ff": FlipFlop("IQ", "IQ_N", "CLK", "(D & !SCE) | (SCD & SCE)", "!RESET")}, "ff clear: unknown pin RESET"),
+        ("sdfrtp_1", {"ff": FlipFlop("IQ", "IQ_N", "CLK", "(D & !SCE) | (SCD & SCE", "!RESET_B")}, "ff next_state: garbled"),
+        ("sdfrtp_1", {"ff": FlipFlop("Q", "IQ_N", "CLK", "D", "!RESET_B")}, "not ports"),
+        ("sdfrtp_1", {"ff": None}, "function of Q: unknown pin IQ"),
+    ],
+)
+def test_inconsistent_new_description_fails(name, change, message):
+    with pytest.raises(ValueError, match=message):
+        dataclasses.replace(cell(name), **change)
+
+
 def test_outputs_for_a2bb2oi_1():
     a2bb2oi = cell("a2bb2oi_1")
     assert outputs_for(a2bb2oi, {"A1_N": 0, "A2_N": 0, "B1": 0, "B2": 0}) == {"Y": 0}
@@ -143,6 +195,41 @@ def test_outputs_for_needs_exactly_the_inputs():
         outputs_for(cell("inv_1"), {})
     with pytest.raises(ValueError, match="exactly A"):
         outputs_for(cell("inv_1"), {"A": 1, "B": 0})
+
+
+def test_outputs_for_fa_2():
+    fa = cell("fa_2")
+    for bits in range(8):
+        values = {"A": bits >> 2 & 1, "B": bits >> 1 & 1, "CIN": bits & 1}
+        total = sum(values.values())
+        assert outputs_for(fa, values) == {"COUT": total >> 1, "SUM": total & 1}
+
+
+def test_outputs_for_mux4_2_selects_one_data_input():
+    mux = cell("mux4_2")
+    for select in range(4):
+        data = {f"A{index}": int(index == select) for index in range(4)}
+        assert outputs_for(mux, {**data, "S0": select & 1, "S1": select >> 1}) == {"X": 1}
+        assert outputs_for(mux, {**{pin: 1 - value for pin, value in data.items()}, "S0": select & 1, "S1": select >> 1}) == {"X": 0}
+
+
+def test_ebufn_4_output_is_off_while_te_b_is_high():
+    ebufn = cell("ebufn_4")
+    assert outputs_for(ebufn, {"A": 1, "TE_B": 0}) == {"Z": 1}
+    assert outputs_for(ebufn, {"A": 0, "TE_B": 0}) == {"Z": 0}
+    assert outputs_for(ebufn, {"A": 1, "TE_B": 1}) == {"Z": None}
+    assert outputs_for(ebufn, {"A": 0, "TE_B": 1}) == {"Z": None}
+
+
+def test_sdfrtp_1_output_follows_the_state():
+    flop = cell("sdfrtp_1")
+    inputs = {"CLK": 0, "D": 1, "RESET_B": 1, "SCD": 0, "SCE": 0}
+    assert outputs_for(flop, {**inputs, "IQ": 1}) == {"Q": 1}
+    assert outputs_for(flop, {**inputs, "IQ": 0}) == {"Q": 0}
+    with pytest.raises(ValueError, match="exactly CLK, D, RESET_B, SCD, SCE, IQ"):
+        outputs_for(flop, inputs)
+    with pytest.raises(ValueError, match="not 0 or 1"):
+        outputs_for(flop, {**inputs, "IQ": 2})
 
 
 # side states
@@ -176,9 +263,48 @@ def test_side_states_of_non_input_fails(pin):
 
 # functions against the kit's Verilog models
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", COMBINATIONAL)
 def test_function_matches_kit_verilog(name, tmp_path):
     assert check_verilog(CELLS[name], tmp_path) == 2 ** len(CELLS[name].inputs)
+
+
+def test_wrong_three_state_fails_against_kit_verilog(tmp_path):
+    wrong = dataclasses.replace(cell("ebufn_4"), three_state={"Z": "!TE_B"})
+    with pytest.raises(VerilogCheckError, match="in Verilog"):
+        check_verilog(wrong, tmp_path)
+
+
+def test_flop_matches_kit_verilog(tmp_path):
+    # two loaded states times 16 vectors of D, RESET_B, SCD and SCE
+    assert check_verilog(cell("sdfrtp_1"), tmp_path) == 32
+
+
+def test_flop_loads_its_states_through_the_data_inputs():
+    flop = cell("sdfrtp_1")
+    assert loading_vector(flop, 0) == "0100"
+    assert loading_vector(flop, 1) == "0111"
+
+
+@pytest.mark.parametrize(
+    "flop",
+    [
+        FlipFlop("IQ", "IQ_N", "CLK", "(D & SCE) | (SCD & !SCE)", "!RESET_B"),
+        FlipFlop("IQ", "IQ_N", "CLK", "(D & !SCE) | (SCD & SCE)", None),
+        FlipFlop("IQ", "IQ_N", "!CLK", "(D & !SCE) | (SCD & SCE)", "!RESET_B"),
+        FlipFlop("IQ", "IQ_N", "CLK", "(D & !SCE) | (SCD & SCE)", "RESET_B"),
+    ],
+    ids=["scan_mux_swapped", "no_clear", "falling_clock", "clear_high"],
+)
+def test_wrong_flop_fails_against_kit_verilog(flop, tmp_path):
+    wrong = dataclasses.replace(cell("sdfrtp_1"), ff=flop)
+    with pytest.raises(VerilogCheckError, match="from our ff description"):
+        check_verilog(wrong, tmp_path)
+
+
+def test_flop_with_inverted_output_fails_against_kit_verilog(tmp_path):
+    wrong = dataclasses.replace(cell("sdfrtp_1"), functions={"Q": "IQ_N"})
+    with pytest.raises(VerilogCheckError, match="from our ff description"):
+        check_verilog(wrong, tmp_path)
 
 
 def test_verilog_check_of_unknown_cell_fails(tmp_path):
@@ -218,6 +344,40 @@ def test_bad_printout_fails(case, message):
 def test_empty_printout_fails():
     with pytest.raises(VerilogCheckError, match="no end marker"):
         compare_printout(cell("inv_1"), "")
+
+
+def test_printout_with_the_driver_off_reads():
+    assert compare_printout(cell("ebufn_4"), (PRINTOUTS / "ebufn_4_good.txt").read_text()) == 4
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("ebufn_4_z_driven.txt", r"line 1: .* gives \{'Z': 'z'\} in Verilog, \{'Z': 0\}"),
+        ("ebufn_4_driven_off.txt", r"line 2: .* gives \{'Z': 0\} in Verilog, \{'Z': 'z'\}"),
+        ("ebufn_4_x.txt", "line 4: x or z"),
+        ("ebufn_4_z_input.txt", "line 3: x or z"),
+    ],
+)
+def test_bad_three_state_printout_fails(case, message):
+    with pytest.raises(VerilogCheckError, match=message):
+        compare_printout(cell("ebufn_4"), (PRINTOUTS / case).read_text())
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("sdfrtp_1_short.txt", "8 lines printed, 128 expected"),
+        ("sdfrtp_1_z.txt", "line 3: x or z"),
+        ("sdfrtp_1_phase.txt", "line 2: cannot parse"),
+        ("sdfrtp_1_twice.txt", "line 3: state 0 vector 0000 held is printed twice"),
+        ("sdfrtp_1_wrong.txt", "line 7: state 1, .* clocked: .* from our ff description"),
+        ("sdfrtp_1_no_end.txt", "no end marker"),
+    ],
+)
+def test_bad_flop_printout_fails(case, message):
+    with pytest.raises(VerilogCheckError, match=message):
+        compare_flop_printout(cell("sdfrtp_1"), (PRINTOUTS / case).read_text())
 
 
 def test_verilog_check_without_tools_fails(tmp_path, monkeypatch):

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -67,3 +68,11 @@ def test_raw_budget_limits_instances_at_fast_slews():
 def test_step_resolves_the_fastest_ramp():
     assert measure.step_s(bench(), 0.01) == pytest.approx(0.01e-9 / 0.6 / 25)
     assert measure.step_s(bench(), 1.5) == measure.MAX_STEP_S
+
+
+def test_deck_loads_the_bench_models():
+    subset = Path("/models/tt/sky130_subset.lib.spice")
+    spec = measure.Spec("B2", "rise", STATE, "free", 0.15)
+    job = measure.build_job(replace(bench(), models=subset), [spec], "models")
+    assert f"\n.lib {subset} tt\n" in job.deck
+    assert job.models == subset

@@ -66,6 +66,34 @@ def test_changed_include_changes_the_key(tmp_path):
     assert runner.run(job(text, includes=(netlist,)), tmp_path / "cache").vectors["v(out)"][-1] < 0.7
 
 
+def test_changed_model_file_changes_the_key(tmp_path):
+    top = tmp_path / "top.lib.spice"
+    reached = tmp_path / "part.spice"
+    top.write_text("* models\n.lib tt\n.include part.spice\n.endl tt\n")
+    reached.write_text("* part\n.subckt part a b\nr1 a b 1k\n.ends\n")
+    text = rc_deck(extra=f".lib {top} tt\nxpart out 0 part")
+
+    def key():
+        return runner.cache_key(runner.Job(deck=text, vectors=("v(out)",), label="rc test", models=top))
+
+    first = key()
+    assert key() == first
+    reached.write_text("* part\n.subckt part a b\nr1 a b 2k\n.ends\n")
+    second = key()
+    top.write_text("* models, edited\n.lib tt\n.include part.spice\n.endl tt\n")
+    assert len({first, second, key()}) == 3
+
+
+def test_deck_must_load_the_job_models(tmp_path):
+    top = tmp_path / "top.lib.spice"
+    top.write_text("* models\n.lib tt\n.endl tt\n")
+    with pytest.raises(runner.SimulationError, match="the job names none"):
+        job(rc_deck(extra=f".lib {top} tt"))
+    with pytest.raises(runner.SimulationError, match="absolute"):
+        runner.Job(deck=rc_deck(extra=".lib top.lib.spice tt"), vectors=(), models=Path("top.lib.spice"))
+    runner.Job(deck=rc_deck(extra=f".lib {top} tt"), vectors=(), models=top)
+
+
 def test_missing_include_raises(tmp_path):
     with pytest.raises(runner.SimulationError, match="missing"):
         runner.cache_key(job(rc_deck(), includes=(tmp_path / "absent.spice",)))

@@ -4,7 +4,7 @@ import argparse
 import json
 import sys
 import time as clock
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -73,15 +73,20 @@ class Bench:
     temp: float
     threshold: dict   # edge -> input threshold fraction
     slew_span: dict   # edge -> slew threshold span fraction
+    models: Path = field(default_factory=kit.model_library)   # absolute, decks run in the cache
 
 
-def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path) -> Bench:
+def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path, models: Path | None = None) -> Bench:
+    """models is a subset from `python -m pincouple models`, or by default the kit's whole library."""
     header = kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
     conditions = header.operating_conditions[header.default_operating_conditions]
     cell = cells.cell(cell_name)
     netlist = Path(netlist_dir) / column / f"{cell.name}.spice"
     if not netlist.is_file():
         raise MeasurementError(f"netlist {netlist} is missing")
+    models = Path(models).resolve() if models is not None else kit.model_library()
+    if not models.is_file():
+        raise MeasurementError(f"model library {models} is missing")
     return Bench(
         cell=cell,
         column=column,
@@ -91,6 +96,7 @@ def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path) -> Be
         temp=float(conditions["temperature"]),
         threshold={edge: header.input_threshold(edge) for edge in EDGES},
         slew_span={edge: header.slew_span(edge) for edge in EDGES},
+        models=models,
     )
 
 
@@ -197,7 +203,7 @@ def build_job(bench: Bench, specs: list[Spec], label: str, settle_s: float = FIR
         column=bench.column,
         corner=bench.corner,
         label=label,
-        models=kit.model_library(),
+        models=bench.models,
         netlist=bench.netlist.name,
         temp=f"{bench.temp:g}",
         seed=runner.SEED,
@@ -208,7 +214,14 @@ def build_job(bench: Bench, specs: list[Spec], label: str, settle_s: float = FIR
         stop=f"{stop_s(bench, slew, settle_s):.6g}",
         raw=runner.RAW_NAME,
     )
-    return runner.Job(deck=text, vectors=tuple(vectors), includes=(bench.netlist,), label=label, instances=len(specs))
+    return runner.Job(
+        deck=text,
+        vectors=tuple(vectors),
+        includes=(bench.netlist,),
+        label=label,
+        instances=len(specs),
+        models=bench.models,
+    )
 
 
 def evaluate(bench: Bench, spec: Spec, name: str, vectors: dict) -> Record:
@@ -322,9 +335,10 @@ def grid_specs(bench: Bench, written: dict) -> list[Spec]:
     return specs
 
 
-def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, cache: Path, workers=None) -> dict:
+def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, cache: Path, workers=None,
+                 models: Path | None = None) -> dict:
     started = clock.time()
-    bench = bench_for(cell_name, column, corner, netlist_dir)
+    bench = bench_for(cell_name, column, corner, netlist_dir, models)
     tally = {"decks": 0, "ngspice_runs": 0, "largest_raw_bytes": 0}
 
     records = run_specs(bench, first_specs(bench), cache, workers, tally)
@@ -339,6 +353,7 @@ def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, ca
         "vdd": bench.vdd,
         "temp": bench.temp,
         "netlist": str(bench.netlist),
+        "models": str(bench.models),
         "threshold": bench.threshold,
         "slew_span": bench.slew_span,
         "written_slew_ns": WRITTEN_SLEW_NS,
@@ -356,12 +371,15 @@ def main(argv) -> int:
     parser.add_argument("--column", required=True, choices=("extracted", "plain"))
     parser.add_argument("--corner", default="tt", choices=tuple(CORNERS))
     parser.add_argument("--netlists", type=Path, default=Path("build/netlists"))
+    parser.add_argument("--models", type=Path, default=None, help="model library (default: the kit's whole library)")
     parser.add_argument("--cache", type=Path, default=Path("build/cache"))
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--jobs", type=int, default=None)
     options = parser.parse_args(argv)
     try:
-        result = measure_cell(options.cell, options.column, options.corner, options.netlists, options.cache, options.jobs)
+        result = measure_cell(
+            options.cell, options.column, options.corner, options.netlists, options.cache, options.jobs, options.models
+        )
     except (MeasurementError, runner.SimulationError, kit.KitError, KeyError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,6 @@ from pathlib import Path
 
 import numpy as np
 
-from pincouple import kit
 from pincouple.spice.raw import RawError, read_raw
 
 RAW_NAME = "out.raw"
@@ -38,13 +37,15 @@ class SimulationError(RuntimeError):
 
 @dataclass(frozen=True)
 class Job:
-    """A rendered deck, the project-built files it includes by name, and the vectors we read."""
+    """A rendered deck, the project-built files it includes by name, the model library its .lib
+    line loads (None for a deck without one), and the vectors we read."""
 
     deck: str
     vectors: tuple[str, ...]
     includes: tuple[Path, ...] = ()
     label: str = ""
     instances: int = 1
+    models: Path | None = None
 
     def __post_init__(self):
         if self.instances > MAX_INSTANCES:
@@ -52,6 +53,18 @@ class Job:
         names = [path.name for path in self.includes]
         if len(set(names)) != len(names):
             raise SimulationError(f"{self.label}: two included files share a name: {names}")
+
+        # The key hashes job.models, so the deck must load exactly that file. ngspice runs in a
+        # folder of the cache, where a relative path would point nowhere.
+        loaded = {Path(library) for _, library in INCLUDE_LINE.findall(self.deck) if library}
+        named = {Path(self.models)} if self.models is not None else set()
+        if loaded != named:
+            raise SimulationError(
+                f"{self.label}: the deck loads {sorted(map(str, loaded)) or 'no model library'}, "
+                f"the job names {sorted(map(str, named)) or 'none'}"
+            )
+        if self.models is not None and not Path(self.models).is_absolute():
+            raise SimulationError(f"{self.label}: model library {self.models} must be given as an absolute path")
 
 
 @dataclass
@@ -91,10 +104,10 @@ def included_files(top: Path) -> list[Path]:
     return seen
 
 
-@lru_cache(maxsize=None)
-def model_identity() -> str:
-    """Hash of every model file the kit's library reaches, so that any edit of one changes every key."""
-    top = kit.model_library()
+def model_identity(top: Path) -> str:
+    """Hash of every model file a library reaches, so that an edit of any of them changes the key.
+    We hash afresh for each key, because a subset can be rebuilt while a process runs (about 20 ms
+    for a subset, 0.2 s for the kit's whole library)."""
     digest = hashlib.sha256()
     for path in sorted(included_files(top)):
         digest.update(str(path).encode())
@@ -121,7 +134,7 @@ def cache_key(job: Job) -> str:
         if not path.is_file():
             raise SimulationError(f"{job.label}: included file {path} is missing")
         digest.update(f"\0include {path.name} {_sha256_file(path)}".encode())
-    digest.update(f"\0models {model_identity()}".encode())
+    digest.update(f"\0models {model_identity(job.models) if job.models is not None else 'none'}".encode())
     digest.update(f"\0ngspice {ngspice_version()}".encode())
     return digest.hexdigest()
 

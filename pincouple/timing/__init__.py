@@ -1,0 +1,1 @@
+"""Timing arcs of our cells and the kit's own timing tables."""

@@ -1,0 +1,6 @@
+* inverter of the two FETs our cells use
+.subckt inverter A Y VPWR VGND
+X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt
++ w=1 l=0.15
+.ends inverter

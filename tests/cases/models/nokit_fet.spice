@@ -1,0 +1,5 @@
+* inverter with an NFET that no kit defines
+.subckt nokit_inverter A Y VPWR VGND
+X0 Y A VGND VGND sky130_fd_pr__nokit_fet w=0.42 l=0.15
+X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends nokit_inverter
