@@ -70,9 +70,10 @@ def test_step_resolves_the_fastest_ramp():
     assert measure.step_s(bench(), 1.5) == measure.MAX_STEP_S
 
 
-def test_deck_loads_the_bench_models():
-    subset = Path("/models/tt/sky130_subset.lib.spice")
+def test_deck_loads_the_bench_models(tmp_path):
+    subset = tmp_path / "sky130_subset.lib.spice"
+    subset.write_text("* models\n.lib tt\n.endl tt\n")
     spec = measure.Spec("B2", "rise", STATE, "free", 0.15)
     job = measure.build_job(replace(bench(), models=subset), [spec], "models")
-    assert f"\n.lib {subset} tt\n" in job.deck
+    assert "\n.lib sky130_subset.lib.spice tt\n" in job.deck
     assert job.models == subset

@@ -106,7 +106,10 @@ def test_subset_matches_the_whole_library(cell, cell_subset, tmp_path):
     bench, specs, subset_job = comparison_job(cell, cell_subset)
     whole_bench, _, whole_job = comparison_job(cell, kit.model_library())
     assert len(specs) == INSTANCES
-    assert subset_job.deck.replace(str(bench.models), "MODELS") == whole_job.deck.replace(str(whole_bench.models), "MODELS")
+    subset_line = f"\n.lib {bench.models.name} tt\n"
+    whole_line = f"\n.lib {whole_bench.models} tt\n"
+    assert subset_line in subset_job.deck and whole_line in whole_job.deck
+    assert subset_job.deck.replace(subset_line, "MODELS") == whole_job.deck.replace(whole_line, "MODELS")
 
     subset_result, whole_result = runner.run_all([subset_job, whole_job], tmp_path, workers=2)
     assert not subset_result.cached and not whole_result.cached

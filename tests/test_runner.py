@@ -139,3 +139,34 @@ def test_model_identity_walks_every_include():
 def test_missing_model_file_raises():
     with pytest.raises(runner.SimulationError, match="nokit"):
         runner.included_files(CASES / "models" / "broken.lib.spice")
+
+
+def test_bare_model_name_keeps_the_key_in_a_moved_project(tmp_path):
+    keys = []
+    for folder in ("first", "second"):
+        top = tmp_path / folder / "subset.lib.spice"
+        top.parent.mkdir()
+        top.write_text("* models\n.lib tt\n.param shift=0\n.endl tt\n")
+        assert runner.deck_models_name(top) == "subset.lib.spice"
+        text = rc_deck(extra=".lib subset.lib.spice tt")
+        keys.append(runner.cache_key(runner.Job(deck=text, vectors=("v(out)",), label="rc test", models=top)))
+    assert keys[0] == keys[1]
+
+
+def test_bare_model_name_is_copied_into_the_run(tmp_path):
+    top = tmp_path / "subset.lib.spice"
+    top.write_text("* models\n.lib tt\n.param shift=0\n.endl tt\n")
+    text = rc_deck(extra=".lib subset.lib.spice tt")
+    result = runner.run(runner.Job(deck=text, vectors=("v(out)",), label="rc test", models=top), tmp_path / "cache")
+    assert result.vectors["v(out)"].size > 3
+    assert not (result.entry / "subset.lib.spice").exists()
+
+
+def test_library_that_reaches_other_files_is_named_by_its_path(tmp_path):
+    (tmp_path / "part.spice").write_text("* part\n.param shift=0\n")
+    top = tmp_path / "top.lib.spice"
+    top.write_text("* models\n.lib tt\n.include part.spice\n.endl tt\n")
+    assert runner.deck_models_name(top) == str(top)
+    text = rc_deck(extra=".lib top.lib.spice tt")
+    with pytest.raises(runner.SimulationError, match="reaches other files"):
+        runner.run(runner.Job(deck=text, vectors=("v(out)",), label="rc test", models=top), tmp_path / "cache")

@@ -54,10 +54,13 @@ class Job:
         if len(set(names)) != len(names):
             raise SimulationError(f"{self.label}: two included files share a name: {names}")
 
-        # The key hashes job.models, so the deck must load exactly that file. ngspice runs in a
-        # folder of the cache, where a relative path would point nowhere.
+        # The key hashes job.models, so the deck must load exactly that file, by its absolute path
+        # or by its bare name. A bare name makes the runner copy the file into the run folder, which
+        # keeps the deck text, and so the key, the same in a copy of the project at another path.
         loaded = {Path(library) for _, library in INCLUDE_LINE.findall(self.deck) if library}
         named = {Path(self.models)} if self.models is not None else set()
+        if self.models is not None and loaded == {Path(Path(self.models).name)}:
+            named = loaded
         if loaded != named:
             raise SimulationError(
                 f"{self.label}: the deck loads {sorted(map(str, loaded)) or 'no model library'}, "
@@ -109,8 +112,13 @@ def model_identity(top: Path) -> str:
     We hash afresh for each key, because a subset can be rebuilt while a process runs (about 20 ms
     for a subset, 0.2 s for the kit's whole library)."""
     digest = hashlib.sha256()
+    top = Path(top).resolve()
     for path in sorted(included_files(top)):
-        digest.update(str(path).encode())
+        try:
+            name = path.relative_to(top.parent)
+        except ValueError:
+            name = path
+        digest.update(str(name).encode())
         digest.update(_sha256_file(path).encode())
     return digest.hexdigest()
 
@@ -162,6 +170,17 @@ def _read_vectors(raw_path: Path, vectors: tuple[str, ...], label: str) -> dict[
     return found
 
 
+def deck_models_name(models: Path) -> str:
+    """How a deck names its model library: a file that reaches no other is copied into the run
+    folder and named bare; a library of many files, such as the kit's own, by its absolute path."""
+    models = Path(models).resolve()
+    return models.name if len(included_files(models)) == 1 else str(models)
+
+
+def _loads_by_path(job: Job) -> bool:
+    return any(Path(library) == Path(job.models) for _, library in INCLUDE_LINE.findall(job.deck) if library)
+
+
 def run(job: Job, cache_dir: Path) -> Result:
     cache_dir = Path(cache_dir)
     key = cache_key(job)
@@ -180,7 +199,14 @@ def run(job: Job, cache_dir: Path) -> Result:
         shutil.rmtree(work)
     work.mkdir(parents=True)
     (work / DECK_NAME).write_text(job.deck)
-    for path in job.includes:
+    copied = list(job.includes)
+    if job.models is not None and not _loads_by_path(job):
+        if len(included_files(Path(job.models))) != 1:
+            raise SimulationError(f"{job.label}: model library {job.models} reaches other files, so the deck must name it by its path")
+        if Path(job.models).name in {path.name for path in job.includes}:
+            raise SimulationError(f"{job.label}: the model library and an included file share the name {Path(job.models).name}")
+        copied.append(Path(job.models))
+    for path in copied:
         shutil.copyfile(path, work / path.name)
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(work))
     try:
@@ -206,7 +232,7 @@ def run(job: Job, cache_dir: Path) -> Result:
     raw_bytes = raw_path.stat().st_size
 
     # publish: drop the copied includes, write the marker last, then move into place
-    for path in job.includes:
+    for path in copied:
         (work / path.name).unlink()
     (work / MARKER).write_text(key + "\n")
     entry.parent.mkdir(parents=True, exist_ok=True)
