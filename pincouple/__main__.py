@@ -7,6 +7,7 @@ STEPS = {
     "extract": ("pincouple.netlists", "main_extract"),
     "plain": ("pincouple.netlists", "main_plain"),
     "lvs": ("pincouple.netlists", "main_lvs"),
+    "models": ("pincouple.spice.models", "main"),
     "measure": ("pincouple.pincap.measure", "main"),
     "cellgroup": ("pincouple.liberty.writer", "main_cellgroup"),
     "merge": ("pincouple.liberty.writer", "main_merge"),
@@ -14,6 +15,7 @@ STEPS = {
     "report": ("pincouple.pincap.report", "main"),
     "kitproof": ("pincouple.pincap.kitproof", "main"),
     "pending": ("pincouple.pending", "main"),
+    "arcs": ("pincouple.timing.characterise", "main"),
 }
 
 

@@ -1,0 +1,353 @@
+"""Delay and transition of one input edge into one output load, run many to a deck."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from pincouple import cells, kit
+from pincouple.pincap.method import EDGES, MeasurementError
+from pincouple.spice import deck, runner
+
+RAMP_START_S = 20e-12
+STEPS_PER_RAMP = 50
+MAX_STEP_S = 5e-12
+RAIL_FRACTION = 0.01
+RAW_BUDGET_BYTES = 900_000
+WINDOW_DOUBLINGS = 5
+
+# first window after the ramp when nothing is known of the arc yet
+FIRST_SETTLE_S = 0.25e-9
+FIRST_SETTLE_S_PER_PF = 2e-9
+SETTLE_MARGIN = 1.3
+SETTLE_FLOOR_S = 40e-12
+
+CORNERS = {"tt": {"liberty": "tt_025C_1v80", "models": "tt"}}
+
+
+class ArcError(MeasurementError):
+    pass
+
+
+class NotSettled(ArcError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """One input edge on one pin in one side state, at one table point."""
+
+    pin: str
+    output: str
+    edge: str
+    state: tuple[tuple[str, int], ...]
+    slew_ns: float
+    load_pf: float
+
+    @property
+    def state_text(self) -> str:
+        return " ".join(f"{name}={value}" for name, value in self.state) or "none"
+
+    def describe(self, cell: str) -> str:
+        return (f"{kit.short_name(cell)} {self.pin} {self.edge} to {self.output} [{self.state_text}] "
+                f"at {self.slew_ns:g} ns, {self.load_pf:g} pF")
+
+
+@dataclass
+class Timing:
+    delay_ns: float
+    transition_ns: float
+    output_edge: str
+    settle_s: float       # from the end of the ramp until every output stays within 1% of its rail
+    window_s: float
+
+
+@dataclass(frozen=True)
+class Bench:
+    cell: cells.Cell
+    column: str
+    corner: str
+    netlist: Path
+    models: Path
+    vdd: float
+    temp: float
+    thresholds: dict = field(hash=False)
+    slew_derate: float = 1.0
+    step_scale: float = 1.0
+
+    def input_threshold(self, edge: str) -> float:
+        return self.thresholds[f"input_threshold_pct_{edge}"] / 100
+
+    def output_threshold(self, edge: str) -> float:
+        return self.thresholds[f"output_threshold_pct_{edge}"] / 100
+
+    def slew_levels(self, edge: str) -> tuple[float, float]:
+        return (self.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100,
+                self.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100)
+
+    def ramp_s(self, edge: str, slew_ns: float) -> float:
+        lower, upper = self.slew_levels(edge)
+        return slew_ns * 1e-9 / (upper - lower)
+
+
+def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path, models: Path) -> Bench:
+    header = kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
+    if header.slew_derate_from_library != 1.0:
+        raise ArcError(f"slew_derate_from_library is {header.slew_derate_from_library:g}; the bench reads slews as "
+                       "they lie between the slew thresholds, so it needs 1")
+    conditions = header.operating_conditions[header.default_operating_conditions]
+    cell = cells.cell(cell_name)
+    netlist = Path(netlist_dir) / column / f"{cell.name}.spice"
+    for path, what in ((netlist, "netlist"), (Path(models), "model library")):
+        if not path.is_file():
+            raise ArcError(f"{what} {path} is missing")
+    return Bench(
+        cell=cell,
+        column=column,
+        corner=corner,
+        netlist=netlist,
+        models=Path(models).resolve(),
+        vdd=float(conditions["voltage"]),
+        temp=float(conditions["temperature"]),
+        thresholds=dict(header.thresholds),
+        slew_derate=header.slew_derate_from_library,
+    )
+
+
+# deck
+
+def step_s(bench: Bench, slew_ns: float) -> float:
+    ramp = min(bench.ramp_s(edge, slew_ns) for edge in EDGES)
+    return bench.step_scale * min(MAX_STEP_S, ramp / STEPS_PER_RAMP)
+
+
+def instance_name(index: int) -> str:
+    return f"u{index:02d}"
+
+
+def levels(cell: cells.Cell, point: Point) -> tuple[dict, dict]:
+    start = 0 if point.edge == "rise" else 1
+    before = cells.outputs_for(cell, dict(point.state, **{point.pin: start}))
+    after = cells.outputs_for(cell, dict(point.state, **{point.pin: 1 - start}))
+    return before, after
+
+
+def output_edge(cell: cells.Cell, point: Point) -> str:
+    before, after = levels(cell, point)
+    if before[point.output] == after[point.output]:
+        raise ArcError(f"{point.describe(cell.name)}: the state does not sensitise the arc")
+    return "rise" if after[point.output] else "fall"
+
+
+def saved_vectors(bench: Bench, point: Point, name: str) -> list[str]:
+    return [f"v({name}_{point.pin})".lower()] + [f"v({name}_{output})".lower() for output in bench.cell.outputs]
+
+
+def instance_lines(bench: Bench, point: Point, name: str) -> str:
+    cell = bench.cell
+    output_edge(cell, point)
+    rail = {"VPWR": "vdd", "VGND": "0"}
+    nodes = [rail[cell.power[port]] if port in cell.power else f"{name}_{port}" for port in cell.ports]
+    start, end = (0.0, bench.vdd) if point.edge == "rise" else (bench.vdd, 0.0)
+    fixture = [f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}" for side, value in point.state]
+    fixture.append(f"c{name}_{point.output} {name}_{point.output} 0 {point.load_pf:.7g}p")
+    return deck.render_template(
+        "arc_instance",
+        name=name,
+        pin=point.pin,
+        edge=point.edge,
+        slew_ns=f"{point.slew_ns:g}",
+        load_pf=f"{point.load_pf:g}",
+        state=point.state_text,
+        start=f"{start:g}",
+        end=f"{end:g}",
+        t0=f"{RAMP_START_S:.6g}",
+        t1=f"{RAMP_START_S + bench.ramp_s(point.edge, point.slew_ns):.9g}",
+        ports=" ".join(nodes),
+        cell=cell.name,
+        fixture="\n".join(fixture),
+    )
+
+
+def stop_s(bench: Bench, points: list[Point], settle_s: float) -> float:
+    ramp = max(bench.ramp_s(point.edge, point.slew_ns) for point in points)
+    return RAMP_START_S + ramp + settle_s
+
+
+def build_job(bench: Bench, points: list[Point], settle_s: float, label: str) -> runner.Job:
+    slews = {point.slew_ns for point in points}
+    if len(slews) != 1:
+        raise ArcError(f"{label}: one deck holds one input slew, got {sorted(slews)}")
+    slew = slews.pop()
+    names = [instance_name(index) for index in range(len(points))]
+    vectors = [vector for point, name in zip(points, names) for vector in saved_vectors(bench, point, name)]
+    text = deck.render_template(
+        "arc",
+        cell=bench.cell.name,
+        column=bench.column,
+        corner=bench.corner,
+        label=label,
+        models=runner.deck_models_name(bench.models),
+        netlist=bench.netlist.name,
+        temp=f"{bench.temp:g}",
+        seed=runner.SEED,
+        vdd=f"{bench.vdd:g}",
+        instances="\n".join(instance_lines(bench, point, name) for point, name in zip(points, names)),
+        vectors=" ".join(vectors),
+        step=f"{step_s(bench, slew):.4g}",
+        stop=f"{stop_s(bench, points, settle_s):.6g}",
+        raw=runner.RAW_NAME,
+    )
+    return runner.Job(deck=text, vectors=tuple(vectors), includes=(bench.netlist,), label=label,
+                      instances=len(points), models=bench.models)
+
+
+# measurement
+
+def crossings(time: np.ndarray, voltage: np.ndarray, level: float) -> np.ndarray:
+    """Every crossing of a level, by linear interpolation; a sample exactly on the level counts once."""
+    offset = np.asarray(voltage, dtype=float) - level
+    above = offset >= 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    v0, v1 = offset[index], offset[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (-v0) / (v1 - v0)
+
+
+def last_crossing(time, voltage, level: float, after: float, what: str) -> float:
+    found = crossings(time, voltage, level)
+    found = found[found >= after]
+    if found.size == 0:
+        raise ArcError(f"{what} never crosses {level:.4g} V")
+    return float(found[-1])
+
+
+def settle_time(time, voltage, rail: float, vdd: float) -> float:
+    """The time after which the voltage stays within 1% of its rail; the last sample must be there."""
+    outside = np.nonzero(np.abs(np.asarray(voltage) - rail) > RAIL_FRACTION * vdd)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == len(time) - 1:
+        return float("inf")
+    return float(time[outside[-1] + 1])
+
+
+def evaluate(bench: Bench, point: Point, name: str, vectors: dict) -> Timing:
+    cell = bench.cell
+    what = point.describe(cell.name)
+    time = np.asarray(vectors["time"], dtype=float)
+    if time.size < 3:
+        raise ArcError(f"{what}: the run holds {time.size} points")
+    vdd = bench.vdd
+    ramp_end = RAMP_START_S + bench.ramp_s(point.edge, point.slew_ns)
+    before, after = levels(cell, point)
+    edge_out = output_edge(cell, point)
+
+    # every output must end at its rail and stay there
+    settled = 0.0
+    for output in cell.outputs:
+        voltage = vectors[f"v({name}_{output})".lower()]
+        start_index = int(np.searchsorted(time, RAMP_START_S))
+        if abs(float(voltage[start_index]) - before[output] * vdd) > RAIL_FRACTION * vdd:
+            raise ArcError(f"{what}: {output} starts at {float(voltage[start_index]):.4f} V, not at its rail "
+                           f"({before[output]})")
+        moment = settle_time(time, voltage, after[output] * vdd, vdd)
+        if moment == float("inf"):
+            raise NotSettled(f"{what}: {output} ends at {float(voltage[-1]):.4f} V, not within 1% of "
+                             f"{after[output] * vdd:g} V, {1e9 * (time[-1] - ramp_end):.3f} ns after the ramp")
+        settled = max(settled, moment - ramp_end)
+
+    # threshold crossings
+    pin_voltage = vectors[f"v({name}_{point.pin})".lower()]
+    out_voltage = vectors[f"v({name}_{point.output})".lower()]
+    t_in = last_crossing(time, pin_voltage, bench.input_threshold(point.edge) * vdd, 0.0, f"{what}: input")
+    t_out = last_crossing(time, out_voltage, bench.output_threshold(edge_out) * vdd, RAMP_START_S,
+                          f"{what}: output")
+    lower, upper = bench.slew_levels(edge_out)
+    t_lower = last_crossing(time, out_voltage, lower * vdd, RAMP_START_S, f"{what}: output")
+    t_upper = last_crossing(time, out_voltage, upper * vdd, RAMP_START_S, f"{what}: output")
+    transition = (t_upper - t_lower) if edge_out == "rise" else (t_lower - t_upper)
+    if transition <= 0:
+        raise ArcError(f"{what}: the output's slew thresholds are crossed out of order")
+    return Timing(
+        delay_ns=(t_out - t_in) * 1e9,
+        transition_ns=transition / bench.slew_derate * 1e9,
+        output_edge=edge_out,
+        settle_s=settled,
+        window_s=float(time[-1]),
+    )
+
+
+# decks and windows
+
+def estimated_points(bench: Bench, points: list[Point], settle_s: float) -> int:
+    slew = points[0].slew_ns
+    return int(1.2 * stop_s(bench, points, settle_s) / step_s(bench, slew)) + 100
+
+
+def plan_decks(bench: Bench, points: list[Point], settle: dict) -> list[tuple[list[Point], float]]:
+    """Group by input slew, then by window (each point's settle estimate rounded up to a power of
+    two), and fill each deck up to 32 instances or the raw-file budget. A heavy load would otherwise
+    hold every light one in the same deck to its long window at the fast ramp's step."""
+    groups: dict[tuple, list[Point]] = {}
+    for point in points:
+        window = SETTLE_FLOOR_S * 2 ** max(0, int(np.ceil(np.log2(max(settle[point], SETTLE_FLOOR_S) / SETTLE_FLOOR_S))))
+        groups.setdefault((point.slew_ns, window), []).append(point)
+    decks = []
+    for (slew, window), members in sorted(groups.items()):
+        vectors_each = 1 + len(bench.cell.outputs)
+        length = estimated_points(bench, members[:1], window)
+        current = []
+        for point in members:
+            full = (len(current) >= runner.MAX_INSTANCES
+                    or (1 + vectors_each * (len(current) + 1)) * length * 8 > RAW_BUDGET_BYTES)
+            if current and full:
+                decks.append((current, window))
+                current = []
+            current.append(point)
+        if current:
+            decks.append((current, window))
+    return decks
+
+
+def first_settle(point: Point) -> float:
+    return FIRST_SETTLE_S + FIRST_SETTLE_S_PER_PF * point.load_pf
+
+
+def run_points(bench: Bench, points: list[Point], cache: Path, workers, tally: dict,
+               settle: dict | None = None) -> dict[Point, Timing]:
+    """Run every point; a point that has not settled runs again with its window doubled, at most
+    five times, and then fails. Any other failure stops the arc with the point's description."""
+    settle = dict(settle or {})
+    for point in points:
+        settle.setdefault(point, first_settle(point))
+    found: dict[Point, Timing] = {}
+    waiting = list(dict.fromkeys(points))
+    for attempt in range(WINDOW_DOUBLINGS + 1):
+        groups = plan_decks(bench, waiting, settle)
+        jobs = [
+            build_job(bench, group, window, f"{kit.short_name(bench.cell.name)} {bench.column} "
+                      f"{group[0].slew_ns:g} ns window {window * 1e9:.3g} ns deck {index}")
+            for index, (group, window) in enumerate(groups)
+        ]
+        results = runner.run_all(jobs, cache, workers)
+        unsettled = []
+        for (group, window), result in zip(groups, results):
+            tally["decks"] = tally.get("decks", 0) + 1
+            tally["ngspice_runs"] = tally.get("ngspice_runs", 0) + (0 if result.cached else 1)
+            tally["instances"] = tally.get("instances", 0) + len(group)
+            tally["instance_steps"] = tally.get("instance_steps", 0) + len(group) * len(result.vectors["time"])
+            tally["largest_raw_bytes"] = max(tally.get("largest_raw_bytes", 0), result.raw_bytes)
+            for index, point in enumerate(group):
+                try:
+                    found[point] = evaluate(bench, point, instance_name(index), result.vectors)
+                except NotSettled as error:
+                    unsettled.append((point, error, window))
+        if not unsettled:
+            break
+        if attempt == WINDOW_DOUBLINGS:
+            raise NotSettled(f"{unsettled[0][1]} (still after {WINDOW_DOUBLINGS} doublings of the window)")
+        tally["rerun_longer"] = tally.get("rerun_longer", 0) + len(unsettled)
+        waiting = [point for point, _, _ in unsettled]
+        for point, _, window in unsettled:
+            settle[point] = 2 * window
+    return {point: found[point] for point in points}
