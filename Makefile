@@ -49,19 +49,30 @@ $(MODELS): $(MODEL_NETLISTS) $(KIT_MODELS) pincouple/spice/models.py | $(STAMP)
 
 models: $(MODELS)
 
-# measurements, cell groups and merged libraries
+# run list of the arcs, printed before any arc deck runs
+build/arcs/plan.txt: $(MODEL_NETLISTS) $(MODELS) $(SOURCES) | $(STAMP)
+	mkdir -p build/arcs
+	$(PY) -m pincouple arcplan $(call full,$(CELLS)) --columns $(COLUMNS) --corner $(CORNER) --models $(MODELS) > $@.part
+	mv $@.part $@
+	cat $@
+
+# measurements, arcs, cell groups and merged libraries
 define column_rules
 build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCES) | $(STAMP)
 	$(PY) -m pincouple measure $$* --column $(1) --corner $(CORNER) --models $(MODELS) --out $$@
 
-build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json $(SOURCES)
-	$(PY) -m pincouple cellgroup $$< --out $$@
+build/arcs/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCES) | $(STAMP) build/arcs/plan.txt
+	$(PY) -m pincouple arcs $$* --column $(1) --corner $(CORNER) --models $(MODELS) --out $$@
+
+build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json build/arcs/$(1)/$(CORNER)/%.json $(SOURCES)
+	$(PY) -m pincouple cellgroup $$< --arcs build/arcs/$(1)/$(CORNER)/$$*.json --out $$@
 
 build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS)))
 	$(PY) -m pincouple kitproof $$^ --column $(1) --out $$@
 
 build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json
-	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json --column $(1) --corner $(CORNER) --out $$@
+	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json \
+		--arcs $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --column $(1) --corner $(CORNER) --out $$@
 endef
 $(foreach column,$(COLUMNS),$(eval $(call column_rules,$(column))))
 

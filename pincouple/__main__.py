@@ -16,6 +16,7 @@ STEPS = {
     "kitproof": ("pincouple.pincap.kitproof", "main"),
     "pending": ("pincouple.pending", "main"),
     "arcs": ("pincouple.timing.characterise", "main"),
+    "arcplan": ("pincouple.timing.plan", "main"),
 }
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -35,7 +36,61 @@ def pin_group(pin: str, values: dict, indent: str) -> list[str]:
     ]
 
 
-def cell_group(measurement: dict, cap_unit_farads: float) -> str:
+TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TEMPLATE = re.compile(r'\("(pincouple_delay_(\d+)x(\d+))"\)')
+
+
+def template_name(index_1, index_2) -> str:
+    return f"pincouple_delay_{len(index_1)}x{len(index_2)}"
+
+
+def numbers(values) -> str:
+    return ", ".join(number(value) for value in values)
+
+
+def table_lines(name: str, arc: dict, indent: str) -> list[str]:
+    inner = indent + INDENT
+    rows = arc["tables"][name]
+    if len(rows) != len(arc["index_1"]) or any(len(row) != len(arc["index_2"]) for row in rows):
+        raise ValueError(f"{name} of {arc['related_pin']} to {arc['output']} does not fit its axes")
+    lines = [
+        f'{indent}{name} ("{template_name(arc["index_1"], arc["index_2"])}") {{',
+        f'{inner}index_1 ("{numbers(arc["index_1"])}");',
+        f'{inner}index_2 ("{numbers(arc["index_2"])}");',
+    ]
+    continued = ", \\\n" + inner + INDENT
+    quoted = ['"' + numbers(row) + '"' for row in rows]
+    lines.append(f"{inner}values ({continued.join(quoted)});")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def timing_lines(arc: dict, indent: str) -> list[str]:
+    inner = indent + INDENT
+    lines = [
+        f"{indent}timing () {{",
+        f'{inner}related_pin : "{arc["related_pin"]}";',
+        f'{inner}timing_sense : "{arc["timing_sense"]}";',
+        f'{inner}timing_type : "{arc["timing_type"]}";',
+    ]
+    for name in TABLE_ORDER:
+        lines += table_lines(name, arc, inner)
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def arcs_missing(arcs: dict) -> list[str]:
+    """Arcs whose check between points failed, each with its worst error."""
+    missing = []
+    for arc in arcs["arcs"]:
+        if not arc["passes"]:
+            worst = arc["between_points_worst"]
+            missing.append(f"{arc['related_pin']} to {arc['output']} {worst['table']} {worst['error_ps']:+.2f} ps "
+                           f"({worst['error_pct']:+.2f}%) at {worst['slew']:.4g} ns, {worst['load']:.4g} pF")
+    return missing
+
+
+def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = None) -> str:
     cell = cells.cell(measurement["cell"])
     width, height = kit.lef_size(cell.name)
     summary = summarize(measurement)
@@ -62,15 +117,26 @@ def cell_group(measurement: dict, cap_unit_farads: float) -> str:
         }
         values["capacitance"] = (values["rise"] + values["fall"]) / 2
         lines += pin_group(pin, values, inner)
+    if arcs is not None and (arcs["cell"], arcs["column"]) != (measurement["cell"], measurement["column"]):
+        raise ValueError(f"arcs of {arcs['cell']} ({arcs['column']}) given with the measurement of "
+                         f"{measurement['cell']} ({measurement['column']})")
     for output in cell.outputs:
+        owned = [arc for arc in (arcs or {}).get("arcs", []) if arc["output"] == output]
         lines += [
             f'{inner}pin ("{output}") {{',
             f'{inner}{INDENT}direction : "output";',
             f'{inner}{INDENT}function : "{cell.functions[output]}";',
+        ]
+        if owned:
+            # STA flags a load past the grid instead of extrapolating
+            lines.append(f"{inner}{INDENT}max_capacitance : {number(max(arc['index_2'][-1] for arc in owned))};")
+        lines += [
             f'{inner}{INDENT}related_ground_pin : "VGND";',
             f'{inner}{INDENT}related_power_pin : "VPWR";',
-            f"{inner}}}",
         ]
+        for arc in owned:
+            lines += timing_lines(arc, inner + INDENT)
+        lines.append(f"{inner}}}")
     lines.append(f"{indent}}}")
     return "\n".join(lines) + "\n"
 
@@ -116,18 +182,32 @@ def library_name(column: str, corner: str) -> str:
     return f"pincouple_{column}__{CORNERS[corner]['liberty']}"
 
 
+def template_lines(groups_text: str) -> list[str]:
+    """One table template for every table size the cell groups use; the tables carry their own axes."""
+    lines = []
+    for name, rows, columns in sorted(set(TEMPLATE.findall(groups_text)), key=lambda found: (int(found[1]), int(found[2]))):
+        lines += [
+            f'{INDENT}lu_table_template ("{name}") {{',
+            f'{INDENT}{INDENT}variable_1 : "input_net_transition";',
+            f'{INDENT}{INDENT}variable_2 : "total_output_net_capacitance";',
+            f'{INDENT}{INDENT}index_1 ("{", ".join(str(index + 1) for index in range(int(rows)))}");',
+            f'{INDENT}{INDENT}index_2 ("{", ".join(str(index + 1) for index in range(int(columns)))}");',
+            f"{INDENT}}}",
+        ]
+    return lines
+
+
 def merge(column: str, corner: str, groups: list[Path], written: list[str]) -> str:
-    """Only the cells that the kit proof lets through are merged; the others stay on the pending list."""
+    """Only the cells that the kit proof and the arc checks let through are merged; the others stay
+    on the pending list."""
     header = kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
-    lines = header_lines(header, library_name(column, corner))
-    text = "\n".join(lines) + "\n"
     by_cell = {Path(path).stem: Path(path) for path in groups}
     unknown = set(written) - set(by_cell)
     if unknown:
         raise KeyError(f"no cell group for {', '.join(sorted(unknown))}")
-    for cell in sorted(written):
-        text += by_cell[cell].read_text()
-    return text + "}\n"
+    body = "".join(by_cell[cell].read_text() for cell in sorted(written))
+    lines = header_lines(header, library_name(column, corner)) + template_lines(body)
+    return "\n".join(lines) + "\n" + body + "}\n"
 
 
 def _write(path: Path, text: str) -> None:
@@ -140,12 +220,14 @@ def _write(path: Path, text: str) -> None:
 def main_cellgroup(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple cellgroup")
     parser.add_argument("measurement", type=Path)
+    parser.add_argument("--arcs", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
         measurement = json.loads(options.measurement.read_text())
+        arcs = json.loads(options.arcs.read_text())
         header = kit.read_header(kit.shipped_liberty(CORNERS[measurement["corner"]]["liberty"]))
-        text = cell_group(measurement, header.cap_unit_farads)
+        text = cell_group(measurement, header.cap_unit_farads, arcs)
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"cellgroup: {options.measurement}: {error}", file=sys.stderr)
         return 1
@@ -159,13 +241,24 @@ def main_merge(argv) -> int:
     parser.add_argument("--column", required=True)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--proof", type=Path, required=True)
+    parser.add_argument("--arcs", type=Path, nargs="+", required=True)
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
         proof = json.loads(options.proof.read_text())
         if proof["column"] != options.column:
             raise KeyError(f"{options.proof} is the proof of column {proof['column']}")
-        text = merge(options.column, options.corner, options.groups, proof["written"])
+        written = list(proof["written"])
+        for path in options.arcs:
+            arcs = json.loads(path.read_text())
+            if arcs["column"] != options.column:
+                raise KeyError(f"{path} holds arcs of column {arcs['column']}")
+            missing = arcs_missing(arcs)
+            if missing and arcs["cell"] in written:
+                written.remove(arcs["cell"])
+                print(f"merge: {arcs['cell']} ({options.column}) is left out, its arcs miss between points: "
+                      + "; ".join(missing))
+        text = merge(options.column, options.corner, options.groups, written)
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,3 @@
+* Model library without devices, for decks that hold only ideal elements.
+.lib tt
+.endl tt

@@ -1,6 +1,6 @@
 # pincouple
 
-pincouple gives EDA developers reference data on receiver pin capacitance in sky130_fd_sc_hd, and later on coupled-wire effects along timed paths. Every number comes from our own ngspice runs on two netlist columns of each cell: the layout re-extracted by Magic with parasitic R and C (extracted), and the kit's CDL converted to ngspice (plain). The results leave the project as Liberty files that OpenSTA and Yosys read.
+pincouple gives EDA developers reference data on receiver pin capacitance in sky130_fd_sc_hd, and later on coupled-wire effects along timed paths. Every number comes from our own ngspice runs on two netlist columns of each cell: the layout re-extracted by Magic with parasitic R and C (extracted), and the kit's CDL converted to ngspice (plain). The results leave the project as Liberty files that OpenSTA and Yosys read, with the pin capacitance and the delay and transition tables of every combinational arc.
 
 ## Set-up on a fresh machine
 
@@ -17,13 +17,22 @@ Both commands create the virtual environment `.venv` with the pinned packages of
 
 Each input pin is driven by an ideal ramp in every side state of the other inputs, with every output loaded by 5 fF (free) or clamped by a DC source at its level before the edge (held). The written rise or fall capacitance is the charge from the start of the ramp to the pin's 50% crossing, over the voltage change to it, taken at a slew of 0.15 ns in the side state that gives the greatest value. The charge over the whole swing is reported beside it. A run must settle (2 ns after the ramp at least, outputs within 1% of a rail, whole-swing charge moving less than 0.1% over the last fifth of the window), or it is run again with the window doubled, at most three times, and then fails. The range attributes hold the least and greatest value of the written state over slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns.
 
+Every deck loads a subset of the kit's device models (`make models`): the tt section's parameters, models_global, and only those subcircuits of models_fet.spice that the built netlists instantiate. tests/test_models.py runs one deck of each cell with the subset and with the kit's whole library and requires equal results. signoff keeps simulating with the whole library.
+
+## How a timing arc is made
+
+The arcs follow from each cell's function, one for every input that an output depends on, with the timing sense from the function. The input is a straight ramp whose 0 to 100% time is the table's slew over 0.6, the output carries the table's load, and the delay runs from the input's 50% crossing to the output's, the transition from 20% to 80%, as the kit's tt header gives them. The step is a fiftieth of the ramp and at most 5 ps. Every output must end within 1% of its rail, or the point runs again with its window doubled, at most five times, and then fails.
+
+Where several side states sensitise an arc, they are ranked at the four corners and the centre of the table, and the grid is run in every state that was slowest at one of those points, each point taking the largest delay with its own transition. The axes are the shipped table's for the same arc. The centre of every grid interval is then simulated and compared with the table's bilinear interpolation; where it misses 5% or 2 ps, the midpoint is added to the axis that bends more, at most four times. A cell whose arcs still miss is left out of its library and stands on signoff/pending with the worst error. `make lib` prints the run list of the arcs (decks, instances and predicted CPU seconds) before it starts, and reports/timing_tt.md gives the states, the added points and the kit medians.
+
 | Make target | Output |
 |---|---|
 | `make netlists` | build/netlists/{extracted,connectivity,plain}/CELL.spice |
-| `make lib` | build/lib/COLUMN/tt/pincouple_COLUMN__tt_025C_1v80.lib, with build/meas and build/proof |
+| `make models` | build/models/tt/sky130_subset.lib.spice, the device-model subset |
+| `make lib` | build/lib/COLUMN/tt/pincouple_COLUMN__tt_025C_1v80.lib, with build/meas, build/arcs and build/proof |
 | `make lvs` | build/lvs/CELL.txt, netgen and the R+C device comparison |
 | `make readback` | every written capacitance against the measurement it stands for |
-| `make report` | reports/pincap_tt.md |
+| `make report` | reports/pincap_tt.md and reports/timing_tt.md |
 | `make samples` | liberty/*.lib, the committed samples that signoff compares with the rebuild |
 
 The Python packages are NumPy, SciPy, SymPy, matplotlib and pytest. The table of the design reviews, with the test that covers each case, is doc/design_review.rst.
