@@ -67,6 +67,9 @@ build/arcs/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCE
 build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json build/arcs/$(1)/$(CORNER)/%.json $(SOURCES)
 	$(PY) -m pincouple cellgroup $$< --arcs build/arcs/$(1)/$(CORNER)/$$*.json --out $$@
 
+build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS)))
+	$(PY) -m pincouple timingproof $$^ --column $(1) --out $$@
+
 build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS)))
 	$(PY) -m pincouple kitproof $$^ --column $(1) --out $$@
 
@@ -79,14 +82,24 @@ $(foreach column,$(COLUMNS),$(eval $(call column_rules,$(column))))
 LIBS := $(foreach column,$(COLUMNS),build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib)
 MEASUREMENTS := $(foreach column,$(COLUMNS),$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))))
 
-lib: $(LIBS)
+ARCS := $(foreach column,$(COLUMNS),$(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))))
+TIMING_PROOFS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/timing.json)
+
+lib: $(LIBS) $(TIMING_PROOFS)
 
 # committed samples and reports
 samples: $(LIBS)
 	mkdir -p liberty
 	cp $(LIBS) liberty/
 
-report: reports/pincap_$(CORNER).md
+report: reports/pincap_$(CORNER).md reports/timing_$(CORNER).md
+SIGNOFF_REPORTS := $(foreach column,$(COLUMNS),build/signoff/pincouple-$(column)/report.json)
+reports/timing_$(CORNER).md: $(ARCS) $(TIMING_PROOFS) $(SIGNOFF_REPORTS) $(SOURCES)
+	$(PY) -m pincouple timingreport $(ARCS) $(addprefix --proof ,$(TIMING_PROOFS)) $(addprefix --signoff ,$(SIGNOFF_REPORTS)) --out $@
+
+$(SIGNOFF_REPORTS):
+	@echo "$@ is missing: make signoff writes it" >&2; false
+
 PROOFS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/kit.json)
 reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(SOURCES)
 	$(PY) -m pincouple report $(MEASUREMENTS) $(addprefix --proof ,$(PROOFS)) --out $@

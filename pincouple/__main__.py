@@ -17,6 +17,8 @@ STEPS = {
     "pending": ("pincouple.pending", "main"),
     "arcs": ("pincouple.timing.characterise", "main"),
     "arcplan": ("pincouple.timing.plan", "main"),
+    "timingproof": ("pincouple.timing.kitproof", "main"),
+    "timingreport": ("pincouple.timing.report", "main"),
 }
 
 

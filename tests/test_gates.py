@@ -1,8 +1,10 @@
+import itertools
 import json
 import re
 import shutil
 import statistics
 import subprocess
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,7 @@ import pytest
 from pincouple import cells, kit
 from pincouple.liberty.readback import library_pins
 from pincouple.pending import read_pending
+from pincouple.timing.kittables import kit_timing
 from pincouple.pincap.kitproof import limit_pct
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,3 +110,145 @@ def test_yosys_maps_a_small_design(tmp_path):
         assert YOSYS_ROW in rows, f"ABC refused {refused} and {YOSYS_ROW} is not on the pending list"
     else:
         assert YOSYS_ROW not in rows, f"every library maps, so {YOSYS_ROW} must leave the pending list"
+
+
+# delay and transition tables against the kit, read from the written library
+
+TIMING_CASES = ROOT / "tests" / "cases" / "timing_report"
+DELAY_TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
+TIME_TO_NS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
+LOAD_TO_PF = {"ff": 1e-3, "pf": 1.0}
+
+
+def axis_points(text: str, scale: float, where: str) -> list[tuple[float, float]]:
+    """(value, half of the last printed digit) of every axis entry, both scaled to ns or pF."""
+    points = []
+    for item in text.split(","):
+        try:
+            decimal = Decimal(item.strip())
+        except ArithmeticError:
+            raise AssertionError(f"{where}: {item.strip()!r} is not a number") from None
+        points.append((float(decimal) * scale, 0.5 * 10.0 ** decimal.as_tuple().exponent * scale))
+    return points
+
+
+def liberty_timing(path) -> dict:
+    """cell -> (related_pin, pin, timing_type) -> table -> (index_1, index_2, values), in ns and pF."""
+    library = kit.read_liberty(path)
+    match = re.fullmatch(r"\s*1\s*(ps|ns|us)\s*", library.attributes.get("time_unit", ("",))[0])
+    assert match, f"{path}: time_unit is missing or not 1ps, 1ns or 1us"
+    time_scale = TIME_TO_NS[match.group(1)]
+    units = [args for name, args, _ in library.complex if name == "capacitive_load_unit"]
+    assert len(units) == 1 and len(units[0]) == 2 and units[0][1].lower() in LOAD_TO_PF, (
+        f"{path}: capacitive_load_unit is missing or garbled")
+    load_scale = float(units[0][0]) * LOAD_TO_PF[units[0][1].lower()]
+
+    found = {}
+    for cell in (group for group in library.groups if group.name == "cell"):
+        arcs = found.setdefault(cell.args[0], {})
+        for pin in (group for group in cell.groups if group.name == "pin"):
+            for timing in (group for group in pin.groups if group.name == "timing"):
+                related = timing.attributes.get("related_pin", ("",))[0].split()
+                timing_type = timing.attributes.get("timing_type", ("combinational",))[0]
+                assert related, f"{path}:{timing.line}: timing group without related_pin"
+                for table in (group for group in timing.groups if group.name in DELAY_TABLES):
+                    where = f"{path}:{table.line} {table.name}"
+                    complex_of = {name: args for name, args, _ in table.complex}
+                    assert {"index_1", "index_2", "values"} <= set(complex_of), f"{where}: index or values missing"
+                    index_1 = axis_points(complex_of["index_1"][0], time_scale, where)
+                    index_2 = axis_points(complex_of["index_2"][0], load_scale, where)
+                    values = [[value * time_scale for value, _ in axis_points(row, 1.0, where)]
+                              for row in complex_of["values"]]
+                    assert [len(row) for row in values] == [len(index_2)] * len(index_1), f"{where}: values do not fit the axes"
+                    for name, related_pin in itertools.product(pin.args, related):
+                        tables = arcs.setdefault((related_pin, name, timing_type), {})
+                        assert table.name not in tables, f"{where}: given twice for {related_pin} to {name}"
+                        tables[table.name] = (index_1, index_2, values)
+    return found
+
+
+def on_axis(points, value, where) -> int:
+    # The writer prints axes to a fixed number of decimals, so a kit point
+    # is matched within half of our last printed digit.
+    matches = [index for index, (point, half) in enumerate(points) if abs(point - value) <= half * (1 + 1e-9) + 1e-15]
+    assert len(matches) == 1, f"{where}: the kit's point {value:g} is on our axis {len(matches)} times, not once"
+    return matches[0]
+
+
+def kit_table_errors(cell, arcs, groups, time_scale=1.0, load_scale=1.0) -> list[tuple[str, float]]:
+    """(delay or transition, (ours - kit) / kit) at every point of the kit's combinational tables of the cell."""
+    shipped = {}
+    for group in groups:
+        if group.timing_type == "combinational":
+            shipped.setdefault((group.related_pin, group.pin, group.timing_type), []).append(group)
+    assert set(arcs) == set(shipped), f"{cell}: our arcs {sorted(arcs)}, the kit's {sorted(shipped)}"
+
+    errors = []
+    for key, kit_groups in shipped.items():
+        assert len(kit_groups) == 1, (f"{cell} {key[0]} to {key[1]}: the kit writes this arc as {len(kit_groups)} "
+                                      "timing groups, and the comparison of a split non-unate arc is not built")
+        for name, kind in DELAY_TABLES.items():
+            assert name in arcs[key] and name in kit_groups[0].tables, f"{cell} {key[0]} to {key[1]}: {name} is missing"
+            index_1, index_2, values = arcs[key][name]
+            table = kit_groups[0].tables[name]
+            for kit_i, slew in enumerate(table.index_1):
+                i = on_axis(index_1, slew * time_scale, f"{cell} {key[0]} to {key[1]} {name} index_1")
+                for kit_j, load in enumerate(table.index_2):
+                    j = on_axis(index_2, load * load_scale, f"{cell} {key[0]} to {key[1]} {name} index_2")
+                    theirs = table.values[kit_i][kit_j] * time_scale
+                    assert theirs > 0, f"{cell} {key[0]} to {key[1]} {name}: the kit gives {theirs:g} ns"
+                    errors.append((kind, (values[i][j] - theirs) / theirs))
+    return errors
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_kit_median_of_the_written_delay_tables(column):
+    path = library(column)
+    written = liberty_timing(path)
+    header = kit.read_header(kit.shipped_liberty(CORNER_NAME))
+    time_scale, load_scale = header.time_unit_seconds / 1e-9, header.cap_unit_farads / 1e-12
+    errors = []
+    for cell, arcs in written.items():
+        errors += kit_table_errors(cell, arcs, kit_timing(cell, CORNER_NAME), time_scale, load_scale)
+    assert errors, f"{path} holds no delay or transition table"
+    median = statistics.median(abs(error) * 100 for _, error in errors)
+    assert median <= limit_pct(column) + 1e-9, (
+        f"{column} median error of delays and transitions {median:.1f}% misses {limit_pct(column)}%")
+
+
+def case_errors(name, cell):
+    groups = kit_timing(cell, path=TIMING_CASES / "kit.lib")
+    return kit_table_errors(cell, liberty_timing(TIMING_CASES / name)[f"sky130_fd_sc_hd__{cell}"], groups)
+
+
+@pytest.mark.parametrize("name", ["ours.lib", "ours_ps.lib"])
+def test_delay_table_gate_on_a_small_library(name):
+    errors = case_errors(name, "case_a21oi")
+    assert len(errors) == 16
+    assert statistics.median(abs(error) for kind, error in errors if kind == "delay") == pytest.approx(0.10)
+    assert statistics.median(abs(error) for kind, error in errors if kind == "transition") == pytest.approx(0.04)
+    assert statistics.median(abs(error) for _, error in errors) == pytest.approx(0.055)
+    assert max(error for _, error in errors) == pytest.approx(0.5)
+
+
+def test_delay_table_gate_matches_a_point_within_print_resolution():
+    # the kit's load 0.00187299 pF is written as 0.0018730
+    errors = case_errors("ours.lib", "case_fine")
+    assert [error for _, error in errors] == pytest.approx([0.1] * 16)
+
+
+def test_delay_table_gate_fails_on_a_kit_point_off_our_axis():
+    with pytest.raises(AssertionError, match=r"case_a21oi B1 to Y cell_rise index_1: the kit's point 0.4 is on our axis 0 times"):
+        case_errors("ours_missing_point.lib", "case_a21oi")
+
+
+def test_delay_table_gate_fails_on_a_split_kit_arc():
+    arcs = {("A", "X", "combinational"): {}}
+    with pytest.raises(AssertionError, match="writes this arc as 2 timing groups"):
+        kit_table_errors("case_xor2", arcs, kit_timing("case_xor2", path=TIMING_CASES / "kit.lib"))
+
+
+def test_delay_table_gate_fails_on_a_missing_arc():
+    with pytest.raises(AssertionError, match="our arcs .*, the kit's"):
+        kit_table_errors("case_nand2", {("A", "Y", "combinational"): {}},
+                         kit_timing("case_nand2", path=TIMING_CASES / "kit.lib"))

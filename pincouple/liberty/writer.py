@@ -36,6 +36,8 @@ def pin_group(pin: str, values: dict, indent: str) -> list[str]:
     ]
 
 
+# the kit's axes carry up to ten decimals, and ours must hold them exactly
+AXIS_DECIMALS = 10
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TEMPLATE = re.compile(r'\("(pincouple_delay_(\d+)x(\d+))"\)')
 
@@ -44,8 +46,8 @@ def template_name(index_1, index_2) -> str:
     return f"pincouple_delay_{len(index_1)}x{len(index_2)}"
 
 
-def numbers(values) -> str:
-    return ", ".join(number(value) for value in values)
+def numbers(values, decimals: int = 7) -> str:
+    return ", ".join(f"{value:.{decimals}f}" for value in values)
 
 
 def table_lines(name: str, arc: dict, indent: str) -> list[str]:
@@ -55,8 +57,8 @@ def table_lines(name: str, arc: dict, indent: str) -> list[str]:
         raise ValueError(f"{name} of {arc['related_pin']} to {arc['output']} does not fit its axes")
     lines = [
         f'{indent}{name} ("{template_name(arc["index_1"], arc["index_2"])}") {{',
-        f'{inner}index_1 ("{numbers(arc["index_1"])}");',
-        f'{inner}index_2 ("{numbers(arc["index_2"])}");',
+        f'{inner}index_1 ("{numbers(arc["index_1"], AXIS_DECIMALS)}");',
+        f'{inner}index_2 ("{numbers(arc["index_2"], AXIS_DECIMALS)}");',
     ]
     continued = ", \\\n" + inner + INDENT
     quoted = ['"' + numbers(row) + '"' for row in rows]

@@ -1,0 +1,231 @@
+"""Kit proof of the delay and transition tables: our values against the shipped tt tables, per column."""
+
+import argparse
+import json
+import math
+import statistics
+import sys
+from pathlib import Path
+
+from pincouple import kit
+from pincouple.pincap.kitproof import LIMITS_FILE, ProofError, limit_pct
+from pincouple.timing.bench import CORNERS
+from pincouple.timing.kittables import kit_timing
+
+KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
+WORST_POINTS = 5
+
+# A hand value set exactly at the limit (ours 1.1 against 1.0 for 10%) comes
+# out a few ulp above it in floating point, so medians are compared with this slack.
+LIMIT_SLACK_PCT = 1e-9
+
+
+def within_limit(median_pct: float, limit: float) -> bool:
+    return median_pct <= limit + LIMIT_SLACK_PCT
+
+
+def read_results(paths) -> list[dict]:
+    results = []
+    for path in paths:
+        try:
+            result = json.loads(Path(path).read_text())
+        except OSError as error:
+            raise ProofError(f"cannot read {path}: {error.strerror or error}") from None
+        except ValueError as error:
+            raise ProofError(f"{path} is not JSON: {error}") from None
+        if not isinstance(result, dict):
+            raise ProofError(f"{path} holds no arcs result")
+        missing = [key for key in ("cell", "column", "corner", "time_unit", "load_unit", "arcs") if key not in result]
+        if missing:
+            raise ProofError(f"{path} lacks {', '.join(missing)}")
+        results.append(result)
+    return results
+
+
+def arc_name(arc: dict) -> str:
+    return f"{arc['related_pin']} to {arc['output']}"
+
+
+def position(axis: list, value: float, where: str) -> int:
+    """Index of exactly this axis value; our axes hold every kit point unchanged."""
+    for index, point in enumerate(axis):
+        if point == value:
+            return index
+    raise ProofError(f"{where}: the kit's point {value:g} is not on our axis")
+
+
+def kit_group(groups, cell: str, arc: dict):
+    where = f"{kit.short_name(cell)} {arc_name(arc)}"
+    if arc.get("timing_sense") == "non_unate":
+        raise ProofError(f"{where}: our arc is non_unate, and the comparison of non-unate arcs is not built")
+    found = [group for group in groups if group.pin == arc["output"] and group.related_pin == arc["related_pin"]
+             and group.timing_type == arc["timing_type"]]
+    if not found:
+        raise ProofError(f"{where}: the kit has no {arc['timing_type']} timing group for this arc")
+
+    # The kit writes a non-unate arc as one group per sense (fa_2 SUM), and
+    # which of its tables stands for ours is not settled yet.
+    if len(found) > 1:
+        senses = ", ".join(str(group.timing_sense) for group in found)
+        raise ProofError(f"{where}: the kit writes this arc as {len(found)} timing groups ({senses}), "
+                         "and the comparison of a split non-unate arc is not built")
+    return found[0]
+
+
+def arc_errors(cell: str, arc: dict, group) -> list[dict]:
+    where = f"{kit.short_name(cell)} {arc_name(arc)}"
+    index_1, index_2 = arc["index_1"], arc["index_2"]
+    rows = []
+    for table in KINDS:
+        if table not in arc["tables"]:
+            raise ProofError(f"{where}: our result has no {table} table")
+        if table not in group.tables:
+            raise ProofError(f"{where}: the kit has no {table} table (line {group.line})")
+        ours = arc["tables"][table]
+        if len(ours) != len(index_1) or any(len(row) != len(index_2) for row in ours):
+            raise ProofError(f"{where}: our {table} table does not fit its {len(index_1)}x{len(index_2)} axes")
+        shipped = group.tables[table]
+        if not shipped.index_1 or not shipped.index_2:
+            raise ProofError(f"{where}: the kit's {table} table (line {shipped.line}) is not two-dimensional")
+
+        for kit_i, slew in enumerate(shipped.index_1):
+            i = position(index_1, slew, f"{where} {table} index_1")
+            for kit_j, load in enumerate(shipped.index_2):
+                j = position(index_2, load, f"{where} {table} index_2")
+                theirs = shipped.values[kit_i][kit_j]
+                value = ours[i][j]
+                if theirs <= 0:
+                    raise ProofError(f"{where} {table} at {slew:g} ns, {load:g} pF: the kit gives {theirs:g} ns")
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ProofError(f"{where} {table} at {slew:g} ns, {load:g} pF: our value is {value!r}")
+                rows.append({
+                    "cell": cell, "related_pin": arc["related_pin"], "output": arc["output"], "table": table,
+                    "kind": KINDS[table], "slew_index": kit_i, "load_index": kit_j, "slew_ns": slew, "load_pf": load,
+                    "ours_ns": value, "kit_ns": theirs, "error": (value - theirs) / theirs,
+                })
+    return rows
+
+
+def cell_errors(result: dict, kit_path: Path) -> list[dict]:
+    cell = result["cell"]
+    groups = kit_timing(cell, path=kit_path)
+    if not result["arcs"]:
+        raise ProofError(f"{kit.short_name(cell)}: the result holds no arcs")
+
+    ours = {(arc["related_pin"], arc["output"], arc["timing_type"]) for arc in result["arcs"]}
+    if len(ours) != len(result["arcs"]):
+        raise ProofError(f"{kit.short_name(cell)}: an arc is given twice")
+    for group in groups:
+        if group.timing_type == "combinational" and (group.related_pin, group.pin, "combinational") not in ours:
+            raise ProofError(f"{kit.short_name(cell)}: the kit's arc {group.related_pin} to {group.pin} "
+                             "is missing from our result")
+
+    rows = []
+    for arc in result["arcs"]:
+        rows += arc_errors(cell, arc, kit_group(groups, cell, arc))
+    return rows
+
+
+def medians(rows: list[dict]) -> dict:
+    """Median absolute errors in percent over delays, transitions and both."""
+    figures = {}
+    for name, kinds in (("delay", {"delay"}), ("transition", {"transition"}), ("both", {"delay", "transition"})):
+        values = [abs(row["error"]) * 100 for row in rows if row["kind"] in kinds]
+        figures[f"{name}_median_pct"] = statistics.median(values) if values else None
+    figures["points"] = len(rows)
+    return figures
+
+
+def departures(rows: list[dict], key: str, axis: str) -> list[dict]:
+    """Median signed error in percent along one axis position of the kit's tables (slew rows or load columns)."""
+    found = []
+    for index in sorted({row[key] for row in rows}):
+        members = [row for row in rows if row[key] == index]
+        entry = {"index": index, "values": sorted({row[axis] for row in members})}
+        for kind in ("delay", "transition"):
+            signed = [row["error"] * 100 for row in members if row["kind"] == kind]
+            entry[f"{kind}_median_pct"] = statistics.median(signed) if signed else None
+        entry["both_median_pct"] = statistics.median(row["error"] * 100 for row in members)
+        entry["points"] = len(members)
+        found.append(entry)
+    return found
+
+
+def worst(rows: list[dict], count: int = WORST_POINTS) -> list[dict]:
+    """The largest absolute errors, largest first; a tie keeps file order."""
+    return sorted(rows, key=lambda row: -abs(row["error"]))[:count]
+
+
+def verdicts(rows: list[dict], limit: float) -> dict:
+    if not rows:
+        raise ProofError("no table value to compare with the kit")
+    cells = {}
+    for cell in dict.fromkeys(row["cell"] for row in rows):
+        figures = medians([row for row in rows if row["cell"] == cell])
+        cells[cell] = dict(figures, passes=within_limit(figures["both_median_pct"], limit))
+    column = medians(rows)
+    return {
+        "limit_pct": limit,
+        "cells": cells,
+        **column,
+        "passes": within_limit(column["both_median_pct"], limit),
+        "slew_rows": departures(rows, "slew_index", "slew_ns"),
+        "load_columns": departures(rows, "load_index", "load_pf"),
+        "worst": worst(rows),
+    }
+
+
+def proof(results: list[dict], column: str, kit_path: Path | None = None, limits_file: Path = LIMITS_FILE) -> dict:
+    columns = {result["column"] for result in results}
+    corners = {result["corner"] for result in results}
+    if not results or columns != {column} or len(corners) != 1:
+        raise ProofError(f"arc results of columns {sorted(columns)} and corners {sorted(corners)}, "
+                         f"expected {column} at one corner")
+    corner = corners.pop()
+    if corner not in CORNERS:
+        raise ProofError(f"unknown corner {corner}")
+    names = [result["cell"] for result in results]
+    if len(set(names)) != len(names):
+        raise ProofError(f"a cell is given twice: {sorted(names)}")
+
+    kit_path = Path(kit_path) if kit_path is not None else kit.shipped_liberty(CORNERS[corner]["liberty"])
+    header = kit.read_header(kit_path)
+    if header.time_unit_seconds != 1e-9 or header.cap_unit_farads != 1e-12:
+        raise ProofError(f"{kit_path}: tables are compared in ns and pF, the kit gives {header.time_unit} "
+                         f"and {header.capacitive_load_unit}")
+    for result in results:
+        if (result["time_unit"], result["load_unit"].lower()) != ("1ns", "pf"):
+            raise ProofError(f"{kit.short_name(result['cell'])}: our tables are in {result['time_unit']} and "
+                             f"{result['load_unit']}, the comparison needs 1ns and pf")
+
+    errors = []
+    for result in results:
+        errors += cell_errors(result, kit_path)
+    verdict = verdicts(errors, limit_pct(column, limits_file))
+    return {"generator": "python -m pincouple timingproof", "column": column, "corner": corner, **verdict,
+            "errors": errors}
+
+
+def main(argv) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pincouple timingproof")
+    parser.add_argument("results", type=Path, nargs="+")
+    parser.add_argument("--column", required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    options = parser.parse_args(argv)
+    try:
+        result = proof(read_results(options.results), options.column)
+    except (KeyError, TypeError, IndexError) as error:
+        print(f"timingproof: garbled arc result, {type(error).__name__} {error}", file=sys.stderr)
+        return 1
+    except (kit.KitError, ProofError) as error:
+        print(f"timingproof: {error}", file=sys.stderr)
+        return 1
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    options.out.write_text(json.dumps(result, indent=1) + "\n")
+    for cell, figures in result["cells"].items():
+        print(f"timingproof: {kit.short_name(cell)} {options.column} median error of delays "
+              f"{figures['delay_median_pct']:.1f}%, transitions {figures['transition_median_pct']:.1f}%, "
+              f"both {figures['both_median_pct']:.1f}%")
+    print(f"timingproof: {options.column} median error {result['both_median_pct']:.1f}% against "
+          f"{result['limit_pct']:g}%, {'passes' if result['passes'] else 'MISSES'}")
+    return 0

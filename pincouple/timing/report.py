@@ -1,0 +1,430 @@
+"""reports/timing_CORNER.md from the arc results, the timing kit proofs and signoff's reports of both columns."""
+
+import argparse
+import json
+import re
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from pincouple import kit
+from pincouple.timing.characterise import ERROR_PCT, ERROR_PS
+
+TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "Instances"),
+         ("instance_steps", "Instance-steps"), ("seconds", "Seconds"))
+AXES = (("index_1", "slew", "ns"), ("index_2", "load", "pF"))
+SIGNOFF_ROWS = 40
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def short(cell: str) -> str:
+    return kit.short_name(cell)
+
+
+def arc_text(arc: dict) -> str:
+    return f"{arc['related_pin']} to {arc['output']}"
+
+
+def state_of(candidate: str) -> str:
+    """'fall [A1=0 A2=1]' -> 'A1=0 A2=1'"""
+    match = re.fullmatch(r"\w+ \[(.*)\]", candidate)
+    state = match.group(1) if match else candidate
+    return "no side input" if state == "none" else state
+
+
+def percent(value) -> str:
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return "none" if value is None else f"{round(value, 1) + 0.0:+.1f}%"
+
+
+def count_text(value) -> str:
+    return str(value) if isinstance(value, int) else f"{value:.1f}"
+
+
+def cell_text(value) -> str:
+    text = value if isinstance(value, str) else json.dumps(value)
+    return text.replace("|", "\\|").replace("\n", " ")
+
+
+# signoff's report.json
+
+def arcs_section(report):
+    """The arcs part of a signoff report, or None."""
+
+    # We had no report.json of signoff's at hand to follow, so the arcs part is
+    # taken from the top level, from checks, or as the items keyed NAME:arcs:ITEM.
+    if not isinstance(report, dict):
+        return None
+    if "arcs" in report:
+        return report["arcs"]
+    checks = report.get("checks")
+    if isinstance(checks, dict) and "arcs" in checks:
+        return checks["arcs"]
+
+    def is_arcs(item):
+        if not isinstance(item, dict):
+            return False
+        key = item.get("key")
+        return "arcs" in (item.get("check"), item.get("name")) or (
+            isinstance(key, str) and key.split(":")[1:2] == ["arcs"])
+
+    for value in report.values():
+        if isinstance(value, list):
+            items = [item for item in value if is_arcs(item)]
+            if items:
+                return items
+    return None
+
+
+def figures(section, prefix: str = "") -> list[tuple[str, str]]:
+    """Every scalar of the section as (dotted name, text), list items named by their own key where they carry one."""
+    if isinstance(section, dict):
+        found = []
+        for key, value in section.items():
+            found += figures(value, f"{prefix}.{key}" if prefix else str(key))
+        return found
+    if isinstance(section, list):
+        found = []
+        for number, item in enumerate(section, 1):
+            label = str(number)
+            if isinstance(item, dict):
+                named = next((key for key in ("key", "item", "name") if isinstance(item.get(key), str)), None)
+                if named:
+                    label = item[named]
+                    item = {key: value for key, value in item.items() if key != named}
+            found += figures(item, f"{prefix}.{label}" if prefix else label)
+        return found
+    return [(prefix or "arcs", cell_text(section))]
+
+
+def signoff_column(report, path: Path) -> str:
+    names = [report.get(key) for key in ("name", "design", "variant") if isinstance(report, dict)]
+    names.append(path.parent.name)
+    for name in names:
+        match = re.fullmatch(r"pincouple-(\w+)", str(name))
+        if match:
+            return match.group(1)
+    raise ReportError(f"signoff report {path} names no pincouple-COLUMN variant")
+
+
+def read_signoff(path: Path) -> tuple[str, list[tuple[str, str]]]:
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise ReportError(f"signoff report {path} cannot be read: {error.strerror or error}") from None
+    except ValueError as error:
+        raise ReportError(f"signoff report {path} is not JSON: {error}") from None
+    section = arcs_section(report)
+    if section is None:
+        raise ReportError(f"signoff report {path} has no arcs section")
+    found = figures(section)
+    if not found:
+        raise ReportError(f"the arcs section of signoff report {path} is empty")
+    return signoff_column(report, path), found
+
+
+# departure from the kit, in words
+
+def departure_words(column: str, proof: dict) -> str:
+    slews, loads = proof["slew_rows"], proof["load_columns"]
+    if not slews or not loads:
+        raise ReportError(f"the {column} kit proof has no slew rows or load columns")
+
+    def span(entries, kind):
+        first, last = percent(entries[0][f"{kind}_median_pct"]), percent(entries[-1][f"{kind}_median_pct"])
+        return f"stay at {first}" if first == last else f"move from {first} to {last}"
+
+    def load_text(entry):
+        low, high = min(entry["values"]), max(entry["values"])
+        return f"{low:g} pF" if low == high else f"{low:g} to {high:g} pF"
+
+    places = [(entry[f"{kind}_median_pct"], kind, f"the slew row of {entry['values'][0]:g} ns")
+              for entry in slews for kind in ("delay", "transition") if entry[f"{kind}_median_pct"] is not None]
+    places += [(entry[f"{kind}_median_pct"], kind, f"load column {entry['index'] + 1} ({load_text(entry)})")
+               for entry in loads for kind in ("delay", "transition") if entry[f"{kind}_median_pct"] is not None]
+    largest = max(places, key=lambda place: abs(place[0]))
+
+    return (
+        f"From the fastest input slew ({slews[0]['values'][0]:g} ns) to the slowest ({slews[-1]['values'][0]:g} ns) "
+        f"the {column} delays {span(slews, 'delay')} against the kit and the transitions {span(slews, 'transition')}. "
+        f"From the smallest load to the largest the delays {span(loads, 'delay')} and the transitions "
+        f"{span(loads, 'transition')}, and the largest departure is {percent(largest[0])} in the {largest[1]}s of "
+        f"{largest[2]}."
+    )
+
+
+# sections
+
+def threshold_words(results) -> dict:
+    found = {json.dumps(result["thresholds"], sort_keys=True) for result in results}
+    if len(found) != 1:
+        raise ReportError("the arc results were measured with different thresholds")
+    thresholds = results[0]["thresholds"]
+    words = {}
+    for name, key in (("input", "input_threshold_pct"), ("output", "output_threshold_pct"),
+                      ("lower", "slew_lower_threshold_pct"), ("upper", "slew_upper_threshold_pct")):
+        rise, fall = thresholds[f"{key}_rise"], thresholds[f"{key}_fall"]
+        words[name] = f"{rise:g}%" if rise == fall else f"{rise:g}% (rise) or {fall:g}% (fall)"
+    return words
+
+
+def kit_section(columns, proofs, results) -> list[str]:
+    out = [
+        "## Kit comparison",
+        "",
+        "The error is (ours - kit) / kit at every point of the shipped table, and the points we added are not "
+        "compared. A column passes when the median absolute error over delays and transitions together is at "
+        "most its limit.",
+        "",
+        "| Column | Limit | Delays | Transitions | Both | Points | Verdict |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for column in columns:
+        proof = proofs[column]
+        out.append(f"| {column} | {proof['limit_pct']:g}% | {proof['delay_median_pct']:.1f}% | "
+                   f"{proof['transition_median_pct']:.1f}% | {proof['both_median_pct']:.1f}% | {proof['points']} | "
+                   f"{'passes' if proof['passes'] else 'MISSES'} |")
+    out += ["", "| Cell | Column | Delays | Transitions | Both |", "|---|---|---|---|---|"]
+    for cell in sorted({result["cell"] for result in results}):
+        for column in columns:
+            figures_of = proofs[column]["cells"].get(cell)
+            if figures_of is None:
+                raise ReportError(f"the {column} kit proof does not hold {short(cell)}")
+            out.append(f"| {short(cell)} | {column} | {figures_of['delay_median_pct']:.1f}% | "
+                       f"{figures_of['transition_median_pct']:.1f}% | {figures_of['both_median_pct']:.1f}% |")
+    return out
+
+
+def departure_section(columns, proofs) -> list[str]:
+    out = ["## Where the tables depart from the kit", "",
+           "Each entry is the median signed error of one row (input slew) or one column (load) of the shipped "
+           "tables, over every arc of the column's cells.", ""]
+    for column in columns:
+        proof = proofs[column]
+        out += [f"### {column}", "", departure_words(column, proof), "",
+                "| Slew (ns) | Delays | Transitions |", "|---|---|---|"]
+        for entry in proof["slew_rows"]:
+            slews = ", ".join(f"{value:g}" for value in entry["values"])
+            out.append(f"| {slews} | {percent(entry['delay_median_pct'])} | {percent(entry['transition_median_pct'])} |")
+        out += ["", "| Load column | Loads (pF) | Delays | Transitions |", "|---|---|---|---|"]
+        for entry in proof["load_columns"]:
+            loads = ", ".join(f"{value:g}" for value in entry["values"])
+            out.append(f"| {entry['index'] + 1} | {loads} | {percent(entry['delay_median_pct'])} | "
+                       f"{percent(entry['transition_median_pct'])} |")
+        out.append("")
+    out += ["The largest errors of each column:", "",
+            "| Column | Cell | Arc | Table | Slew (ns) | Load (pF) | Kit (ps) | Ours (ps) | Error |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for column in columns:
+        for row in proofs[column]["worst"]:
+            out.append(f"| {column} | {short(row['cell'])} | {row['related_pin']} to {row['output']} | {row['table']} | "
+                       f"{row['slew_ns']:g} | {row['load_pf']:g} | {row['kit_ns'] * 1e3:.2f} | "
+                       f"{row['ours_ns'] * 1e3:.2f} | {100 * row['error']:+.1f}% |")
+    return out
+
+
+def state_section(keyed) -> list[str]:
+    out = ["## Side states", "",
+           "Every side state that lets the input move the output is ranked at the four corners and the centre of "
+           "the shipped grid. Each state that is slowest at one of those points is run over the whole grid, and "
+           "every point of the written table takes the slowest of them. An arc with one such state is not ranked. "
+           "The ranking tables give delays in ps with the slowest in bold.",
+           "",
+           "| Cell | Arc | Column | Output | Candidates | Chosen |",
+           "|---|---|---|---|---|---|"]
+    ranked = []
+    for (cell, column, name), arc in keyed.items():
+        for edge in ("rise", "fall"):
+            candidates = arc["candidates"][edge]
+            chosen = ", ".join(state_of(text) for text in arc["chosen"][edge])
+            out.append(f"| {short(cell)} | {name} | {column} | {edge} | {len(candidates)} | {chosen} |")
+        if any(arc["ranking"][edge] for edge in ("rise", "fall")):
+            ranked.append((cell, column, name, arc))
+
+    for cell, column, name, arc in ranked:
+        states = list(dict.fromkeys(state_of(text) for edge in ("rise", "fall") for row in arc["ranking"][edge]
+                                    for text in row["delays_ns"]))
+        out += ["", f"### {short(cell)} {name}, {column}", "",
+                "| Output | Slew (ns) | Load (pF) | " + " | ".join(states) + " |",
+                "|---|---|---|" + "---|" * len(states)]
+        for edge in ("rise", "fall"):
+            for row in arc["ranking"][edge]:
+                delays = {state_of(text): value for text, value in row["delays_ns"].items()}
+                slowest = state_of(row["slowest"])
+                entries = []
+                for state in states:
+                    if state not in delays:
+                        entries.append("")
+                        continue
+                    text = f"{delays[state] * 1e3:.2f}"
+                    entries.append(f"**{text}**" if state == slowest else text)
+                out.append(f"| {edge} | {row['slew']:g} | {row['load']:g} | " + " | ".join(entries) + " |")
+    return out
+
+
+def grid_section(keyed) -> list[str]:
+    out = ["## Grid", "",
+           f"Each table starts on the shipped axes. A point is added to an axis where the table, interpolated "
+           f"bilinearly, misses a simulation at the centre of a grid cell by more than {ERROR_PCT:g}% or "
+           f"{ERROR_PS:g} ps, whichever is larger. The axis that bends more across the failing interval is split.",
+           "",
+           "| Cell | Arc | Column | Shipped grid | Written grid | Added slews (ns) | Added loads (pF) |",
+           "|---|---|---|---|---|---|---|"]
+    for (cell, column, name), arc in keyed.items():
+        added = {axis: ", ".join(f"{entry['value']:.7g}" for entry in arc["added"][axis]) or "none"
+                 for axis, _, _ in AXES}
+        out.append(f"| {short(cell)} | {name} | {column} | {len(arc['kit_index_1'])}x{len(arc['kit_index_2'])} | "
+                   f"{len(arc['index_1'])}x{len(arc['index_2'])} | {added['index_1']} | {added['index_2']} |")
+
+    points = [(cell, column, name, axis, word, unit, entry) for (cell, column, name), arc in keyed.items()
+              for axis, word, unit in AXES for entry in arc["added"][axis]]
+    if not points:
+        return out + ["", "No point was added to any axis."]
+    out += ["", "| Cell | Arc | Column | Axis | Value | Round | Reason |", "|---|---|---|---|---|---|---|"]
+    for cell, column, name, axis, word, unit, entry in points:
+        out.append(f"| {short(cell)} | {name} | {column} | {word} | {entry['value']:.7g} {unit} | {entry['round']} | "
+                   f"{entry['reason']} |")
+    return out
+
+
+def check_section(keyed) -> list[str]:
+    out = ["## Check between points", "",
+           "The worst point is the one whose error is the largest share of its own bound.", "",
+           "| Cell | Arc | Column | Checks | Misses | Worst table | Slew (ns) | Load (pF) | State | Table (ps) | "
+           "ngspice (ps) | Error | Verdict |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (cell, column, name), arc in keyed.items():
+        worst = arc["between_points_worst"]
+        misses = sum(1 for entry in arc["between_points"] if not entry["passes"])
+        out.append(
+            f"| {short(cell)} | {name} | {column} | {len(arc['between_points'])} | {misses} | {worst['table']} | "
+            f"{worst['slew']:.6g} | {worst['load']:.6g} | {state_of(worst['state'])} | {worst['table_ns'] * 1e3:.2f} | "
+            f"{worst['ngspice_ns'] * 1e3:.2f} | {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%) | "
+            f"{'passes' if arc['passes'] else 'MISSES'} |")
+    return out
+
+
+def tally_section(results) -> list[str]:
+    out = ["## Run tally", "",
+           "| Cell | Column | " + " | ".join(title for _, title in TALLY) + " |",
+           "|---|---|" + "---|" * len(TALLY)]
+    totals = dict.fromkeys((key for key, _ in TALLY), 0)
+    for result in sorted(results, key=lambda result: (result["cell"], result["column"])):
+        values = []
+        for key, _ in TALLY:
+            value = result["tally"][key]
+            totals[key] += value
+            values.append(count_text(value))
+        out.append(f"| {short(result['cell'])} | {result['column']} | " + " | ".join(values) + " |")
+    out.append("| all | both | " + " | ".join(count_text(totals[key]) for key, _ in TALLY) + " |")
+    return out
+
+
+def signoff_section(columns, signoffs) -> list[str]:
+    out = ["## Signoff arcs figures", "",
+           "These are the figures of the arcs section of each column's signoff report, as signoff wrote them."]
+    for column in columns:
+        path, found = signoffs[column]
+        out += ["", f"### {column}", "", f"Read from {path}.", "", "| Figure | Value |", "|---|---|"]
+        out += [f"| {cell_text(name)} | {value} |" for name, value in found[:SIGNOFF_ROWS]]
+        if len(found) > SIGNOFF_ROWS:
+            out += ["", f"{len(found) - SIGNOFF_ROWS} more figures stand in {path}."]
+    return out
+
+
+def render(results: list[dict], proofs: dict, signoffs: dict) -> str:
+    """proofs are the timing kit proofs and signoffs the (path, figures) of signoff's report, each by column."""
+    if not results:
+        raise ReportError("no arc result to report")
+    corners = {result["corner"] for result in results}
+    if len(corners) != 1:
+        raise ReportError(f"arc results of several corners: {sorted(corners)}")
+    corner = corners.pop()
+    columns = sorted({result["column"] for result in results})
+    for name, given in (("timing kit proofs", proofs), ("signoff reports", signoffs)):
+        if sorted(given) != columns:
+            raise ReportError(f"{name} of columns {sorted(given)} for arc results of {columns}")
+    for column in columns:
+        if proofs[column].get("corner") != corner:
+            raise ReportError(f"the {column} kit proof is of corner {proofs[column].get('corner')}, not {corner}")
+
+    keyed = {}
+    for result in sorted(results, key=lambda result: (result["cell"], result["column"])):
+        for arc in result["arcs"]:
+            key = (result["cell"], result["column"], arc_text(arc))
+            if key in keyed:
+                raise ReportError(f"{short(key[0])} {key[2]} ({key[1]}) is given twice")
+            keyed[key] = arc
+
+    thresholds = threshold_words(results)
+    decks = sum(result["tally"]["decks"] for result in results)
+    runs = sum(result["tally"]["ngspice_runs"] for result in results)
+    seconds = sum(result["tally"]["seconds"] for result in results)
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    out = [
+        f"# Delay and transition tables at {corner}",
+        "",
+        f"Generated by `python -m pincouple timingreport` on {stamp} from the arc runs of {len(results)} cell and "
+        f"column pairs ({decks} decks, {runs} ngspice runs, {seconds:.1f} s), the timing kit proofs "
+        f"build/proof/COLUMN/{corner}/timing.json and signoff's report.json of each column. Do not edit.",
+        "",
+        "Every combinational arc has cell_rise, cell_fall, rise_transition and fall_transition tables. index_1 is "
+        "the input transition in ns and index_2 the total output load in pF, and the tables are written in ns. "
+        f"Delays run from the input's {thresholds['input']} crossing to the output's {thresholds['output']} "
+        f"crossing, and transitions between the {thresholds['lower']} and {thresholds['upper']} points of the "
+        "output, as the shipped header gives them. Times below are in ps where that reads more easily.",
+        "",
+    ]
+    out += kit_section(columns, proofs, results) + [""]
+    out += departure_section(columns, proofs) + [""]
+    out += state_section(keyed) + [""]
+    out += grid_section(keyed) + [""]
+    out += check_section(keyed) + [""]
+    out += tally_section(results) + [""]
+    out += signoff_section(columns, signoffs)
+    return "\n".join(out) + "\n"
+
+
+def read_json(path: Path, what: str):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ReportError(f"{what} {path} cannot be read: {error.strerror or error}") from None
+    except ValueError as error:
+        raise ReportError(f"{what} {path} is not JSON: {error}") from None
+
+
+def main(argv) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pincouple timingreport")
+    parser.add_argument("results", type=Path, nargs="+")
+    parser.add_argument("--proof", type=Path, action="append", required=True)
+    parser.add_argument("--signoff", type=Path, action="append", required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    options = parser.parse_args(argv)
+    try:
+        results = [read_json(path, "arc result") for path in options.results]
+        proofs, signoffs = {}, {}
+        for path in options.proof:
+            proof = read_json(path, "timing kit proof")
+            if proof.get("column") in proofs:
+                raise ReportError(f"two timing kit proofs of column {proof['column']}")
+            proofs[proof.get("column")] = proof
+        for path in options.signoff:
+            column, found = read_signoff(path)
+            if column in signoffs:
+                raise ReportError(f"two signoff reports of column {column}")
+            signoffs[column] = (path, found)
+        text = render(results, proofs, signoffs)
+    except (KeyError, TypeError, IndexError, AttributeError) as error:
+        print(f"timingreport: garbled input, {type(error).__name__} {error}", file=sys.stderr)
+        return 1
+    except (ReportError, kit.KitError) as error:
+        print(f"timingreport: {error}", file=sys.stderr)
+        return 1
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    options.out.write_text(text)
+    return 0

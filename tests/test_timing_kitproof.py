@@ -1,0 +1,192 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from pincouple.pincap.kitproof import ProofError
+from pincouple.timing.kitproof import main, proof, read_results, verdicts, worst
+
+CASES = Path(__file__).parent / "cases" / "timing_report"
+KIT = CASES / "kit.lib"
+
+
+def case_proof(*names, column="extracted"):
+    return proof(read_results([CASES / name for name in names]), column, kit_path=KIT)
+
+
+def rows(errors, kind="delay", cell="sky130_fd_sc_hd__case_a21oi"):
+    return [{"cell": cell, "kind": kind, "table": "cell_rise" if kind == "delay" else "rise_transition",
+             "slew_index": 0, "load_index": index, "slew_ns": 0.1, "load_pf": 0.01 * (index + 1), "error": error}
+            for index, error in enumerate(errors)]
+
+
+# hand values of tests/cases/timing_report
+
+def test_medians_of_the_extracted_case():
+    result = case_proof("a21oi_extracted.json")
+    assert result["points"] == 16
+    assert result["delay_median_pct"] == pytest.approx(10.0)
+    assert result["transition_median_pct"] == pytest.approx(4.0)
+    assert result["both_median_pct"] == pytest.approx(5.5)
+    assert result["limit_pct"] == 10.0 and result["passes"]
+    cell = result["cells"]["sky130_fd_sc_hd__case_a21oi"]
+    assert (cell["delay_median_pct"], cell["both_median_pct"]) == (pytest.approx(10.0), pytest.approx(5.5))
+
+
+def test_added_points_are_never_compared():
+    # every added point of the case holds 9.0 ns, which would be a 2000% error or more
+    result = case_proof("a21oi_extracted.json")
+    assert {(row["slew_ns"], row["load_pf"]) for row in result["errors"]} == {
+        (0.1, 0.01), (0.1, 0.04), (0.4, 0.01), (0.4, 0.04)}
+    assert max(abs(row["error"]) for row in result["errors"]) == pytest.approx(0.5)
+
+
+def test_each_error_is_ours_less_kit_over_kit():
+    errors = {(row["table"], row["slew_ns"], row["load_pf"]): row for row in case_proof("a21oi_extracted.json")["errors"]}
+    row = errors[("cell_fall", 0.1, 0.04)]
+    assert (row["ours_ns"], row["kit_ns"], row["kind"]) == (0.26, 0.2, "delay")
+    assert row["error"] == pytest.approx(0.3)
+    assert errors[("fall_transition", 0.4, 0.04)]["error"] == pytest.approx(0.5)
+    assert errors[("rise_transition", 0.4, 0.04)]["kind"] == "transition"
+
+
+def test_departures_of_the_extracted_case():
+    result = case_proof("a21oi_extracted.json")
+    slews = {row["values"][0]: row for row in result["slew_rows"]}
+    assert slews[0.1]["delay_median_pct"] == pytest.approx(0.0)
+    assert slews[0.1]["transition_median_pct"] == pytest.approx(3.0)
+    assert slews[0.4]["delay_median_pct"] == pytest.approx(2.5)
+    assert slews[0.4]["transition_median_pct"] == pytest.approx(2.0)
+    loads = {row["values"][0]: row for row in result["load_columns"]}
+    assert loads[0.01]["transition_median_pct"] == pytest.approx(3.0)
+    assert loads[0.04]["delay_median_pct"] == pytest.approx(7.5)
+    assert loads[0.04]["transition_median_pct"] == pytest.approx(0.0)
+    assert [row["points"] for row in result["load_columns"]] == [8, 8]
+
+
+def test_worst_points_of_the_extracted_case():
+    worst_rows = case_proof("a21oi_extracted.json")["worst"]
+    assert [(row["table"], row["slew_ns"], row["load_pf"]) for row in worst_rows[:4]] == [
+        ("fall_transition", 0.4, 0.04), ("cell_fall", 0.1, 0.04), ("cell_rise", 0.1, 0.04), ("cell_fall", 0.4, 0.04)]
+    assert len(worst_rows) == 5
+
+
+def test_plain_case_against_its_own_limit():
+    result = case_proof("a21oi_plain.json", column="plain")
+    assert result["limit_pct"] == 25.0
+    assert result["both_median_pct"] == pytest.approx(20.0)
+    assert all(row["delay_median_pct"] == pytest.approx(-20.0) for row in result["slew_rows"])
+    assert result["passes"]
+
+
+# worst and limits
+
+@pytest.mark.parametrize("errors", [[0.1, -0.3, 0.2], [0.2, -0.3, 0.1], [-0.3, 0.2, 0.1]])
+def test_worst_is_the_largest_magnitude_in_any_order(errors):
+    picked = worst(rows(errors), count=2)
+    assert [row["error"] for row in picked] == [-0.3, 0.2]
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.05), (0.05, 0.04)])
+def test_worst_of_two_unequal_values_in_either_order(first, second):
+    assert worst(rows([first, second]), count=1)[0]["error"] == 0.05
+
+
+def test_median_exactly_at_the_limit_passes():
+    result = verdicts(rows([0.25, -0.25, 0.1, 0.3]), 25.0)
+    assert result["both_median_pct"] == 25.0 and result["passes"]
+    assert not verdicts(rows([0.25, -0.25, 0.1, 0.3]), 24.9)["passes"]
+
+
+def test_limit_reached_through_float_rounding_passes():
+    # (1.1 - 1.0) / 1.0 is a few ulp above 0.1
+    error = (1.1 - 1.0) / 1.0
+    assert error * 100 > 10.0
+    assert verdicts(rows([error, error]), 10.0)["passes"]
+    assert not verdicts(rows([0.1001, 0.1001]), 10.0)["passes"]
+
+
+def test_cell_verdicts_stand_apart():
+    result = verdicts(rows([0.05, 0.05], cell="a") + rows([0.3, 0.3, 0.3], cell="b"), 10.0)
+    assert result["cells"]["a"]["passes"] and not result["cells"]["b"]["passes"]
+    assert result["both_median_pct"] == pytest.approx(30.0) and not result["passes"]
+
+
+def test_no_rows_fails():
+    with pytest.raises(ProofError, match="no table value"):
+        verdicts([], 10.0)
+
+
+# kit values and shapes that must fail
+
+@pytest.mark.parametrize("name, message", [
+    ("zero_kit.json", r"case_zero B1 to Y cell_fall at 0.1 ns, 0.04 pF: the kit gives 0 ns"),
+    ("negative_kit.json", r"case_negative B1 to Y fall_transition at 0.4 ns, 0.01 pF: the kit gives -0.01 ns"),
+])
+def test_kit_value_of_zero_or_less_fails(name, message):
+    with pytest.raises(ProofError, match=message):
+        case_proof(name)
+
+
+def test_kit_point_missing_from_our_axis_fails():
+    with pytest.raises(ProofError, match=r"case_a21oi B1 to Y cell_rise index_1: the kit's point 0.4 is not on our axis"):
+        case_proof("a21oi_missing_point.json")
+
+
+def test_split_non_unate_arc_of_the_kit_fails():
+    with pytest.raises(ProofError, match=r"case_xor2 A to X: the kit writes this arc as 2 timing groups "
+                                         r"\(positive_unate, negative_unate\)"):
+        case_proof("xor2_split.json")
+
+
+def test_kit_arc_missing_from_our_result_fails():
+    with pytest.raises(ProofError, match="case_nand2: the kit's arc B to Y is missing from our result"):
+        case_proof("nand2_one_arc.json")
+
+
+def test_table_that_does_not_fit_its_axes_fails():
+    with pytest.raises(ProofError, match="our cell_fall table does not fit its 3x3 axes"):
+        case_proof("a21oi_short_table.json")
+
+
+def test_wrong_column_fails():
+    with pytest.raises(ProofError, match=r"columns \['extracted'\] .* expected plain"):
+        case_proof("a21oi_extracted.json", column="plain")
+
+
+def test_cell_given_twice_fails():
+    with pytest.raises(ProofError, match="a cell is given twice"):
+        case_proof("a21oi_extracted.json", "a21oi_extracted.json")
+
+
+# input files
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.json", "cannot read .*absent.json"),
+    ("garbled.json", "garbled.json is not JSON"),
+    ("a21oi_no_arcs.json", "a21oi_no_arcs.json lacks arcs"),
+])
+def test_missing_or_garbled_input_fails(name, message):
+    with pytest.raises(ProofError, match=message):
+        read_results([CASES / name])
+
+
+@pytest.mark.parametrize("name", ["absent.json", "garbled.json", "a21oi_no_arcs.json"])
+def test_command_fails_on_bad_input(name, tmp_path, capsys):
+    out = tmp_path / "timing.json"
+    assert main([str(CASES / name), "--column", "extracted", "--out", str(out)]) == 1
+    assert capsys.readouterr().err.startswith("timingproof: ")
+    assert not out.exists()
+
+
+def test_command_fails_without_the_kit_cell(tmp_path, capsys):
+    # the command reads the shipped library, which has no case cells
+    out = tmp_path / "timing.json"
+    assert main([str(CASES / "a21oi_extracted.json"), "--column", "extracted", "--out", str(out)]) == 1
+    assert "case_a21oi is not in" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_proof_file_round_trips():
+    result = case_proof("a21oi_extracted.json")
+    assert json.loads(json.dumps(result)) == result
