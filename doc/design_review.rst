@@ -145,3 +145,56 @@ Each case was tried with the shortest run that shows it.
        not listed.
      - CI runs the same make lib as a full build. The sample list: not built yet
        (plan:R1:ci-sample).
+
+Review of the timing-arc plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The plan's ranking runs, grids and constraint searches came to about 5,200 instances per
+       column, and a one-at-a-time bisection of the flop's constraint tables to 210 to 295 CPU
+       minutes for one column.
+     - high
+     - Decks load a device-model subset made from the kit, so a deck costs its simulation. make
+       prints the run list of the arcs with decks, instances and predicted CPU seconds before it
+       starts (build/arcs/plan.txt). Constraint searches run side by side, up to 32 probes a deck.
+     - make lib prints the run list; each run's tally (decks, ngspice runs, instances,
+       instance-steps, seconds) stands in build/arcs and reports/timing_tt.md, and the closing note
+       compares prediction with measurement. tests/test_models.py shows the subset gives the whole
+       library's results. The side-by-side searches: not built yet (plan:R1:cell-sdfrtp_1).
+   * - R12
+     - ABC refuses libraries of fewer than three cell classes, and no CI sample of the first plan
+       met both the Yosys check and the two-core budget.
+     - high
+     - The CI sample keeps at least three combinational classes per library where the library
+       holds them, priced on two cores before it is fixed. A library of fewer classes keeps the
+       Yosys row with its measured reason.
+     - tests/test_gates.py maps a small design with each library and holds plan:landing:yosys-map
+       while ABC refuses the two-cell libraries. The sample list: not built yet (plan:R1:ci-sample).
+   * - R13
+     - The "works" rule could not judge removal, a RESET_B pulse or a CLK pulse narrower than its
+       ramps.
+     - medium
+     - Each constraint check says what it observes, and short pulses are clipped triangles.
+     - not built yet (plan:R1:cell-sdfrtp_1).
+   * - R14
+     - ebufn_4's Z axis already holds Z's own capacitance, so attaching the axis value counts it
+       twice (A to Z cell_rise from about 93 to 122 ps at 0.01 ns, 5.70 fF).
+     - medium
+     - The bench attaches the axis value less the written Z capacitance, and no axis point may lie
+       below it.
+     - not built yet (plan:R1:cell-ebufn_4).
+   * - R15
+     - The plan listed fa_2 CIN to COUT but not A and B to COUT.
+     - medium
+     - Arcs are derived from each cell's function, one for every input that an output depends on.
+     - tests/test_arcs.py: for clkinv_8, a2bb2oi_1, mux4_2, fa_2, ebufn_4 and sdfrtp_1 the derived
+       (related pin, pin, timing type) set and every timing sense equal the shipped tt file's.
