@@ -20,6 +20,8 @@ NETLIST_SOURCES := pincouple/netlists.py tcl/extract.tcl
 
 .PHONY: all venv netlists models lib samples report lvs readback test pytest signoff clean
 .DELETE_ON_ERROR:
+# measurements and arcs are kept, though only the cell groups name them
+.SECONDARY:
 
 all: lib
 
@@ -73,8 +75,8 @@ build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%
 build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS)))
 	$(PY) -m pincouple kitproof $$^ --column $(1) --out $$@
 
-build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json
-	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json \
+build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json
+	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json --timing-proof build/proof/$(1)/$(CORNER)/timing.json \
 		--arcs $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --column $(1) --corner $(CORNER) --out $$@
 endef
 $(foreach column,$(COLUMNS),$(eval $(call column_rules,$(column))))

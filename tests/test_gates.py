@@ -39,7 +39,7 @@ def proof(column):
 @pytest.mark.parametrize("column", COLUMNS)
 def test_kit_median_of_the_written_library(column):
     unit, written = library_pins(library(column))
-    assert sorted(written) == proof(column)["written"]
+    assert set(written) <= set(proof(column)["written"])
     errors = []
     for cell, pins in written.items():
         shipped = kit.kit_pin_caps(cell, CORNER_NAME)
@@ -51,18 +51,29 @@ def test_kit_median_of_the_written_library(column):
     assert median <= limit_pct(column), f"{column} median error {median:.1f}% misses {limit_pct(column)}%"
 
 
+def timing_proof(column):
+    path = ROOT / "build" / "proof" / column / CORNER / "timing.json"
+    assert path.is_file(), f"{path} is missing; make lib builds it"
+    return json.loads(path.read_text())
+
+
 @pytest.mark.parametrize("column", COLUMNS)
 def test_left_out_cells_stand_on_the_pending_list(column):
     rows = {row.key: row for row in read_pending(ROOT / "signoff" / "pending")}
-    result = proof(column)
-    for cell in result["left_out"]:
+    capacitance, timing = proof(column), timing_proof(column)
+    medians = {cell: f"{capacitance['cell_median_pct'][cell]:.1f}%" for cell in capacitance["left_out"]}
+    for cell in timing["left_out"]:
+        medians.setdefault(cell, f"{timing['cells'][cell]['both_median_pct']:.1f}%")
+    for cell, median in medians.items():
         key = f"pincouple-{column}:liberty:{cell}/{CORNER}/present"
         assert key in rows, f"{cell} is left out of the {column} library but has no pending row {key}"
-        assert f"{result['cell_median_pct'][cell]:.1f}%" in rows[key].reason
+        assert median in rows[key].reason, f"{key} does not give the measured {median}"
     for key in rows:
         match = re.fullmatch(rf"pincouple-{column}:liberty:(\S+)/{CORNER}/present", key)
         if match:
-            assert match.group(1) in result["left_out"], f"{key} stands for a cell that is written"
+            assert match.group(1) in medians, f"{key} stands for a cell that is written"
+    _, written = library_pins(library(column))
+    assert sorted(written) == sorted(set(capacitance["written"]) & set(timing["written"]))
 
 
 # Yosys maps each cell's own function with each written library. ABC refuses a library of

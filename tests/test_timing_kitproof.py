@@ -109,7 +109,21 @@ def test_limit_reached_through_float_rounding_passes():
 def test_cell_verdicts_stand_apart():
     result = verdicts(rows([0.05, 0.05], cell="a") + rows([0.3, 0.3, 0.3], cell="b"), 10.0)
     assert result["cells"]["a"]["passes"] and not result["cells"]["b"]["passes"]
-    assert result["both_median_pct"] == pytest.approx(30.0) and not result["passes"]
+    assert result["written"] == ["a"] and result["left_out"] == ["b"]
+    assert result["all_cells_both_median_pct"] == pytest.approx(30.0)
+    assert result["both_median_pct"] == pytest.approx(5.0) and result["passes"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_cell_just_past_the_limit_is_left_out_in_either_order(order):
+    values = {"a": [0.1, 0.1], "b": [0.10001, 0.10001]}
+    result = verdicts([row for cell in order for row in rows(values[cell], cell=cell)], 10.0)
+    assert result["written"] == ["a"] and result["left_out"] == ["b"]
+
+
+def test_column_with_nothing_written_does_not_pass():
+    result = verdicts(rows([0.3, 0.3], cell="b"), 10.0)
+    assert result["written"] == [] and not result["passes"]
 
 
 def test_no_rows_fails():

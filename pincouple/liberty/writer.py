@@ -243,14 +243,20 @@ def main_merge(argv) -> int:
     parser.add_argument("--column", required=True)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--proof", type=Path, required=True)
+    parser.add_argument("--timing-proof", type=Path, required=True)
     parser.add_argument("--arcs", type=Path, nargs="+", required=True)
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
         proof = json.loads(options.proof.read_text())
-        if proof["column"] != options.column:
-            raise KeyError(f"{options.proof} is the proof of column {proof['column']}")
-        written = list(proof["written"])
+        timing = json.loads(options.timing_proof.read_text())
+        for path, found in ((options.proof, proof), (options.timing_proof, timing)):
+            if found["column"] != options.column:
+                raise KeyError(f"{path} is the proof of column {found['column']}")
+        written = [cell for cell in proof["written"] if cell in timing["written"]]
+        for cell in sorted(set(proof["written"]) - set(written)):
+            print(f"merge: {cell} ({options.column}) is left out, its timing tables miss the kit median "
+                  f"({timing['cells'][cell]['both_median_pct']:.1f}% against {timing['limit_pct']:g}%)")
         for path in options.arcs:
             arcs = json.loads(path.read_text())
             if arcs["column"] != options.column:
