@@ -112,7 +112,7 @@ lvs: netlists
 
 readback: lib
 	$(foreach column,$(COLUMNS),$(PY) -m pincouple readback build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib \
-		$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --proof build/proof/$(column)/$(CORNER)/kit.json &&) true
+		$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --proof build/proof/$(column)/$(CORNER)/kit.json --timing-proof build/proof/$(column)/$(CORNER)/timing.json &&) true
 
 pytest: lib
 	$(PY) -m pytest -q

@@ -127,10 +127,13 @@ def main(argv) -> int:
     parser.add_argument("library", type=Path)
     parser.add_argument("measurements", type=Path, nargs="+")
     parser.add_argument("--proof", type=Path, required=True)
+    parser.add_argument("--timing-proof", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
         measurements = [json.loads(path.read_text()) for path in options.measurements]
-        problems = compare(options.library, measurements, json.loads(options.proof.read_text())["left_out"])
+        left_out = set(json.loads(options.proof.read_text())["left_out"])
+        left_out |= set(json.loads(options.timing_proof.read_text())["left_out"])
+        problems = compare(options.library, measurements, sorted(left_out))
     except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1
