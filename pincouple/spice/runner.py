@@ -3,6 +3,7 @@
 import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
@@ -18,6 +19,7 @@ RAW_NAME = "out.raw"
 DECK_NAME = "deck.sp"
 LOG_NAME = "run.txt"
 MARKER = "complete"
+CPU_NAME = "cpu.txt"
 MAX_INSTANCES = 32
 SEED = 1
 
@@ -77,6 +79,7 @@ class Result:
     raw_bytes: int
     cached: bool
     entry: Path = field(repr=False)
+    cpu_s: float | None = None   # ngspice's own CPU time when the entry was made, kept with it
 
 
 def _sha256_file(path: Path) -> str:
@@ -181,6 +184,14 @@ def _loads_by_path(job: Job) -> bool:
     return any(Path(library) == Path(job.models) for _, library in INCLUDE_LINE.findall(job.deck) if library)
 
 
+def _recorded_cpu(entry: Path) -> float | None:
+    """CPU seconds that the entry's ngspice run took; None for an entry made before they were kept."""
+    try:
+        return float((entry / CPU_NAME).read_text())
+    except (OSError, ValueError):
+        return None
+
+
 def run(job: Job, cache_dir: Path) -> Result:
     cache_dir = Path(cache_dir)
     key = cache_key(job)
@@ -189,7 +200,7 @@ def run(job: Job, cache_dir: Path) -> Result:
     # cached entry
     if (entry / MARKER).is_file():
         vectors = _read_vectors(entry / RAW_NAME, job.vectors, job.label)
-        return Result(key, vectors, (entry / RAW_NAME).stat().st_size, True, entry)
+        return Result(key, vectors, (entry / RAW_NAME).stat().st_size, True, entry, _recorded_cpu(entry))
     if entry.exists():
         shutil.rmtree(entry)
 
@@ -209,6 +220,7 @@ def run(job: Job, cache_dir: Path) -> Result:
     for path in copied:
         shutil.copyfile(path, work / path.name)
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(work))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         process = subprocess.run(
             ["ngspice", "-b", DECK_NAME],
@@ -220,6 +232,8 @@ def run(job: Job, cache_dir: Path) -> Result:
         )
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{job.label}: ngspice did not finish within {PROCESS_LIMIT_S} s in {work}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = process.stdout + process.stderr
     (work / LOG_NAME).write_text(log)
     if process.returncode != 0:
@@ -234,6 +248,7 @@ def run(job: Job, cache_dir: Path) -> Result:
     # publish: drop the copied includes, write the marker last, then move into place
     for path in copied:
         (work / path.name).unlink()
+    (work / CPU_NAME).write_text(f"{cpu_s:.3f}\n")
     (work / MARKER).write_text(key + "\n")
     entry.parent.mkdir(parents=True, exist_ok=True)
     try:
@@ -242,7 +257,7 @@ def run(job: Job, cache_dir: Path) -> Result:
         if not (entry / MARKER).is_file():
             raise
         shutil.rmtree(work)
-    return Result(key, vectors, raw_bytes, False, entry)
+    return Result(key, vectors, raw_bytes, False, entry, cpu_s)
 
 
 def _run_one(arguments):

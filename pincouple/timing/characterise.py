@@ -299,7 +299,8 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
     unbuilt = [arc for arc in arcs if arc.timing_type != "combinational"]
     if unbuilt:
         raise CharacterisationError(f"{kit.short_name(bench.cell.name)}: {unbuilt[0].timing_type} arcs are not built")
-    tally = {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0}
+    tally = {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0,
+             "ngspice_cpu_s": 0.0, "decks_without_cpu": 0}
     results = []
     for arc in arcs:
         index_1, index_2 = axes_of(bench.cell, arc, corner)
@@ -348,5 +349,7 @@ def main(argv) -> int:
               f"{len(arc['index_1'])}x{len(arc['index_2'])} grid, worst between points {worst['table']} "
               f"{worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%), {'passes' if arc['passes'] else 'MISSES'}")
     print(f"{kit.short_name(result['cell'])} {options.column}: {tally['instances']} instances in {tally['decks']} decks, "
-          f"{tally['ngspice_runs']} ngspice runs, {tally['instance_steps']} instance-steps, {tally['seconds']} s")
+          f"{tally['ngspice_runs']} ngspice runs, {tally['instance_steps']} instance-steps, {tally['seconds']} s, "
+          f"ngspice CPU behind the tables {tally['ngspice_cpu_s']:.1f} s"
+          + (f" ({tally['decks_without_cpu']} decks without a record)" if tally["decks_without_cpu"] else ""))
     return 0

@@ -11,7 +11,8 @@ from pincouple import kit
 from pincouple.timing.characterise import ERROR_PCT, ERROR_PS
 
 TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "Instances"),
-         ("instance_steps", "Instance-steps"), ("seconds", "Seconds"))
+         ("instance_steps", "Instance-steps"), ("seconds", "Seconds"),
+         ("ngspice_cpu_s", "ngspice CPU s"), ("decks_without_cpu", "Decks without CPU record"))
 AXES = (("index_1", "slew", "ns"), ("index_2", "load", "pF"))
 SIGNOFF_ROWS = 40
 
@@ -177,8 +178,9 @@ def kit_section(columns, proofs, results) -> list[str]:
         "## Kit comparison",
         "",
         "The error is (ours - kit) / kit at every point of the shipped table, and the points we added are not "
-        "compared. A column passes when the median absolute error over delays and transitions together is at "
-        "most its limit.",
+        "compared. A cell whose own median absolute error over delays and transitions together misses its "
+        "column's limit is left out of that column's library and stands on signoff/pending. The column figures "
+        "are taken over the cells that are written, and the column passes when their median is at most the limit.",
         "",
         "| Column | Limit | Delays | Transitions | Both | Points | Verdict |",
         "|---|---|---|---|---|---|---|",
@@ -188,14 +190,15 @@ def kit_section(columns, proofs, results) -> list[str]:
         out.append(f"| {column} | {proof['limit_pct']:g}% | {proof['delay_median_pct']:.1f}% | "
                    f"{proof['transition_median_pct']:.1f}% | {proof['both_median_pct']:.1f}% | {proof['points']} | "
                    f"{'passes' if proof['passes'] else 'MISSES'} |")
-    out += ["", "| Cell | Column | Delays | Transitions | Both |", "|---|---|---|---|---|"]
+    out += ["", "| Cell | Column | Delays | Transitions | Both | Written |", "|---|---|---|---|---|---|"]
     for cell in sorted({result["cell"] for result in results}):
         for column in columns:
             figures_of = proofs[column]["cells"].get(cell)
             if figures_of is None:
                 raise ReportError(f"the {column} kit proof does not hold {short(cell)}")
+            written = "yes" if cell in proofs[column]["written"] else "no, left out"
             out.append(f"| {short(cell)} | {column} | {figures_of['delay_median_pct']:.1f}% | "
-                       f"{figures_of['transition_median_pct']:.1f}% | {figures_of['both_median_pct']:.1f}% |")
+                       f"{figures_of['transition_median_pct']:.1f}% | {figures_of['both_median_pct']:.1f}% | {written} |")
     return out
 
 
@@ -310,6 +313,9 @@ def check_section(keyed) -> list[str]:
 
 def tally_section(results) -> list[str]:
     out = ["## Run tally", "",
+           "Seconds are the wall time of the make run that wrote each result, which may have read every deck from "
+           "the cache. ngspice CPU is the time that each deck's own run took when its cache entry was made, so it "
+           "is the simulation cost behind the tables however warm the cache was.", "",
            "| Cell | Column | " + " | ".join(title for _, title in TALLY) + " |",
            "|---|---|" + "---|" * len(TALLY)]
     totals = dict.fromkeys((key for key, _ in TALLY), 0)
