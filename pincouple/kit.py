@@ -457,27 +457,26 @@ def _blank_comments(line: str, in_comment: bool) -> tuple[str, bool]:
     return "".join(parts), in_comment
 
 
-def kit_pin_caps(cell: str, corner: str = "tt_025C_1v80", path: Path | None = None) -> dict[str, dict[str, float]]:
-    name = full_name(cell)
-    path = Path(path) if path is not None else shipped_liberty(corner)
+def cell_group(name: str, path: Path) -> _Group:
+    """One cell's group of a Liberty file, found by a text match outside comments (a library can
+    hold an old copy of a cell in one) and parsed alone, because a full parse of the 13 MB shipped
+    file takes about a second."""
     opening = re.compile(r'\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)')
-
-    # Find the cell with a plain text match and parse its group only. A full
-    # parse of the 13 MB file takes about a second per call. Comments are
-    # blanked first, because a library can hold an old copy of a cell in one.
     in_comment = False
     with _open(path) as handle:
         for number, line in enumerate(handle, 1):
             visible, in_comment = _blank_comments(line, in_comment)
             if name in visible and opening.match(visible):
                 start = len(visible) - len(visible.lstrip())
-                root = _parse_liberty(
-                    itertools.chain([(number, line[start:])], enumerate(handle, number + 1)), path, single=True
-                )
-                break
-        else:
-            raise KitError(f"cell {name} is not in {path}")
-    group = root.groups[0]
+                lines = itertools.chain([(number, line[start:])], enumerate(handle, number + 1))
+                return _parse_liberty(lines, path, single=True).groups[0]
+    raise KitError(f"cell {name} is not in {path}")
+
+
+def kit_pin_caps(cell: str, corner: str = "tt_025C_1v80", path: Path | None = None) -> dict[str, dict[str, float]]:
+    name = full_name(cell)
+    path = Path(path) if path is not None else shipped_liberty(corner)
+    group = cell_group(name, path)
 
     caps = {}
     for pin in group.groups:

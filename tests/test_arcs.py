@@ -75,7 +75,7 @@ def test_falling_clock_gives_falling_arcs():
     assert not any("rising" in kind for kind in types)
 
 
-# sensitising states, counted by hand
+# sensitising states, counted from each cell's truth table
 
 def test_sensitising_states_of_a2bb2oi_1():
     a2bb2oi = cell("a2bb2oi_1")

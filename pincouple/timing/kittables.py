@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from pincouple.kit import KitError, _blank_comments, _open, _parse_liberty, full_name, shipped_liberty
+from pincouple.kit import KitError, _open, _parse_liberty, cell_group, full_name, shipped_liberty
 
 SCALAR = "scalar"
 
@@ -54,22 +54,6 @@ def _templates(path: Path) -> dict[str, int]:
                 raise KitError(f"{path}:{group.line}: {group.name} needs exactly one name")
             axes[group.args[0]] = sum(1 for key in group.attributes if re.fullmatch(r"variable_[123]", key))
     return axes
-
-
-def _cell_group(name: str, path: Path):
-    opening = re.compile(r'\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)')
-
-    # Match only outside comments, because old copies of a cell may be left
-    # there, and parse just this cell's group to avoid a full parse of the file.
-    in_comment = False
-    with _open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            visible, in_comment = _blank_comments(line, in_comment)
-            if name in visible and opening.match(visible):
-                start = len(visible) - len(visible.lstrip())
-                lines = itertools.chain([(number, line[start:])], enumerate(handle, number + 1))
-                return _parse_liberty(lines, path, single=True).groups[0]
-    raise KitError(f"cell {name} is not in {path}")
 
 
 def _table(group, axes: dict[str, int], path: Path, owner: str) -> Table:
@@ -128,7 +112,7 @@ def kit_timing(cell: str, corner: str = "tt_025C_1v80", path: Path | None = None
     name = full_name(cell)
     path = Path(path) if path is not None else shipped_liberty(corner)
     axes = _templates(path)
-    group = _cell_group(name, path)
+    group = cell_group(name, path)
 
     found = []
     for pin_group in group.groups:
