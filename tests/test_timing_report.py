@@ -97,8 +97,10 @@ def test_run_tally(text):
 
 def test_signoff_figures(text):
     signoff = section(text, "Signoff arcs figures")
-    assert "| median_error_pct | 5.5 |" in signoff and "| worst.error_pct | 50.0 |" in signoff
-    assert "| pincouple-plain:arcs:sky130_fd_sc_hd__case_a21oi/tt/B1\\|Y.status | fail |" in signoff
+    assert "| sky130_fd_sc_hd__case_a21oi/tt/delay/A1-Y/fall | pass | 50.00 | 49.00 | +2.04% |" in signoff
+    assert "| sky130_fd_sc_hd__case_a21oi/tt/delay/B1-Y/rise | fail | 60.00 | 40.00 | +50.00% |" in signoff
+    assert "Reference tt/extracted: pass, 5.5 % (at most 10)" in signoff
+    assert "Note: capacitance was not compared: case reason." in signoff
     assert "liberty" not in signoff
 
 
@@ -133,14 +135,19 @@ def test_percent_never_prints_minus_zero():
 def test_signoff_column_from_the_folder_name(tmp_path):
     folder = tmp_path / "pincouple-plain"
     folder.mkdir()
-    (folder / "report.json").write_text(json.dumps({"arcs": {"status": "pass"}}))
-    assert read_signoff(folder / "report.json") == ("plain", [("status", "pass")])
+    case = json.loads((SIGNOFF / "pincouple-plain" / "report.json").read_text())
+    del case["name"]
+    (folder / "report.json").write_text(json.dumps(case))
+    column, found = read_signoff(folder / "report.json")
+    assert column == "plain" and found["arcs"]["items"][0]["status"] == "fail"
 
 
 @pytest.mark.parametrize("folder, message", [
     ("absent", r"signoff report .*absent/report.json cannot be read"),
     ("no_arcs", r"signoff report .*no_arcs/report.json has no arcs section"),
     ("empty_arcs", r"the arcs section of signoff report .*empty_arcs/report.json is empty"),
+    ("garbled_item", r"the arcs section of signoff report .*garbled_item/report.json has a garbled item"),
+    ("no_reference", r"signoff report .*no_reference/report.json has no reference section"),
 ])
 def test_signoff_report_without_arcs_fails(folder, message):
     with pytest.raises(ReportError, match=message):

@@ -14,7 +14,6 @@ TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "In
          ("instance_steps", "Instance-steps"), ("seconds", "Seconds"),
          ("ngspice_cpu_s", "ngspice CPU s"), ("decks_without_cpu", "Decks without CPU record"))
 AXES = (("index_1", "slew", "ns"), ("index_2", "load", "pF"))
-SIGNOFF_ROWS = 40
 
 
 class ReportError(RuntimeError):
@@ -52,53 +51,26 @@ def cell_text(value) -> str:
 
 # signoff's report.json
 
-def arcs_section(report):
-    """The arcs part of a signoff report, or None."""
-
-    # We had no report.json of signoff's at hand to follow, so the arcs part is
-    # taken from the top level, from checks, or as the items keyed NAME:arcs:ITEM.
-    if not isinstance(report, dict):
-        return None
-    if "arcs" in report:
-        return report["arcs"]
-    checks = report.get("checks")
-    if isinstance(checks, dict) and "arcs" in checks:
-        return checks["arcs"]
-
-    def is_arcs(item):
-        if not isinstance(item, dict):
-            return False
-        key = item.get("key")
-        return "arcs" in (item.get("check"), item.get("name")) or (
-            isinstance(key, str) and key.split(":")[1:2] == ["arcs"])
-
-    for value in report.values():
-        if isinstance(value, list):
-            items = [item for item in value if is_arcs(item)]
-            if items:
-                return items
-    return None
+ITEM_KEYS = ("name", "status", "text")
 
 
-def figures(section, prefix: str = "") -> list[tuple[str, str]]:
-    """Every scalar of the section as (dotted name, text), list items named by their own key where they carry one."""
-    if isinstance(section, dict):
-        found = []
-        for key, value in section.items():
-            found += figures(value, f"{prefix}.{key}" if prefix else str(key))
-        return found
-    if isinstance(section, list):
-        found = []
-        for number, item in enumerate(section, 1):
-            label = str(number)
-            if isinstance(item, dict):
-                named = next((key for key in ("key", "item", "name") if isinstance(item.get(key), str)), None)
-                if named:
-                    label = item[named]
-                    item = {key: value for key, value in item.items() if key != named}
-            found += figures(item, f"{prefix}.{label}" if prefix else label)
-        return found
-    return [(prefix or "arcs", cell_text(section))]
+def check_items(report: dict, check: str, path: Path) -> dict:
+    """One check of signoff's report: its status, items and notes; every item needs a name, a status
+    and signoff's own text."""
+    checks = report.get("checks") if isinstance(report, dict) else None
+    if not isinstance(checks, dict) or check not in checks:
+        raise ReportError(f"signoff report {path} has no {check} section")
+    section = checks[check]
+    items = section.get("items") if isinstance(section, dict) else None
+    if not isinstance(items, list) or not items:
+        raise ReportError(f"the {check} section of signoff report {path} is empty")
+    for item in items:
+        if not isinstance(item, dict) or any(not isinstance(item.get(key), str) for key in ITEM_KEYS):
+            raise ReportError(f"the {check} section of signoff report {path} has a garbled item: {item!r}")
+    notes = section.get("notes", [])
+    if not isinstance(notes, list) or any(not isinstance(note, str) for note in notes):
+        raise ReportError(f"the {check} notes of signoff report {path} are garbled")
+    return {"status": section.get("status"), "items": items, "notes": notes}
 
 
 def signoff_column(report, path: Path) -> str:
@@ -111,7 +83,8 @@ def signoff_column(report, path: Path) -> str:
     raise ReportError(f"signoff report {path} names no pincouple-COLUMN variant")
 
 
-def read_signoff(path: Path) -> tuple[str, list[tuple[str, str]]]:
+def read_signoff(path: Path) -> tuple[str, dict]:
+    """The column and the arcs and reference checks of one signoff report."""
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -119,12 +92,7 @@ def read_signoff(path: Path) -> tuple[str, list[tuple[str, str]]]:
         raise ReportError(f"signoff report {path} cannot be read: {error.strerror or error}") from None
     except ValueError as error:
         raise ReportError(f"signoff report {path} is not JSON: {error}") from None
-    section = arcs_section(report)
-    if section is None:
-        raise ReportError(f"signoff report {path} has no arcs section")
-    found = figures(section)
-    if not found:
-        raise ReportError(f"the arcs section of signoff report {path} is empty")
+    found = {check: check_items(report, check, path) for check in ("arcs", "reference")}
     return signoff_column(report, path), found
 
 
@@ -332,13 +300,26 @@ def tally_section(results) -> list[str]:
 
 def signoff_section(columns, signoffs) -> list[str]:
     out = ["## Signoff arcs figures", "",
-           "These are the figures of the arcs section of each column's signoff report, as signoff wrote them."]
+           "signoff simulates each written table again with the kit's whole model library at one grid point and "
+           "one point between grid points, and compares the kit median. These are its items, as its report.json "
+           "gives them."]
     for column in columns:
         path, found = signoffs[column]
-        out += ["", f"### {column}", "", f"Read from {path}.", "", "| Figure | Value |", "|---|---|"]
-        out += [f"| {cell_text(name)} | {value} |" for name, value in found[:SIGNOFF_ROWS]]
-        if len(found) > SIGNOFF_ROWS:
-            out += ["", f"{len(found) - SIGNOFF_ROWS} more figures stand in {path}."]
+        out += ["", f"### {column}", "", f"Read from {path}: arcs {found['arcs']['status']}, reference "
+                f"{found['reference']['status']}.", "",
+                "| Item | Status | Table (ps) | ngspice (ps) | Error |", "|---|---|---|---|---|"]
+        for item in found["arcs"]["items"]:
+            table, simulated = item.get("table_ps"), item.get("ngspice_ps")
+            if isinstance(simulated, list):
+                simulated = max(simulated) if simulated else None
+            error = (f"{100 * (table - simulated) / simulated:+.2f}%"
+                     if isinstance(table, (int, float)) and isinstance(simulated, (int, float)) and simulated else "")
+            out.append(f"| {cell_text(item['name'])} | {item['status']} | "
+                       f"{'' if table is None else f'{table:.2f}'} | "
+                       f"{'' if simulated is None else f'{simulated:.2f}'} | {error} |")
+        out += [""] + [f"Reference {item['name']}: {item['status']}, {cell_text(item['text'])}."
+                       for item in found["reference"]["items"]]
+        out += [f"Note: {cell_text(note)}." for note in found["arcs"]["notes"]]
     return out
 
 
