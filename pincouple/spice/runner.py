@@ -268,7 +268,8 @@ def _run_one(arguments):
 def run_all(jobs: list[Job], cache_dir: Path, workers: int | None = None) -> list[Result]:
     """Run every job in a process pool; the first failure is raised after the pool is shut down."""
     if workers is None:
-        workers = int(os.environ.get("PINCOUPLE_JOBS", os.cpu_count() or 1))
+        # the cores this process may use, so a run held by taskset does not start more workers
+        workers = int(os.environ.get("PINCOUPLE_JOBS", len(os.sched_getaffinity(0))))
     if workers <= 1 or len(jobs) <= 1:
         return [run(job, cache_dir) for job in jobs]
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
