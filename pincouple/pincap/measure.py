@@ -197,31 +197,8 @@ def build_job(bench: Bench, specs: list[Spec], label: str, settle_s: float = FIR
     slew = slews.pop()
     names = [instance_name(index) for index in range(len(specs))]
     vectors = [vector for spec, name in zip(specs, names) for vector in saved_vectors(bench, spec, name)]
-    text = deck.render_template(
-        "pincap",
-        cell=bench.cell.name,
-        column=bench.column,
-        corner=bench.corner,
-        label=label,
-        models=runner.deck_models_name(bench.models),
-        netlist=bench.netlist.name,
-        temp=f"{bench.temp:g}",
-        seed=runner.SEED,
-        vdd=f"{bench.vdd:g}",
-        instances="\n".join(instance_lines(bench, spec, name) for spec, name in zip(specs, names)),
-        vectors=" ".join(vectors),
-        step=f"{step_s(bench, slew):.4g}",
-        stop=f"{stop_s(bench, slew, settle_s):.6g}",
-        raw=runner.RAW_NAME,
-    )
-    return runner.Job(
-        deck=text,
-        vectors=tuple(vectors),
-        includes=(bench.netlist,),
-        label=label,
-        instances=len(specs),
-        models=bench.models,
-    )
+    instances = [instance_lines(bench, spec, name) for spec, name in zip(specs, names)]
+    return deck.bench_job("pincap", bench, label, instances, vectors, step_s(bench, slew), stop_s(bench, slew, settle_s))
 
 
 def evaluate(bench: Bench, spec: Spec, name: str, vectors: dict) -> Record:

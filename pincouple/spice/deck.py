@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from pincouple.spice import runner
+
 DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 FIELD = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
 
@@ -32,3 +34,28 @@ def render(text: str, **fields) -> str:
 
 def render_template(template_name: str, **fields) -> str:
     return render(template(template_name), **fields)
+
+
+def bench_job(template_name: str, bench, label: str, instances: list[str], vectors: list[str],
+              step_s: float, stop_s: float) -> runner.Job:
+    """A many-instance bench deck of one cell and column; bench gives the cell, netlist, models,
+    supply and temperature."""
+    text = render_template(
+        template_name,
+        cell=bench.cell.name,
+        column=bench.column,
+        corner=bench.corner,
+        label=label,
+        models=runner.deck_models_name(bench.models),
+        netlist=bench.netlist.name,
+        temp=f"{bench.temp:g}",
+        seed=runner.SEED,
+        vdd=f"{bench.vdd:g}",
+        instances="\n".join(instances),
+        vectors=" ".join(vectors),
+        step=f"{step_s:.4g}",
+        stop=f"{stop_s:.6g}",
+        raw=runner.RAW_NAME,
+    )
+    return runner.Job(deck=text, vectors=tuple(vectors), includes=(bench.netlist,), label=label,
+                      instances=len(instances), models=bench.models)

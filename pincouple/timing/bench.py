@@ -181,25 +181,8 @@ def build_job(bench: Bench, points: list[Point], settle_s: float, label: str) ->
     slew = slews.pop()
     names = [instance_name(index) for index in range(len(points))]
     vectors = [vector for point, name in zip(points, names) for vector in saved_vectors(bench, point, name)]
-    text = deck.render_template(
-        "arc",
-        cell=bench.cell.name,
-        column=bench.column,
-        corner=bench.corner,
-        label=label,
-        models=runner.deck_models_name(bench.models),
-        netlist=bench.netlist.name,
-        temp=f"{bench.temp:g}",
-        seed=runner.SEED,
-        vdd=f"{bench.vdd:g}",
-        instances="\n".join(instance_lines(bench, point, name) for point, name in zip(points, names)),
-        vectors=" ".join(vectors),
-        step=f"{step_s(bench, slew):.4g}",
-        stop=f"{stop_s(bench, points, settle_s):.6g}",
-        raw=runner.RAW_NAME,
-    )
-    return runner.Job(deck=text, vectors=tuple(vectors), includes=(bench.netlist,), label=label,
-                      instances=len(points), models=bench.models)
+    instances = [instance_lines(bench, point, name) for point, name in zip(points, names)]
+    return deck.bench_job("arc", bench, label, instances, vectors, step_s(bench, slew), stop_s(bench, points, settle_s))
 
 
 # measurement
