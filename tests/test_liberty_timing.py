@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pincouple import kit
-from pincouple.liberty import writer
+from pincouple.liberty import readback, writer
 from tests.test_summary_readback import Header, measurement
 
 INDEX_1 = [0.01, 0.1, 1.5]
@@ -83,3 +83,55 @@ def test_opensta_reads_the_timing_group(tmp_path):
     assert process.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
     assert "A -> Y" in output and "combinational" in output
+
+
+# timing readback
+
+def written_library(tmp_path):
+    return library(tmp_path, [writer.cell_group(measurement(), 1e-12, arcs())])
+
+
+def test_timing_readback_of_a_clean_library_passes(tmp_path):
+    assert readback.compare_timing(written_library(tmp_path), [arcs()], []) == []
+
+
+@pytest.mark.parametrize("shift, fails", [(0.4e-7, False), (0.6e-7, True), (-0.6e-7, True)])
+def test_timing_readback_just_either_side_of_the_printed_precision(tmp_path, shift, fails):
+    path = written_library(tmp_path)
+    moved = arcs()
+    moved["arcs"][0]["tables"]["rise_transition"][2][3] += shift
+    problems = readback.compare_timing(path, [moved], [])
+    assert bool(problems) == fails
+    if fails:
+        assert "rise_transition [2][3]" in problems[0]
+
+
+def test_timing_readback_catches_swapped_edges_and_sense(tmp_path):
+    path = written_library(tmp_path)
+    swapped = arcs()
+    tables = swapped["arcs"][0]["tables"]
+    tables["cell_rise"], tables["cell_fall"] = tables["cell_fall"], tables["cell_rise"]
+    swapped["arcs"][0]["timing_sense"] = "positive_unate"
+    problems = readback.compare_timing(path, [swapped], [])
+    assert any("timing_sense" in problem for problem in problems)
+    assert any("cell_rise [0][0]" in problem for problem in problems)
+    assert any("cell_fall [0][0]" in problem for problem in problems)
+
+
+def test_timing_readback_of_a_missing_arc_or_cell(tmp_path):
+    path = written_library(tmp_path)
+    extra = arcs()
+    extra["arcs"].append(dict(arc(), related_pin="B"))
+    assert "arcs in Liberty" in readback.compare_timing(path, [extra], [])[0]
+    other = dict(arcs(), cell="sky130_fd_sc_hd__a2bb2oi_1")
+    assert "is not in" in readback.compare_timing(path, [other], [])[0]
+    assert readback.compare_timing(path, [other], ["sky130_fd_sc_hd__a2bb2oi_1"]) == []
+
+
+def test_timing_readback_of_a_garbled_table_fails(tmp_path):
+    path = written_library(tmp_path)
+    text = path.read_text()
+    start = text.index("        index_2", text.index("cell_fall ("))
+    path.write_text(text[:start] + text[text.index("\n", start) + 1:])
+    with pytest.raises(readback.ReadbackError, match="cell_fall lacks its index or values"):
+        readback.compare_timing(path, [arcs()], [])

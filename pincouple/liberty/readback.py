@@ -122,18 +122,103 @@ def compare(library: Path, measurements: list[dict], left_out: list[str]) -> lis
     return problems
 
 
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+AXIS_DECIMALS = 10
+
+
+def numbers_of(text: str, where: str) -> list[float]:
+    return [_float(item, where) for item in text.split(",")]
+
+
+def library_timing(path: Path) -> dict:
+    """cell -> (related pin, output) -> sense and each table's axes and values, as written."""
+    library = kit.read_liberty(path)
+    found = {}
+    for cell in library.groups:
+        if cell.name != "cell":
+            continue
+        arcs = found.setdefault(cell.args[0], {})
+        for pin in cell.groups:
+            if pin.name != "pin" or pin.attributes.get("direction", ("",))[0] != "output":
+                continue
+            for timing in (group for group in pin.groups if group.name == "timing"):
+                where = f"{path}:{timing.line} {cell.args[0]} {pin.args[0]}"
+                if "related_pin" not in timing.attributes:
+                    raise ReadbackError(f"{where}: a timing group has no related_pin")
+                key = (timing.attributes["related_pin"][0], pin.args[0])
+                if key in arcs:
+                    raise ReadbackError(f"{where}: two timing groups from {key[0]}")
+                entry = {"timing_sense": timing.attributes.get("timing_sense", ("",))[0], "tables": {}}
+                for table in timing.groups:
+                    complex_ = {name: args for name, args, _ in table.complex}
+                    if any(name not in complex_ for name in ("index_1", "index_2", "values")):
+                        raise ReadbackError(f"{where}: {table.name} lacks its index or values")
+                    entry["tables"][table.name] = {
+                        "index_1": numbers_of(complex_["index_1"][0], where),
+                        "index_2": numbers_of(complex_["index_2"][0], where),
+                        "values": [numbers_of(row, where) for row in complex_["values"]],
+                    }
+                arcs[key] = entry
+    return found
+
+
+def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> list[str]:
+    """Every table of every written cell equals the arc result it stands for to the printed precision."""
+    written = library_timing(library)
+    value_tolerance = 0.5 * 10 ** -PRINTED_DECIMALS * (1 + 1e-9)
+    axis_tolerance = 0.5 * 10 ** -AXIS_DECIMALS * (1 + 1e-9)
+    problems = []
+    for result in results:
+        cell = result["cell"]
+        if cell in left_out:
+            continue
+        if cell not in written:
+            problems.append(f"{cell} has arc results but is not in {library}")
+            continue
+        expected = {(arc["related_pin"], arc["output"]): arc for arc in result["arcs"]}
+        if set(expected) != set(written[cell]):
+            problems.append(f"{cell}: arcs in Liberty {sorted(written[cell])}, measured {sorted(expected)}")
+            continue
+        for key, arc in expected.items():
+            ours = written[cell][key]
+            name = f"{cell} {key[0]} to {key[1]}"
+            if ours["timing_sense"] != arc["timing_sense"]:
+                problems.append(f"{name}: timing_sense {ours['timing_sense']}, derived {arc['timing_sense']}")
+            if set(ours["tables"]) != set(TABLES):
+                problems.append(f"{name}: tables {sorted(ours['tables'])}, expected {sorted(TABLES)}")
+                continue
+            for table in TABLES:
+                printed = ours["tables"][table]
+                for axis in ("index_1", "index_2"):
+                    if len(printed[axis]) != len(arc[axis]) or any(
+                            abs(a - b) > axis_tolerance for a, b in zip(printed[axis], arc[axis])):
+                        problems.append(f"{name} {table}: {axis} differs from the measured axis")
+                rows = arc["tables"][table]
+                if [len(row) for row in printed["values"]] != [len(row) for row in rows]:
+                    problems.append(f"{name} {table}: values of another shape than the measured table")
+                    continue
+                for i, (printed_row, row) in enumerate(zip(printed["values"], rows)):
+                    for j, (a, b) in enumerate(zip(printed_row, row)):
+                        if abs(a - b) > value_tolerance:
+                            problems.append(f"{name} {table} [{i}][{j}]: Liberty holds {a:.7f}, measured {b:.7f}")
+    return problems
+
+
 def main(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple readback")
     parser.add_argument("library", type=Path)
     parser.add_argument("measurements", type=Path, nargs="+")
     parser.add_argument("--proof", type=Path, required=True)
     parser.add_argument("--timing-proof", type=Path, required=True)
+    parser.add_argument("--arcs", type=Path, nargs="+", required=True)
     options = parser.parse_args(argv)
     try:
         measurements = [json.loads(path.read_text()) for path in options.measurements]
+        results = [json.loads(path.read_text()) for path in options.arcs]
         left_out = set(json.loads(options.proof.read_text())["left_out"])
         left_out |= set(json.loads(options.timing_proof.read_text())["left_out"])
         problems = compare(options.library, measurements, sorted(left_out))
+        problems += compare_timing(options.library, results, sorted(left_out))
     except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1
@@ -142,5 +227,5 @@ def main(argv) -> int:
     if problems:
         print(f"readback: FAIL, {len(problems)} figures of {options.library} differ from the measurements")
         return 1
-    print(f"readback: {options.library} agrees with {len(measurements)} measurement files")
+    print(f"readback: {options.library} agrees with {len(measurements)} measurement and {len(results)} arc files")
     return 0
