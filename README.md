@@ -31,7 +31,7 @@ Where several side states sensitise an arc, they are ranked at the four corners 
 | `make models` | build/models/tt/sky130_subset.lib.spice, the device-model subset |
 | `make lib` | build/lib/COLUMN/tt/pincouple_COLUMN__tt_025C_1v80.lib, with build/meas, build/arcs and build/proof |
 | `make lvs` | build/lvs/CELL.txt, netgen and the R+C device comparison |
-| `make readback` | every written capacitance against the measurement it stands for |
+| `make readback` | every written capacitance and timing table against the measurement it stands for |
 | `make report` | reports/pincap_tt.md and reports/timing_tt.md |
 | `make samples` | liberty/*.lib, the committed samples that signoff compares with the rebuild |
 
