@@ -136,8 +136,7 @@ def levels(bench: Bench, spec: Spec) -> tuple[dict, dict]:
 
 def instance_lines(bench: Bench, spec: Spec, name: str) -> str:
     cell = bench.cell
-    rail = {"VPWR": "vdd", "VGND": "0"}
-    nodes = [rail[cell.power[port]] if port in cell.power else f"{name}_{port}" for port in cell.ports]
+    nodes = deck.instance_nodes(cell, name)
     start, end = (0.0, bench.vdd) if spec.edge == "rise" else (bench.vdd, 0.0)
     before, _ = levels(bench, spec)
 

@@ -36,6 +36,12 @@ def render_template(template_name: str, **fields) -> str:
     return render(template(template_name), **fields)
 
 
+def instance_nodes(cell, name: str) -> list[str]:
+    """Nodes of one cell instance in port order: supplies on the deck's rails, signals named after it."""
+    rail = {"VPWR": "vdd", "VGND": "0"}
+    return [rail[cell.power[port]] if port in cell.power else f"{name}_{port}" for port in cell.ports]
+
+
 def bench_job(template_name: str, bench, label: str, instances: list[str], vectors: list[str],
               step_s: float, stop_s: float) -> runner.Job:
     """A many-instance bench deck of one cell and column; bench gives the cell, netlist, models,

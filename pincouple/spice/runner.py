@@ -110,20 +110,42 @@ def included_files(top: Path) -> list[Path]:
     return seen
 
 
-def model_identity(top: Path) -> str:
-    """Hash of every model file a library reaches, so that an edit of any of them changes the key.
-    We hash afresh for each key, because a subset can be rebuilt while a process runs (about 20 ms
-    for a subset, 0.2 s for the kit's whole library)."""
-    digest = hashlib.sha256()
+_MODEL_FILES: dict[Path, tuple[tuple, list[Path], str]] = {}
+
+
+def _signature(files: list[Path]) -> tuple:
+    return tuple((path, path.stat().st_mtime_ns, path.stat().st_size) for path in files)
+
+
+def _model_files(top: Path) -> tuple[list[Path], str]:
+    """The files a library reaches and their hash, kept while none of them changes size or time, so
+    that a build of a thousand decks reads the library once, and a rebuilt subset is seen at once."""
     top = Path(top).resolve()
-    for path in sorted(included_files(top)):
+    known = _MODEL_FILES.get(top)
+    if known is not None:
+        try:
+            if _signature(known[1]) == known[0]:
+                return known[1], known[2]
+        except OSError:
+            pass
+    files = included_files(top)
+    signature = _signature(files)
+    digest = hashlib.sha256()
+    for path in sorted(files):
         try:
             name = path.relative_to(top.parent)
         except ValueError:
             name = path
         digest.update(str(name).encode())
         digest.update(_sha256_file(path).encode())
-    return digest.hexdigest()
+    _MODEL_FILES[top] = (signature, files, digest.hexdigest())
+    return files, digest.hexdigest()
+
+
+def model_identity(top: Path) -> str:
+    """Hash of every model file a library reaches, by path below the library's folder, so that an
+    edit of any of them changes the key."""
+    return _model_files(top)[1]
 
 
 @lru_cache(maxsize=None)
@@ -177,7 +199,7 @@ def deck_models_name(models: Path) -> str:
     """How a deck names its model library: a file that reaches no other is copied into the run
     folder and named bare; a library of many files, such as the kit's own, by its absolute path."""
     models = Path(models).resolve()
-    return models.name if len(included_files(models)) == 1 else str(models)
+    return models.name if len(_model_files(models)[0]) == 1 else str(models)
 
 
 def _loads_by_path(job: Job) -> bool:
@@ -212,7 +234,7 @@ def run(job: Job, cache_dir: Path) -> Result:
     (work / DECK_NAME).write_text(job.deck)
     copied = list(job.includes)
     if job.models is not None and not _loads_by_path(job):
-        if len(included_files(Path(job.models))) != 1:
+        if len(_model_files(Path(job.models))[0]) != 1:
             raise SimulationError(f"{job.label}: model library {job.models} reaches other files, so the deck must name it by its path")
         if Path(job.models).name in {path.name for path in job.includes}:
             raise SimulationError(f"{job.label}: the model library and an included file share the name {Path(job.models).name}")

@@ -146,8 +146,7 @@ def saved_vectors(bench: Bench, point: Point, name: str) -> list[str]:
 def instance_lines(bench: Bench, point: Point, name: str) -> str:
     cell = bench.cell
     output_edge(cell, point)
-    rail = {"VPWR": "vdd", "VGND": "0"}
-    nodes = [rail[cell.power[port]] if port in cell.power else f"{name}_{port}" for port in cell.ports]
+    nodes = deck.instance_nodes(cell, name)
     start, end = (0.0, bench.vdd) if point.edge == "rise" else (bench.vdd, 0.0)
     fixture = [f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}" for side, value in point.state]
     fixture.append(f"c{name}_{point.output} {name}_{point.output} 0 {point.load_pf:.7g}p")
