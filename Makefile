@@ -6,7 +6,12 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
 LIBRARY := sky130_fd_sc_hd
-CELLS := clkinv_8 a2bb2oi_1
+# every built cell; netlists, the model subset and LVS cover them all
+ALL_CELLS := clkinv_8 a2bb2oi_1 mux4_2 fa_2
+# the cells measured, characterised and merged: all for make lib, the CI sample for make test
+CELLS := $(ALL_CELLS)
+SAMPLE := .ci/sample
+SAMPLE_CELLS := $(shell awk '$$1 == "cell" {print $$2}' $(SAMPLE) 2>/dev/null)
 COLUMNS := extracted plain
 CORNER := tt
 CORNER_NAME := tt_025C_1v80
@@ -18,7 +23,7 @@ full = $(addprefix $(LIBRARY)__,$(1))
 SOURCES := $(wildcard pincouple/*.py pincouple/*/*.py) $(wildcard decks/*.sp)
 NETLIST_SOURCES := pincouple/netlists.py tcl/extract.tcl
 
-.PHONY: all venv netlists models lib samples report lvs readback test pytest signoff clean
+.PHONY: all venv netlists models lib samples ci-sample ci-lib ci-readback report lvs readback test pytest signoff clean
 .DELETE_ON_ERROR:
 # measurements and arcs are kept, though only the cell groups name them
 .SECONDARY:
@@ -39,11 +44,11 @@ build/netlists/extracted/%.spice build/netlists/connectivity/%.spice &: $(NETLIS
 build/netlists/plain/%.spice: $(NETLIST_SOURCES) | $(STAMP)
 	$(PY) -m pincouple plain $* --out build/netlists
 
-netlists: $(foreach column,$(COLUMNS) connectivity,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(CELLS))))
+netlists: $(foreach column,$(COLUMNS) connectivity,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS))))
 
 # device-model subset of the kit library
 MODELS := build/models/$(CORNER)/sky130_subset.lib.spice
-MODEL_NETLISTS := $(foreach column,$(COLUMNS),$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(CELLS))))
+MODEL_NETLISTS := $(foreach column,$(COLUMNS),$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS))))
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
 
 $(MODELS): $(MODEL_NETLISTS) $(KIT_MODELS) pincouple/spice/models.py | $(STAMP)
@@ -51,8 +56,13 @@ $(MODELS): $(MODEL_NETLISTS) $(KIT_MODELS) pincouple/spice/models.py | $(STAMP)
 
 models: $(MODELS)
 
+# the cell list of the last build, rewritten only when it changes, so that proofs and libraries
+# follow a change of CELLS
+CELL_LIST := build/lib/cells.txt
+$(shell mkdir -p build/lib && (echo "$(CELLS)" | cmp -s - $(CELL_LIST) || echo "$(CELLS)" > $(CELL_LIST)))
+
 # run list of the arcs, printed before any arc deck runs
-build/arcs/plan.txt: $(MODEL_NETLISTS) $(MODELS) $(SOURCES) | $(STAMP)
+build/arcs/plan.txt: $(MODEL_NETLISTS) $(MODELS) $(SOURCES) $(CELL_LIST) | $(STAMP)
 	mkdir -p build/arcs
 	$(PY) -m pincouple arcplan $(call full,$(CELLS)) --columns $(COLUMNS) --corner $(CORNER) --models $(MODELS) > $@.part
 	mv $@.part $@
@@ -69,13 +79,13 @@ build/arcs/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCE
 build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json build/arcs/$(1)/$(CORNER)/%.json $(SOURCES)
 	$(PY) -m pincouple cellgroup $$< --arcs build/arcs/$(1)/$(CORNER)/$$*.json --out $$@
 
-build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS)))
-	$(PY) -m pincouple timingproof $$^ --column $(1) --out $$@
+build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) $(CELL_LIST)
+	$(PY) -m pincouple timingproof $$(filter %.json,$$^) --column $(1) --out $$@
 
-build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS)))
-	$(PY) -m pincouple kitproof $$^ --column $(1) --out $$@
+build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) $(CELL_LIST)
+	$(PY) -m pincouple kitproof $$(filter %.json,$$^) --column $(1) --out $$@
 
-build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json
+build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json $(CELL_LIST)
 	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json --timing-proof build/proof/$(1)/$(CORNER)/timing.json \
 		--arcs $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --column $(1) --corner $(CORNER) --out $$@
 endef
@@ -87,10 +97,23 @@ MEASUREMENTS := $(foreach column,$(COLUMNS),$(patsubst %,build/meas/$(column)/$(
 ARCS := $(foreach column,$(COLUMNS),$(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))))
 TIMING_PROOFS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/timing.json)
 
-lib: $(LIBS) $(TIMING_PROOFS)
+# the written states of the sampled cells must be those the CI sample lists
+SAMPLE_CHECK := build/lib/sample-check.txt
+$(SAMPLE_CHECK): $(MEASUREMENTS) $(SAMPLE) $(CELL_LIST) | $(STAMP)
+	$(PY) -m pincouple sample check --sample $(SAMPLE) $(MEASUREMENTS) > $@.part
+	mv $@.part $@
+	cat $@
 
-# committed samples and reports
-samples: $(LIBS)
+lib: $(LIBS) $(TIMING_PROOFS) $(SAMPLE_CHECK)
+
+# the CI sample's state rows, from the measurements of a full make lib
+ci-sample: $(MEASUREMENTS)
+	$(PY) -m pincouple sample write --out $(SAMPLE) --cells "$(SAMPLE_CELLS)" $(MEASUREMENTS)
+
+# committed Liberty samples: the libraries of the CI sample, which CI rebuilds and signoff compares
+samples:
+	test -n "$(SAMPLE_CELLS)" || { echo "$(SAMPLE) lists no cell" >&2; false; }
+	$(MAKE) CELLS="$(SAMPLE_CELLS)" lib
 	mkdir -p liberty
 	cp $(LIBS) liberty/
 
@@ -108,7 +131,7 @@ reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(SOURCES)
 
 # checks
 lvs: netlists
-	$(PY) -m pincouple lvs $(call full,$(CELLS)) --out build/netlists
+	$(PY) -m pincouple lvs $(call full,$(ALL_CELLS)) --out build/netlists
 
 readback: lib
 	$(foreach column,$(COLUMNS),$(PY) -m pincouple readback build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib \
@@ -122,7 +145,14 @@ signoff: lib
 	signoff run signoff/pincouple.toml -D column=extracted
 	signoff run signoff/pincouple.toml -D column=plain
 
-test: lib lvs readback pytest signoff
+# the tests build the CI sample's cells whole; make lib builds every cell. ci-lib and ci-readback
+# are the sample's build and readback alone, which signoff's fault copies run.
+test ci-lib ci-readback:
+	test -n "$(SAMPLE_CELLS)" || { echo "$(SAMPLE) lists no cell" >&2; false; }
+	$(MAKE) CELLS="$(SAMPLE_CELLS)" $(TEST_GOALS_$@)
+TEST_GOALS_test := lib lvs readback pytest signoff
+TEST_GOALS_ci-lib := lib
+TEST_GOALS_ci-readback := readback
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 .lib {models} {corner}
 .include {netlist}
 .temp {temp}
-.options noinit seed={seed}
+.options noinit klu seed={seed}
 
 vsupply vdd 0 {vdd}
 

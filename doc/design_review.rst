@@ -26,8 +26,12 @@ First review of the plan
        The doubling was needed on a2bb2oi_1 (A2_N falling with A1_N high), whose PMOS stack passes
        a low level slowly. That case is run in tests/test_settling_real.py, where the first window
        alone fails and the doubled one settles.
-     - tests/test_method.py, a case on each side of each limit. The mux4_2 S0 case and its short
-       window: not built yet (plan:R1:cell-mux4_2).
+     - tests/test_method.py, a case on each side of each limit. tests/test_settling_real.py runs
+       the mux4_2 S0 case (extracted, S0 rising at 0.01 ns with A0 high and A1 low, so X falls):
+       X crosses 50% 0.53 ns after the edge starts and the run settles; the same instance with a
+       window of five ramp times (83 ps) ends before X moves, fails the settling rule, and reads a
+       whole-swing value 5.4% off the settled one. In make lib, mux4_2's 1,728 pin-capacitance
+       instances of both columns all settled.
    * - R2
      - Whole-swing charge depends only on the end states, so rise and fall come out equal (18.0 fF
        on clkinv_8 A) and differ by 7% and 38% from the loads that reproduce real delays.
@@ -52,8 +56,12 @@ First review of the plan
      - medium
      - The held value clamps every output at its level before the edge.
      - tests/test_pincap_reference.py: Cg to ground plus Cm to an ideal inverting node measures
-       Cg + 2Cm free and Cg + Cm clamped. clkinv_8 stands in reports/pincap_tt.md. fa_2: not built
-       yet (plan:R1:cell-fa_2).
+       Cg + 2Cm free and Cg + Cm clamped. clkinv_8 and fa_2 stand in reports/pincap_tt.md (make
+       report after make lib), fa_2 with COUT and SUM both clamped in every held run and the
+       switching outputs named for each state. fa_2's largest share over its 24 arcs and states
+       is 0.33% of the whole-swing value (extracted B falling, A low, CIN high) and 0.01% of the
+       threshold value: SUM and COUT are driven by inverters from the internal nodes sumb and majb,
+       so clamping them moves almost none of an input's charge.
    * - R5
      - sdfrtp_1 side states included RESET_B low with Q high, which cannot exist.
      - medium
@@ -79,8 +87,8 @@ First review of the plan
      - Magic also writes a connectivity-only netlist for netgen, and ``make lvs`` is a check of its
        own.
      - tests/test_netlists.py: LVS passes on clkinv_8, a2bb2oi_1, inv_1 and inv_4, and fails naming
-       the length on a copy with one transistor's length doubled. The planted mux4_2 fault: not
-       built yet (plan:R1:fault-mux4_2-length).
+       the length on a copy with one transistor's length doubled. The planted mux4_2 fault is the
+       signoff fault mux4_2_select_length (below, S1).
    * - R9
      - The 2% arrival limit is wider than the 0.88 ps mode split, so swapped or merged modes pass.
      - medium to high
@@ -117,7 +125,18 @@ Each case was tried with the shortest run that shows it.
      - LVS also compares the R+C netlist with the connectivity netlist device by device: the
        multiset of (model, W, L) must be equal. The fault is to be planted in the R+C netlist only.
      - tests/test_netlists.py: a copy of the R+C netlist with one length doubled fails while the
-       connectivity netlist is untouched. The planted mux4_2 fault: not built yet.
+       connectivity netlist is untouched. signoff's fault mux4_2_select_length
+       (tests/faults/mux4_2_select_length.py) doubles the length of the PMOS of mux4_2's S0 input
+       inverter (X4 in the extraction, XMIP2 in the CDL), whose gate is the S0 pin and whose drain
+       is the inverted select that gates the pass devices, in the built R+C netlist of signoff's
+       copy; make lvs fails on it, naming X4's length of 0.3 against 0.15. One-off runs of the
+       faulted netlist, not part of CI: our pin-capacitance measure moves S0's written values from
+       6.731 to 7.320 fF (rise, +8.8%) and from 6.415 to 6.605 fF (fall, +3.0%) and no other pin by
+       0.003%, so the kit proof sees S0 move, but mux4_2's kit median stays 12.0% and its verdict
+       (left out) does not change. signoff's arcs check does not simulate mux4_2, which the
+       extracted library leaves out; our arc bench at the chosen states' table corners and centre
+       gives S0 to X rise delays (S0 falling) 6% to 41% slower and every other probed delay within
+       1.3%.
    * - S2
      - The held value differs from the written one by 0.8% on clkinv_8 A rise, well inside the
        direct-run limit of 5%, so the held-as-Miller fault passes the direct-run proof.
@@ -143,8 +162,10 @@ Each case was tried with the shortest run that shows it.
      - CI builds every side state and slew of the built cells. Once it samples, the list must hold
        every state that make lib chose, with all five slews, and make lib must fail on one that is
        not listed.
-     - CI runs the same make lib as a full build. The sample list: not built yet
-       (plan:R1:ci-sample).
+     - CI builds whole cells only: .ci/sample lists the cells (clkinv_8 and a2bb2oi_1) and, for
+       each column, pin and edge, the side state that the full make lib chose; make lib fails when
+       a sampled cell chooses another (tests/test_sample.py, with a changed state in either column
+       and an unlisted one).
 
 Review of the timing-arc plan
 -----------------------------
@@ -178,7 +199,11 @@ Review of the timing-arc plan
        holds them, priced on two cores before it is fixed. A library of fewer classes keeps the
        Yosys row with its measured reason.
      - tests/test_gates.py maps a small design with each library and holds plan:landing:yosys-map
-       while ABC refuses the two-cell libraries. The sample list: not built yet (plan:R1:ci-sample).
+       while ABC refuses the libraries. make lib with all four built cells writes clkinv_8 alone in
+       each column (a2bb2oi_1, mux4_2 and fa_2 miss kit medians, signoff/pending), so no library
+       holds three classes and the CI sample (.ci/sample) is clkinv_8 and a2bb2oi_1, priced on two
+       cores in the closing note of issue 7. A one-off ABC run on a library of the kit's own tables
+       of clkinv_8, mux4_2 and fa_2 (three classes) stopped with status B.
    * - R13
      - The "works" rule could not judge removal, a RESET_B pulse or a CLK pulse narrower than its
        ramps.

@@ -19,6 +19,7 @@ STEPS = {
     "arcplan": ("pincouple.timing.plan", "main"),
     "timingproof": ("pincouple.timing.kitproof", "main"),
     "timingreport": ("pincouple.timing.report", "main"),
+    "sample": ("pincouple.sample", "main"),
 }
 
 

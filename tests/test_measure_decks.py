@@ -77,3 +77,20 @@ def test_deck_loads_the_bench_models(tmp_path):
     job = measure.build_job(replace(bench(), models=subset), [spec], "models")
     assert "\n.lib sky130_subset.lib.spice tt\n" in job.deck
     assert job.models == subset
+
+
+def test_fa_2_held_run_clamps_both_outputs():
+    """Design review R4: fa_2's held value clamps SUM and COUT at their levels before the edge."""
+    state = (("B", 1), ("CIN", 0))
+    held = measure.instance_lines(bench("fa_2"), measure.Spec("A", "rise", state, "clamped", 0.15), "u03")
+    # before the edge A=0, B=1, CIN=0: SUM = 1 and COUT = 0
+    assert "vu03_SUM u03_SUM 0 1.8" in held and "vu03_COUT u03_COUT 0 0" in held
+    assert "cu03_" not in held
+    free = measure.instance_lines(bench("fa_2"), measure.Spec("A", "rise", state, "free", 0.15), "u04")
+    assert "cu04_SUM u04_SUM 0 5e-15" in free and "cu04_COUT u04_COUT 0 5e-15" in free
+    assert "vu04_SUM" not in free and "vu04_COUT" not in free
+    # the edge moves both outputs here, and SUM alone with B low
+    spec = measure.Spec("A", "rise", state, "free", 0.15)
+    assert measure.levels(bench("fa_2"), spec) == ({"COUT": 0, "SUM": 1}, {"COUT": 1, "SUM": 0})
+    spec = measure.Spec("A", "rise", (("B", 0), ("CIN", 0)), "free", 0.15)
+    assert measure.levels(bench("fa_2"), spec) == ({"COUT": 0, "SUM": 0}, {"COUT": 0, "SUM": 1})

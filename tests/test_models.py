@@ -11,8 +11,10 @@ from pincouple.spice import deck, models, runner
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "models"
 NETLISTS = ROOT / "build" / "netlists"
-CELLS = ("clkinv_8", "a2bb2oi_1")
+CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2")
 WANTED = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+SPECIAL_FILES = (f"{SPECIAL}__tt.pm3.spice", f"{SPECIAL}__mismatch.corner.spice")
 SAME = 1e-6
 INSTANCES = 4
 KIT_FILES = (
@@ -93,7 +95,8 @@ def quantities(bench: measure.Bench, specs: list[measure.Spec], vectors: dict) -
         found[f"{name} swing charge"] = charge.swing_f
         found[f"{name} {spec.pin} crossing"] = charge.crossing_s
         if spec.mode == "free":
-            for output in bench.cell.outputs:
+            before, after = measure.levels(bench, spec)
+            for output in [output for output in bench.cell.outputs if before[output] != after[output]]:
                 voltage = vectors[f"v({name}_{output})".lower()]
                 found[f"{name} {output} crossing"] = first_crossing(time, voltage, bench.vdd / 2, measure.RAMP_START_S)
     return found
@@ -173,14 +176,77 @@ def test_subset_of_the_built_cells(cell_subset):
         assert str(built_netlist(cell)) in lines[0]
     for name in KIT_FILES[1:]:
         assert name in lines[2]
-    assert models.subckt_names(cell_subset) == WANTED
+    assert models.subckt_names(cell_subset) == WANTED + [SPECIAL]
     assert [line for line in lines if line.startswith((".lib", ".endl"))] == [".lib tt", ".endl tt"]
     assert runner.included_files(cell_subset) == [cell_subset.resolve()]
 
-    # every block is the kit's text, unchanged
+    # every block is the kit's text, unchanged, and mux4_2's special FET comes whole from its own files
     _, blocks = models.read_blocks(kit.model_library().parent / "continuous" / "models_fet.spice")
     for name in WANTED:
         assert blocks[name].text in text
+    for name in SPECIAL_FILES:
+        assert (kit.model_library().parents[2] / "libs.ref" / "sky130_fd_pr" / "spice" / name).read_text() in text
+
+
+def legacy_kit(folder: Path, device_files: dict[str, str]) -> Path:
+    """A copy of the kit's continuous part with a legacy corner file that includes the given files."""
+    library = copy_kit(folder)
+    text = library.read_text()
+    start = text.index(".lib tt\n")
+    end = text.index(".endl tt", start)
+    section = text[start:end]
+    kept = "".join(line + "\n" for line in section.splitlines() if not line.startswith(".include")
+                   or any(name in line for name in KIT_FILES[1:]))
+    library.write_text(text[:start] + kept + ".include corners/tt.spice\n" + text[end:])
+    (folder / "corners").mkdir()
+    (folder / "corners" / "tt.spice").write_text(
+        "* legacy corner file\n" + "".join(f'.include "../devices/{name}"\n' for name in device_files))
+    (folder / "devices").mkdir()
+    for name, body in device_files.items():
+        (folder / "devices" / name).write_text(body)
+    return library
+
+
+SPECIAL_SUBCKT = f""".param {SPECIAL}__slope = 0
+.subckt {SPECIAL} d g s b
+.param l = 1 w = 1
+m0 d g s b {SPECIAL}__model l={{l}} w={{w}}
+.model {SPECIAL}__model nmos level = 54 version = 4.5
+.ends {SPECIAL}
+"""
+
+
+def test_legacy_device_comes_whole_from_its_files(tmp_path):
+    library = legacy_kit(tmp_path / "combined", {
+        f"{SPECIAL}__tt.pm3.spice": SPECIAL_SUBCKT,
+        f"{SPECIAL}__mismatch.corner.spice": f".param {SPECIAL}__other = 1\n",
+        "sky130_fd_pr__nokit_fet__tt.pm3.spice": ".subckt sky130_fd_pr__nokit_fet d g s b\n.ends\n",
+    })
+    out = models.write_subset([CASES / "inverter.spice", CASES / "special.spice"], tmp_path / "subset.lib.spice",
+                              library=library)
+    text = out.read_text()
+    assert models.subckt_names(out) == WANTED + [SPECIAL]
+    assert SPECIAL_SUBCKT in text and f".param {SPECIAL}__other = 1\n" in text
+    assert "nokit_fet" not in text
+
+
+@pytest.mark.parametrize("device_files, message", [
+    ({f"{SPECIAL}__mismatch.corner.spice": f".param {SPECIAL}__other = 1\n"}, "none of them defines its subckt"),
+    ({f"{SPECIAL}__tt.pm3.spice": SPECIAL_SUBCKT + ".subckt nokit_extra a\n.ends\n"},
+     "defines nokit_extra beside"),
+    ({f"{SPECIAL}__tt.pm3.spice": '.include "elsewhere.spice"\n' + SPECIAL_SUBCKT}, "may not include other files"),
+])
+def test_bad_legacy_device_files_stop_the_builder(device_files, message, tmp_path):
+    library = legacy_kit(tmp_path / "combined", device_files)
+    with pytest.raises(models.ModelError, match=message):
+        models.write_subset([CASES / "special.spice"], tmp_path / "subset.lib.spice", library=library)
+
+
+def test_missing_legacy_device_file_stops_the_builder(tmp_path):
+    library = legacy_kit(tmp_path / "combined", {f"{SPECIAL}__tt.pm3.spice": SPECIAL_SUBCKT})
+    (tmp_path / "combined" / "devices" / f"{SPECIAL}__tt.pm3.spice").unlink()
+    with pytest.raises(models.ModelError, match="which is missing"):
+        models.write_subset([CASES / "special.spice"], tmp_path / "subset.lib.spice", library=library)
 
 
 def test_command_line_writes_the_subset(tmp_path, capsys):

@@ -8,19 +8,22 @@ from pathlib import Path
 
 import pytest
 
-from pincouple import kit, netlists
+from pincouple import cells, kit, netlists
 from pincouple.netlists import NetlistError
 
 CASES = Path(__file__).parent / "cases" / "netlists"
-CELLS = ("clkinv_8", "a2bb2oi_1")
+CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2")
 CDL_ONLY = {"m", "mult", "sa", "sb", "sd", "topography", "area", "perim"}
 SUPPLIES = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
 
 # One input vector per cell and the rail the function gives.
-# clkinv_8: Y = !A. a2bb2oi_1: Y = !((!A1_N & !A2_N) | (B1 & B2)).
+# clkinv_8: Y = !A. a2bb2oi_1: Y = !((!A1_N & !A2_N) | (B1 & B2)). mux4_2 with S0 high and S1
+# low passes A1. fa_2 with A and B high carries out.
 VECTORS = {
     "clkinv_8": ({"A": 0.0}, "Y", 1.8),
     "a2bb2oi_1": ({"A1_N": 0.0, "A2_N": 0.0, "B1": 1.8, "B2": 0.0}, "Y", 0.0),
+    "mux4_2": ({"A0": 0.0, "A1": 1.8, "A2": 0.0, "A3": 0.0, "S0": 1.8, "S1": 0.0}, "X", 1.8),
+    "fa_2": ({"A": 1.8, "B": 1.8, "CIN": 0.0}, "COUT", 1.8),
 }
 
 
@@ -201,7 +204,7 @@ def operating_point(cell, netlist, folder):
         if port in SUPPLIES or port in inputs:
             level = SUPPLIES.get(port, inputs.get(port))
             sources.append(f"V{port} {port} 0 {level}")
-    unset = [port for port in ports if port not in SUPPLIES and port not in inputs and port != output]
+    unset = [port for port in ports if port not in SUPPLIES and port not in inputs and port not in cells.cell(cell).outputs]
     assert not unset
     deck = folder / f"{full}_{netlist.parent.name}.cir"
     deck.write_text("\n".join([

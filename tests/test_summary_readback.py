@@ -8,7 +8,7 @@ from pincouple.liberty import readback
 from pincouple.liberty.writer import cell_group, header_lines
 from pincouple.pincap.kitproof import ProofError, limit_pct, verdicts
 from pincouple.pincap.method import MeasurementError, first_crossing
-from pincouple.pincap.summary import summarize
+from pincouple.pincap.summary import summarize, switching_outputs
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 GRID = [0.01, 0.04, 0.15, 0.5, 1.5]
@@ -61,6 +61,23 @@ def test_crossing_interpolates_in_the_last_interval(rising):
     time = np.array([0.0, 1.0, 2.0, 3.0])
     voltage = np.array([0.0, 0.1, 0.2, 1.0]) if rising else np.array([1.0, 0.9, 0.8, 0.0])
     assert first_crossing(time, voltage, 0.5, 0.0) == pytest.approx(2.375)
+
+
+@pytest.mark.parametrize("before, after, moving", [
+    ({"COUT": 0, "SUM": 1}, {"COUT": 0, "SUM": 0}, ["SUM"]),
+    ({"COUT": 0, "SUM": 1}, {"COUT": 1, "SUM": 0}, ["COUT", "SUM"]),
+    ({"SUM": 1, "COUT": 0}, {"SUM": 1, "COUT": 1}, ["COUT"]),
+    ({"COUT": 1, "SUM": 1}, {"COUT": 1, "SUM": 1}, []),
+])
+def test_switching_outputs_of_a_two_output_cell(before, after, moving):
+    assert switching_outputs({"outputs_before": before, "outputs_after": after}) == moving
+
+
+def test_switching_outputs_with_an_output_missing_fails():
+    with pytest.raises(MeasurementError, match="differ"):
+        switching_outputs({"outputs_before": {"COUT": 0, "SUM": 1}, "outputs_after": {"SUM": 0}})
+    with pytest.raises(KeyError):
+        switching_outputs({"outputs_before": {"SUM": 1}})
 
 
 def test_crossing_that_never_happens_fails():

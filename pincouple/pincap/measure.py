@@ -259,6 +259,10 @@ def run_specs(bench: Bench, specs: list[Spec], cache: Path, workers: int | None,
             tally["decks"] += 1
             tally["ngspice_runs"] += 0 if result.cached else 1
             tally["largest_raw_bytes"] = max(tally["largest_raw_bytes"], result.raw_bytes)
+            if result.cpu_s is None:
+                tally["decks_without_cpu"] = tally.get("decks_without_cpu", 0) + 1
+            else:
+                tally["ngspice_cpu_s"] = round(tally.get("ngspice_cpu_s", 0.0) + result.cpu_s, 3)
             for index, spec in enumerate(group):
                 try:
                     found[spec] = evaluate(bench, spec, instance_name(index), result.vectors)
@@ -366,6 +370,8 @@ def main(argv) -> int:
     tally = result["tally"]
     print(
         f"{result['cell']} {options.column}: {len(result['records'])} measurements in {tally['decks']} decks, "
-        f"{tally['ngspice_runs']} ngspice runs, largest raw {tally['largest_raw_bytes']} bytes, {tally['seconds']} s"
+        f"{tally['ngspice_runs']} ngspice runs, largest raw {tally['largest_raw_bytes']} bytes, {tally['seconds']} s, "
+        f"ngspice CPU behind the values {tally.get('ngspice_cpu_s', 0.0):.1f} s"
+        + (f" ({tally['decks_without_cpu']} decks without a record)" if tally.get("decks_without_cpu") else "")
     )
     return 0

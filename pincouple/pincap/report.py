@@ -106,14 +106,17 @@ def render(measurements: list[dict], proofs: dict) -> str:
     out += ["", "Each entry is free / held threshold value (Miller share).", ""]
 
     out += ["## Every arc and side state at 0.15 ns", "",
-            "| Cell | Column | Pin | Edge | Side state | Output switches | Free | Held | Difference | Share | "
+            "Free runs load every output with 5 fF; held runs clamp every output (both of fa_2's) at its level before "
+            "the edge. Shares are the difference over the free value, by the threshold and by the whole-swing "
+            "definition.", "",
+            "| Cell | Column | Pin | Edge | Side state | Outputs that switch | Free | Held | Difference | Share | "
             "Free swing | Held swing | Swing share |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (cell, column), summary in sorted(summaries.items()):
         for arc in summary["arcs"]:
             out.append(
                 f"| {short(cell)} | {column} | {arc['pin']} | {arc['edge']} | {state_text(arc['state'])} | "
-                f"{'yes' if arc['switching'] else 'no'} | {arc['free_ff']:.3f} | {arc['held_ff']:.3f} | "
+                f"{', '.join(arc['switching_outputs']) or 'none'} | {arc['free_ff']:.3f} | {arc['held_ff']:.3f} | "
                 f"{arc['difference_ff']:+.3f} | {100 * arc['share']:.1f}% | {arc['free_swing_ff']:.3f} | "
                 f"{arc['held_swing_ff']:.3f} | {100 * arc['swing_share']:.1f}% |"
             )

@@ -30,6 +30,14 @@ def miller_share(free: float, held: float) -> float:
     return (free - held) / free
 
 
+def switching_outputs(record: dict) -> list[str]:
+    """The outputs that the function moves on this edge, in port order."""
+    before, after = record["outputs_before"], record["outputs_after"]
+    if set(before) != set(after):
+        raise MeasurementError(f"outputs before {sorted(before)} and after {sorted(after)} the edge differ")
+    return [output for output in before if before[output] != after[output]]
+
+
 def summarize(measurement: dict) -> dict:
     index = index_records(measurement["records"])
     slew = measurement["written_slew_ns"]
@@ -76,6 +84,7 @@ def summarize(measurement: dict) -> dict:
                 "edge": record["edge"],
                 "state": record["state"],
                 "switching": record["switching"],
+                "switching_outputs": switching_outputs(record),
                 "free_ff": record["threshold_ff"],
                 "held_ff": held["threshold_ff"],
                 "difference_ff": record["threshold_ff"] - held["threshold_ff"],

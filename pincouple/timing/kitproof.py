@@ -10,7 +10,7 @@ from pathlib import Path
 from pincouple import kit
 from pincouple.pincap.kitproof import LIMITS_FILE, ProofError, limit_pct
 from pincouple.timing.bench import CORNERS
-from pincouple.timing.kittables import kit_timing
+from pincouple.timing.kittables import Table, TimingGroup, kit_timing
 
 KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
 WORST_POINTS = 5
@@ -54,21 +54,71 @@ def position(axis: list, value: float, where: str) -> int:
     raise ProofError(f"{where}: the kit's point {value:g} is not on our axis")
 
 
+PAIRS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+SPLIT_SENSES = ("positive_unate", "negative_unate")
+
+
+def slower_of(groups, where: str) -> TimingGroup:
+    """The kit writes a non-unate arc as a positive_unate and a negative_unate group (mux4_2 S0,
+    fa_2 to SUM), one for each input edge. Our table of an output edge is the slowest over both
+    input edges, each point with its own transition, so it is compared with the kit's slower group
+    at each point: that group's delay and its transition at the same point. A tie takes the
+    positive_unate group."""
+    by_sense = {group.timing_sense: group for group in groups}
+    if sorted(by_sense) != sorted(SPLIT_SENSES) or len(groups) != 2:
+        senses = ", ".join(str(group.timing_sense) for group in groups)
+        raise ProofError(f"{where}: the kit writes this arc as {len(groups)} timing groups ({senses}); "
+                         "only a positive_unate and negative_unate pair can be merged")
+    ordered = [by_sense[sense] for sense in SPLIT_SENSES]
+    tables = {}
+    for delay_name, transition_name in PAIRS.values():
+        found = []
+        for group in ordered:
+            for name in (delay_name, transition_name):
+                if name not in group.tables:
+                    raise ProofError(f"{where}: the kit's {group.timing_sense} group (line {group.line}) has no {name}")
+            found.append((group.tables[delay_name], group.tables[transition_name]))
+        axes = {(table.index_1, table.index_2) for pair in found for table in pair}
+        if len(axes) != 1:
+            raise ProofError(f"{where}: the kit's {delay_name} and {transition_name} tables of the two senses "
+                             "have different axes")
+        index_1, index_2 = axes.pop()
+        delay_values, transition_values = [], []
+        for i in range(len(index_1)):
+            delay_row, transition_row = [], []
+            for j in range(len(index_2)):
+                slower = found[0]
+                if found[1][0].values[i][j] > found[0][0].values[i][j]:
+                    slower = found[1]
+                delay_row.append(slower[0].values[i][j])
+                transition_row.append(slower[1].values[i][j])
+            delay_values.append(delay_row)
+            transition_values.append(transition_row)
+        first = found[0][0]
+        tables[delay_name] = Table(delay_name, first.template, index_1, index_2, delay_values, first.line)
+        tables[transition_name] = Table(transition_name, first.template, index_1, index_2, transition_values,
+                                        found[0][1].line)
+    first = ordered[0]
+    return TimingGroup(first.pin, first.related_pin, first.timing_type, "non_unate", None, tables,
+                       min(group.line for group in ordered))
+
+
 def kit_group(groups, cell: str, arc: dict):
     where = f"{kit.short_name(cell)} {arc_name(arc)}"
-    if arc.get("timing_sense") == "non_unate":
-        raise ProofError(f"{where}: our arc is non_unate, and the comparison of non-unate arcs is not built")
     found = [group for group in groups if group.pin == arc["output"] and group.related_pin == arc["related_pin"]
              and group.timing_type == arc["timing_type"]]
     if not found:
         raise ProofError(f"{where}: the kit has no {arc['timing_type']} timing group for this arc")
-
-    # The kit writes a non-unate arc as one group per sense (fa_2 SUM), and
-    # which of its tables stands for ours is not settled yet.
+    if arc.get("timing_sense") == "non_unate":
+        if len(found) == 1:
+            if found[0].timing_sense != "non_unate":
+                raise ProofError(f"{where}: our arc is non_unate, the kit's one group is {found[0].timing_sense}")
+            return found[0]
+        return slower_of(found, where)
     if len(found) > 1:
         senses = ", ".join(str(group.timing_sense) for group in found)
         raise ProofError(f"{where}: the kit writes this arc as {len(found)} timing groups ({senses}), "
-                         "and the comparison of a split non-unate arc is not built")
+                         f"and our arc is {arc.get('timing_sense')}")
     return found[0]
 
 

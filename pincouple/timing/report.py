@@ -148,7 +148,9 @@ def kit_section(columns, proofs, results) -> list[str]:
         "The error is (ours - kit) / kit at every point of the shipped table, and the points we added are not "
         "compared. A cell whose own median absolute error over delays and transitions together misses its "
         "column's limit is left out of that column's library and stands on signoff/pending. The column figures "
-        "are taken over the cells that are written, and the column passes when their median is at most the limit.",
+        "are taken over the cells whose tables meet the limit, and the column passes when their median is at most "
+        "the limit. A cell is written only when it also meets the pin-capacitance median (reports/pincap_tt.md) and "
+        "every arc passes the check between points (below); signoff/pending names every cell left out.",
         "",
         "| Column | Limit | Delays | Transitions | Both | Points | Verdict |",
         "|---|---|---|---|---|---|---|",
@@ -158,13 +160,13 @@ def kit_section(columns, proofs, results) -> list[str]:
         out.append(f"| {column} | {proof['limit_pct']:g}% | {proof['delay_median_pct']:.1f}% | "
                    f"{proof['transition_median_pct']:.1f}% | {proof['both_median_pct']:.1f}% | {proof['points']} | "
                    f"{'passes' if proof['passes'] else 'MISSES'} |")
-    out += ["", "| Cell | Column | Delays | Transitions | Both | Written |", "|---|---|---|---|---|---|"]
+    out += ["", "| Cell | Column | Delays | Transitions | Both | Tables meet the limit |", "|---|---|---|---|---|---|"]
     for cell in sorted({result["cell"] for result in results}):
         for column in columns:
             figures_of = proofs[column]["cells"].get(cell)
             if figures_of is None:
                 raise ReportError(f"the {column} kit proof does not hold {short(cell)}")
-            written = "yes" if cell in proofs[column]["written"] else "no, left out"
+            written = "yes" if cell in proofs[column]["written"] else "no, so left out"
             out.append(f"| {short(cell)} | {column} | {figures_of['delay_median_pct']:.1f}% | "
                        f"{figures_of['transition_median_pct']:.1f}% | {figures_of['both_median_pct']:.1f}% | {written} |")
     return out

@@ -5,9 +5,11 @@ pincouple gives EDA developers reference data on receiver pin capacitance in sky
 ## Set-up on a fresh machine
 
 ```
-make lib     # netlists, measurements and the Liberty library of each column at tt
-make test    # lib, LVS, the Liberty readback, pytest and signoff on both columns
+make lib     # netlists, measurements and the Liberty library of each column at tt, every cell
+make test    # the CI sample's cells: lib, LVS, the Liberty readback, pytest and signoff on both columns
 ```
+
+`make test` is what CI runs (.ci/run). It builds the cells of the CI sample (.ci/sample) whole, with every side state, slew and arc, because the full build takes longer than CI's budget on two cores. The sample also lists the side state that the full `make lib` chose for each written pin and edge, and `make lib` fails when a sampled cell chooses another one (`make ci-sample` renews the list after a full build). Netlists, the model subset and LVS always cover every cell.
 
 Both commands create the virtual environment `.venv` with the pinned packages of pyproject.toml. They need the process kit in `$PDK_ROOT/sky130A` and these tools on PATH: ngspice 45, Magic, netgen, Yosys, Icarus Verilog and `signoff`.
 
@@ -17,7 +19,7 @@ Both commands create the virtual environment `.venv` with the pinned packages of
 
 Each input pin is driven by an ideal ramp in every side state of the other inputs, with every output loaded by 5 fF (free) or clamped by a DC source at its level before the edge (held). The written rise or fall capacitance is the charge from the start of the ramp to the pin's 50% crossing, over the voltage change to it, taken at a slew of 0.15 ns in the side state that gives the greatest value. The charge over the whole swing is reported beside it. A run must settle (2 ns after the ramp at least, outputs within 1% of a rail, whole-swing charge moving less than 0.1% over the last fifth of the window), or it is run again with the window doubled, at most three times, and then fails. The range attributes hold the least and greatest value of the written state over slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns.
 
-Every deck loads a subset of the kit's device models (`make models`): the tt section's parameters, models_global, and only those subcircuits of models_fet.spice that the built netlists instantiate. tests/test_models.py runs one deck of each cell with the subset and with the kit's whole library and requires equal results. signoff keeps simulating with the whole library.
+Every deck loads a subset of the kit's device models (`make models`): the tt section's parameters, models_global, and only those subcircuits of models_fet.spice that the built netlists instantiate. mux4_2's pass devices are sky130_fd_pr__special_nfet_01v8, which models_fet.spice lacks; the section's legacy corner file includes that device's own model and mismatch files, and the subset copies both whole. tests/test_models.py runs one deck of each cell with the subset and with the kit's whole library and requires equal results. signoff keeps simulating with the whole library.
 
 ## How a timing arc is made
 
