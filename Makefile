@@ -49,7 +49,9 @@ netlists: $(foreach column,$(COLUMNS) connectivity,$(patsubst %,build/netlists/$
 # device-model subset of the kit library
 MODELS := build/models/$(CORNER)/sky130_subset.lib.spice
 MODEL_NETLISTS := $(foreach column,$(COLUMNS),$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS))))
-KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
+KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice \
+	$(PDK_ROOT)/sky130A/libs.tech/combined/corners/$(CORNER).spice $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_*__$(CORNER).pm3.spice \
+	$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_*__mismatch.corner.spice)
 
 $(MODELS): $(MODEL_NETLISTS) $(KIT_MODELS) pincouple/spice/models.py | $(STAMP)
 	$(PY) -m pincouple models --corner $(CORNER) --out $@ $(MODEL_NETLISTS)
