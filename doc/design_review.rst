@@ -201,9 +201,11 @@ Review of the timing-arc plan
      - tests/test_gates.py maps a small design with each library and holds plan:landing:yosys-map
        while ABC refuses the libraries. make lib with all four built cells writes clkinv_8 alone in
        each column (a2bb2oi_1, mux4_2 and fa_2 miss kit medians, signoff/pending), so no library
-       holds three classes and the CI sample (.ci/sample) is clkinv_8 and a2bb2oi_1, priced on two
-       cores in the closing note of issue 7. A one-off ABC run on a library of the kit's own tables
-       of clkinv_8, mux4_2 and fa_2 (three classes) stopped with status B.
+       holds three classes and the CI sample (.ci/sample) is clkinv_8 and a2bb2oi_1. .ci/run with
+       that sample on a clean clone of commit 0bf5f47, held to two cores (taskset -c 0,1), took
+       1044 s; the full make lib of the four cells took 33,074 CPU s of arcs and 2,967 CPU s of pin
+       capacitance, about five hours on two cores. A one-off ABC run on a library of the kit's own
+       tables of clkinv_8, mux4_2 and fa_2 (three classes) stopped with status B.
    * - R13
      - The "works" rule could not judge removal, a RESET_B pulse or a CLK pulse narrower than its
        ramps.
