@@ -203,7 +203,7 @@ Review of the timing-arc plan
        each column (a2bb2oi_1, mux4_2 and fa_2 miss kit medians, signoff/pending), so no library
        holds three classes and the CI sample (.ci/sample) is clkinv_8 and a2bb2oi_1. .ci/run with
        that sample on a clean clone of commit 0bf5f47, held to two cores (taskset -c 0,1), took
-       1044 s; the full make lib of the four cells took 33,074 CPU s of arcs and 2,967 CPU s of pin
+       1044 s; the full make lib of the four cells took 33,074 CPU s of arcs and 2,966 CPU s of pin
        capacitance, about five hours on two cores. A one-off ABC run on a library of the kit's own
        tables of clkinv_8, mux4_2 and fa_2 (three classes) stopped with status B.
    * - R13
