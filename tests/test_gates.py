@@ -88,8 +88,8 @@ def test_left_out_cells_stand_on_the_pending_list(column):
 
 YOSYS_ROW = "plan:landing:yosys-map"
 # ABC's two known refusals: too few cell classes, and an ABC run that stops with an error status.
-# A library of clkinv_8, mux4_2 and fa_2 stops it with status B, and so does one made of the kit's
-# own tables of those three cells (a one-off run, not a test).
+# A library made of the kit's own tables of clkinv_8, mux4_2 and fa_2 stopped it with status B in a
+# one-off run (not a test); no library of ours has held those three cells.
 REFUSALS = r"Library with only \d+ cell classes cannot be used|ERROR: ABC failed with status \w+"
 
 

@@ -135,3 +135,26 @@ def test_timing_readback_of_a_garbled_table_fails(tmp_path):
     path.write_text(text[:start] + text[text.index("\n", start) + 1:])
     with pytest.raises(readback.ReadbackError, match="cell_fall lacks its index or values"):
         readback.compare_timing(path, [arcs()], [])
+
+
+def test_readback_leaves_out_what_merge_leaves_out():
+    """A cell whose arc misses the check between points is left out by merge, so readback must not
+    expect it in the library; one that only a proof leaves out is left out too."""
+    proofs = {"left_out": ["sky130_fd_sc_hd__mux4_2"]}, {"left_out": ["sky130_fd_sc_hd__a2bb2oi_1"]}
+    missed = dict(arcs(passes=False), cell="sky130_fd_sc_hd__fa_2")
+    assert readback.left_out_cells(*proofs, [arcs(), missed]) == [
+        "sky130_fd_sc_hd__a2bb2oi_1", "sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__mux4_2"]
+    assert readback.left_out_cells(*proofs, [arcs()]) == ["sky130_fd_sc_hd__a2bb2oi_1", "sky130_fd_sc_hd__mux4_2"]
+    with pytest.raises(KeyError):
+        readback.left_out_cells({}, proofs[1], [arcs()])
+
+
+def test_readback_of_a_cell_left_out_by_a_missed_arc(tmp_path):
+    path = written_library(tmp_path)
+    missed = dict(arcs(passes=False), cell="sky130_fd_sc_hd__fa_2")
+    left_out = readback.left_out_cells({"left_out": []}, {"left_out": []}, [arcs(), missed])
+    assert readback.compare_timing(path, [arcs(), missed], left_out) == []
+    # a cell written though its arc missed: the capacitance readback names it
+    left_out = readback.left_out_cells({"left_out": []}, {"left_out": []}, [arcs(passes=False)])
+    problems = readback.compare(path, [measurement()], left_out)
+    assert f"sky130_fd_sc_hd__clkinv_8 is left out (by a kit proof or a missed arc) but stands in {path}" in problems

@@ -170,3 +170,10 @@ def test_library_that_reaches_other_files_is_named_by_its_path(tmp_path):
     text = rc_deck(extra=".lib top.lib.spice tt")
     with pytest.raises(runner.SimulationError, match="reaches other files"):
         runner.run(runner.Job(deck=text, vectors=("v(out)",), label="rc test", models=top), tmp_path / "cache")
+
+
+def test_cpu_tally_adds_records_and_counts_decks_without_one():
+    tally = {}
+    for cpu in (1.25, None, 2.5, None):
+        runner.count_cpu(tally, runner.Result("key", {}, 0, True, Path("entry"), cpu))
+    assert tally == {"ngspice_cpu_s": 3.75, "decks_without_cpu": 2}

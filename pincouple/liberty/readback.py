@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from pincouple import kit
+from pincouple.liberty.writer import arcs_missing
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import index_records, lookup
 
@@ -93,7 +94,7 @@ def compare(library: Path, measurements: list[dict], left_out: list[str]) -> lis
         cell = measurement["cell"]
         if cell in left_out:
             if cell in written:
-                problems.append(f"{cell} is left out by the kit proof but stands in {library}")
+                problems.append(f"{cell} is left out (by a kit proof or a missed arc) but stands in {library}")
             continue
         if cell not in written:
             problems.append(f"{cell} is measured but not in {library}")
@@ -204,6 +205,14 @@ def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> l
     return problems
 
 
+def left_out_cells(proof: dict, timing_proof: dict, results: list[dict]) -> list[str]:
+    """The cells that merge leaves out: those either kit proof leaves out, and those with an arc
+    that misses the check between grid points."""
+    left_out = set(proof["left_out"]) | set(timing_proof["left_out"])
+    left_out |= {result["cell"] for result in results if arcs_missing(result)}
+    return sorted(left_out)
+
+
 def main(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple readback")
     parser.add_argument("library", type=Path)
@@ -215,10 +224,10 @@ def main(argv) -> int:
     try:
         measurements = [json.loads(path.read_text()) for path in options.measurements]
         results = [json.loads(path.read_text()) for path in options.arcs]
-        left_out = set(json.loads(options.proof.read_text())["left_out"])
-        left_out |= set(json.loads(options.timing_proof.read_text())["left_out"])
-        problems = compare(options.library, measurements, sorted(left_out))
-        problems += compare_timing(options.library, results, sorted(left_out))
+        left_out = left_out_cells(json.loads(options.proof.read_text()), json.loads(options.timing_proof.read_text()),
+                                  results)
+        problems = compare(options.library, measurements, left_out)
+        problems += compare_timing(options.library, results, left_out)
     except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1

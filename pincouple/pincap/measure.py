@@ -259,10 +259,7 @@ def run_specs(bench: Bench, specs: list[Spec], cache: Path, workers: int | None,
             tally["decks"] += 1
             tally["ngspice_runs"] += 0 if result.cached else 1
             tally["largest_raw_bytes"] = max(tally["largest_raw_bytes"], result.raw_bytes)
-            if result.cpu_s is None:
-                tally["decks_without_cpu"] = tally.get("decks_without_cpu", 0) + 1
-            else:
-                tally["ngspice_cpu_s"] = round(tally.get("ngspice_cpu_s", 0.0) + result.cpu_s, 3)
+            runner.count_cpu(tally, result)
             for index, spec in enumerate(group):
                 try:
                     found[spec] = evaluate(bench, spec, instance_name(index), result.vectors)

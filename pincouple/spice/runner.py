@@ -195,6 +195,14 @@ def _read_vectors(raw_path: Path, vectors: tuple[str, ...], label: str) -> dict[
     return found
 
 
+def count_cpu(tally: dict, result: Result) -> None:
+    """Add a deck's recorded ngspice CPU time to a tally, or count it as a deck without a record."""
+    if result.cpu_s is None:
+        tally["decks_without_cpu"] = tally.get("decks_without_cpu", 0) + 1
+    else:
+        tally["ngspice_cpu_s"] = round(tally.get("ngspice_cpu_s", 0.0) + result.cpu_s, 3)
+
+
 def deck_models_name(models: Path) -> str:
     """How a deck names its model library: a file that reaches no other is copied into the run
     folder and named bare; a library of many files, such as the kit's own, by its absolute path."""

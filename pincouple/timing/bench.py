@@ -319,10 +319,7 @@ def run_points(bench: Bench, points: list[Point], cache: Path, workers, tally: d
             tally["instances"] = tally.get("instances", 0) + len(group)
             tally["instance_steps"] = tally.get("instance_steps", 0) + len(group) * len(result.vectors["time"])
             tally["largest_raw_bytes"] = max(tally.get("largest_raw_bytes", 0), result.raw_bytes)
-            if result.cpu_s is None:
-                tally["decks_without_cpu"] = tally.get("decks_without_cpu", 0) + 1
-            else:
-                tally["ngspice_cpu_s"] = round(tally.get("ngspice_cpu_s", 0.0) + result.cpu_s, 3)
+            runner.count_cpu(tally, result)
             for index, point in enumerate(group):
                 try:
                     found[point] = evaluate(bench, point, instance_name(index), result.vectors)
