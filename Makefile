@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 
 LIBRARY := sky130_fd_sc_hd
 # every built cell; netlists, the model subset and LVS cover them all
-ALL_CELLS := clkinv_8 a2bb2oi_1 mux4_2 fa_2
+ALL_CELLS := clkinv_8 a2bb2oi_1 mux4_2 fa_2 ebufn_4 sdfrtp_1
 # the cells measured, characterised and merged: all for make lib, the CI sample for make test
 CELLS := $(ALL_CELLS)
 SAMPLE := .ci/sample
