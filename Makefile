@@ -22,6 +22,8 @@ export PYTHONPATH := $(CURDIR)
 full = $(addprefix $(LIBRARY)__,$(1))
 SOURCES := $(wildcard pincouple/*.py pincouple/*/*.py) $(wildcard decks/*.sp)
 NETLIST_SOURCES := pincouple/netlists.py tcl/extract.tcl
+# cells that a signoff accuracy check fails, which merge leaves out
+LEFT_OUT := signoff/left-out
 
 .PHONY: all venv netlists models lib samples ci-sample ci-lib ci-readback report lvs readback test pytest signoff clean
 .DELETE_ON_ERROR:
@@ -75,8 +77,9 @@ define column_rules
 build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCES) | $(STAMP)
 	$(PY) -m pincouple measure $$* --column $(1) --corner $(CORNER) --models $(MODELS) --out $$@
 
-build/arcs/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCES) | $(STAMP) build/arcs/plan.txt
-	$(PY) -m pincouple arcs $$* --column $(1) --corner $(CORNER) --models $(MODELS) --out $$@
+# the arcs read the pin capacitance of an output that has its own (ebufn_4 Z), so they follow the measurement
+build/arcs/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice build/meas/$(1)/$(CORNER)/%.json $(MODELS) $(SOURCES) | $(STAMP) build/arcs/plan.txt
+	$(PY) -m pincouple arcs $$* --column $(1) --corner $(CORNER) --models $(MODELS) --measurement build/meas/$(1)/$(CORNER)/$$*.json --out $$@
 
 build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json build/arcs/$(1)/$(CORNER)/%.json $(SOURCES)
 	$(PY) -m pincouple cellgroup $$< --arcs build/arcs/$(1)/$(CORNER)/$$*.json --out $$@
@@ -87,9 +90,9 @@ build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%
 build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) $(CELL_LIST)
 	$(PY) -m pincouple kitproof $$(filter %.json,$$^) --column $(1) --out $$@
 
-build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json $(CELL_LIST)
+build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json $(CELL_LIST) $(LEFT_OUT)
 	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json --timing-proof build/proof/$(1)/$(CORNER)/timing.json \
-		--arcs $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --column $(1) --corner $(CORNER) --out $$@
+		--arcs $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) --column $(1) --corner $(CORNER) --out $$@
 endef
 $(foreach column,$(COLUMNS),$(eval $(call column_rules,$(column))))
 
@@ -138,7 +141,7 @@ lvs: netlists
 readback: lib
 	$(foreach column,$(COLUMNS),$(PY) -m pincouple readback build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib \
 		$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --proof build/proof/$(column)/$(CORNER)/kit.json --timing-proof build/proof/$(column)/$(CORNER)/timing.json \
-		--arcs $(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) &&) true
+		--arcs $(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) &&) true
 
 pytest: lib
 	$(PY) -m pytest -q

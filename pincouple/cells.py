@@ -320,6 +320,57 @@ def side_states(cell: Cell, pin: str) -> list[dict[str, int]]:
     return [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
 
 
+def edge_levels(cell: Cell, pin: str, edge: str, side: dict[str, int]) -> tuple[dict, dict]:
+    """Output levels before and after one edge on pin (an input, or a three-state output driven from
+    outside) in one side state, which for a flop also holds the stored state."""
+    start = 0 if edge == "rise" else 1
+    inputs = {name: value for name, value in side.items() if name in cell.inputs}
+    before, after = dict(inputs), dict(inputs)
+    if pin in cell.inputs:
+        before[pin], after[pin] = start, 1 - start
+    if not cell.ff:
+        return outputs_for(cell, before), outputs_for(cell, after)
+    state = side[cell.ff.state]
+    clock, active = clock_of(cell)
+    new_state = state_after(cell, after, state, clocked=pin == clock and edge == active)
+    return (outputs_for(cell, {**before, cell.ff.state: state}),
+            outputs_for(cell, {**after, cell.ff.state: new_state}))
+
+
+def measured_states(cell: Cell, pin: str, edge: str) -> tuple[list[dict[str, int]], list[dict]]:
+    """Side states to run for one pin and edge, and the combinations left out with the reason.
+
+    An input's side states are the other inputs, then a flop's stored state. A stored 1 is left out
+    where the clear is asserted before the edge, because the clear forces the state to 0. A
+    three-state output is measured with its driver off, so its states are the input assignments in
+    which its three_state expression holds.
+    """
+    start = 0 if edge == "rise" else 1
+    if pin in cell.three_state:
+        kept, left_out = [], []
+        for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+            values = dict(zip(cell.inputs, bits))
+            if evaluate(cell.three_state[pin], values):
+                kept.append(values)
+            else:
+                left_out.append({"state": values, "reason": f"{pin} is driven ({cell.three_state[pin]} is false)"})
+        return kept, left_out
+
+    kept, left_out = [], []
+    stored = [{cell.ff.state: level} for level in (0, 1)] if cell.ff else [{}]
+    for side in side_states(cell, pin):
+        for state in stored:
+            values = {**side, **state}
+            if cell.ff and cell.ff.clear is not None and state[cell.ff.state] == 1:
+                before = {**side, pin: start}
+                if evaluate(cell.ff.clear, before):
+                    left_out.append({"state": values, "reason": f"clear ({cell.ff.clear}) is asserted before the "
+                                                                f"edge, so {cell.ff.state} cannot be 1"})
+                    continue
+            kept.append(values)
+    return kept, left_out
+
+
 def clock_of(cell: Cell) -> tuple[str, str]:
     """The clock pin of a flop and its active edge, "rise" or "fall"."""
     if cell.ff is None:

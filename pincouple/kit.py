@@ -488,10 +488,15 @@ def kit_pin_caps(cell: str, corner: str = "tt_025C_1v80", path: Path | None = No
             owner = f"pin {pin_name} of {name}"
             direction = _need(pin, "direction", path, owner)[0]
             if direction == "input" or (direction in ("output", "inout") and "three_state" in pin.attributes):
-                caps[pin_name] = {
-                    key: _number(pin, key, path, owner)
-                    for key in ("capacitance", "rise_capacitance", "fall_capacitance")
-                }
+                # Liberty applies capacitance to both edges where neither edge has a value of its own
+                # (the kit's three-state outputs are written so)
+                edges = ("rise_capacitance", "fall_capacitance")
+                keys = ("capacitance", *edges)
+                if not any(key in pin.attributes for key in edges):
+                    keys = ("capacitance",)
+                caps[pin_name] = {key: _number(pin, key, path, owner) for key in keys}
+                for key in edges:
+                    caps[pin_name].setdefault(key, caps[pin_name]["capacitance"])
     return caps
 
 

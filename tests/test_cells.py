@@ -14,7 +14,9 @@ from pincouple.cells import (
     compare_flop_printout,
     compare_printout,
     evaluate,
+    edge_levels,
     loading_vector,
+    measured_states,
     outputs_for,
     side_states,
 )
@@ -389,3 +391,55 @@ def test_verilog_check_without_tools_fails(tmp_path, monkeypatch):
 def test_verilog_check_time_out_fails(tmp_path):
     with pytest.raises(VerilogCheckError, match="timed out"):
         check_verilog(cell("inv_1"), tmp_path, timeout=1e-4)
+
+
+# states measured for pin capacitance (design review R5)
+
+@pytest.mark.parametrize("pin", ["CLK", "D", "SCD", "SCE"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_flop_states_never_hold_a_one_under_reset(pin, edge):
+    kept, left_out = measured_states(cell("sdfrtp_1"), pin, edge)
+    # 16 levels of the other inputs times two stored states, less the 8 with RESET_B low and IQ high
+    assert (len(kept), len(left_out)) == (24, 8)
+    assert not any(state["RESET_B"] == 0 and state["IQ"] == 1 for state in kept)
+    assert all(entry["state"]["RESET_B"] == 0 and entry["state"]["IQ"] == 1 for entry in left_out)
+    assert all("cannot be 1" in entry["reason"] for entry in left_out)
+
+
+def test_reset_pin_states_follow_its_level_before_the_edge():
+    rising, dropped = measured_states(cell("sdfrtp_1"), "RESET_B", "rise")
+    assert (len(rising), len(dropped)) == (16, 16)
+    assert all(state["IQ"] == 0 for state in rising)
+    falling, none = measured_states(cell("sdfrtp_1"), "RESET_B", "fall")
+    assert (len(falling), none) == (32, [])
+
+
+def test_combinational_states_are_the_side_states():
+    kept, left_out = measured_states(cell("a2bb2oi_1"), "B2", "rise")
+    assert kept == side_states(cell("a2bb2oi_1"), "B2") and left_out == []
+
+
+def test_three_state_output_is_measured_with_its_driver_off():
+    kept, left_out = measured_states(cell("ebufn_4"), "Z", "fall")
+    assert kept == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
+    assert [entry["state"] for entry in left_out] == [{"A": 0, "TE_B": 0}, {"A": 1, "TE_B": 0}]
+
+
+def test_clock_edge_moves_the_flop_only_when_the_data_differs():
+    flop = cell("sdfrtp_1")
+    side = {"D": 1, "RESET_B": 1, "SCD": 0, "SCE": 0}
+    assert edge_levels(flop, "CLK", "rise", {**side, "IQ": 0}) == ({"Q": 0}, {"Q": 1})
+    assert edge_levels(flop, "CLK", "rise", {**side, "IQ": 1}) == ({"Q": 1}, {"Q": 1})
+    assert edge_levels(flop, "CLK", "fall", {**side, "IQ": 0}) == ({"Q": 0}, {"Q": 0})
+    # scan enable picks SCD
+    assert edge_levels(flop, "CLK", "rise", {**side, "SCE": 1, "IQ": 1}) == ({"Q": 1}, {"Q": 0})
+    # asserting the clear moves Q, releasing it does not
+    assert edge_levels(flop, "RESET_B", "fall", {"CLK": 0, "D": 0, "SCD": 0, "SCE": 0, "IQ": 1}) == ({"Q": 1}, {"Q": 0})
+    assert edge_levels(flop, "RESET_B", "rise", {"CLK": 1, "D": 1, "SCD": 0, "SCE": 0, "IQ": 0}) == ({"Q": 0}, {"Q": 0})
+
+
+def test_enable_edge_drives_the_three_state_output():
+    ebufn = cell("ebufn_4")
+    assert edge_levels(ebufn, "TE_B", "fall", {"A": 1}) == ({"Z": None}, {"Z": 1})
+    assert edge_levels(ebufn, "TE_B", "rise", {"A": 0}) == ({"Z": 0}, {"Z": None})
+    assert edge_levels(ebufn, "Z", "rise", {"A": 0, "TE_B": 1}) == ({"Z": None}, {"Z": None})

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from pincouple import cells, kit
+from pincouple.liberty.writer import read_left_out
 from pincouple.liberty.readback import library_pins
 from pincouple.pending import read_pending
 from pincouple.timing.kittables import kit_timing
@@ -65,6 +66,10 @@ def test_left_out_cells_stand_on_the_pending_list(column):
     medians = {cell: f"{capacitance['cell_median_pct'][cell]:.1f}%" for cell in capacitance["left_out"]}
     for cell in timing["left_out"]:
         medians.setdefault(cell, f"{timing['cells'][cell]['both_median_pct']:.1f}%")
+    # a cell that a signoff accuracy check fails is left out by the left-out list, and its row gives signoff's figures
+    by_signoff = read_left_out(ROOT / "signoff" / "left-out", column)
+    for cell in by_signoff:
+        medians.setdefault(cell, "signoff's")
     for cell, median in medians.items():
         key = f"pincouple-{column}:liberty:{cell}/{CORNER}/present"
         assert key in rows, f"{cell} is left out of the {column} library but has no pending row {key}"
@@ -79,7 +84,7 @@ def test_left_out_cells_stand_on_the_pending_list(column):
         elif match:
             assert match.group(1) in CELLS_OF_SPEC, f"{key} names a cell outside the specification"
     _, written = library_pins(library(column))
-    assert sorted(written) == sorted(set(capacitance["written"]) & set(timing["written"]))
+    assert sorted(written) == sorted(set(capacitance["written"]) & set(timing["written"]) - set(by_signoff))
 
 
 # Yosys maps each cell's own function with each written library. ABC refuses a library of

@@ -249,6 +249,24 @@ def test_kit_pin_caps_of_case_cells():
     assert caps == {pin: {"capacitance": 2, "rise_capacitance": 2.5, "fall_capacitance": 1.5} for pin in ("A", "B")}
 
 
+def test_kit_pin_caps_take_capacitance_for_both_edges_where_neither_is_given(tmp_path):
+    text = GOOD.read_text()
+    start = text.index('        pin ("Z") {')
+    end = text.index("}", start)
+    group = text[start:end].replace("rise_capacitance : 0.5 ;", "").replace("fall_capacitance : 0.5 ;", "")
+    group = group.replace("capacitance : 0.5 ;", "capacitance : 0.75 ;")
+    path = tmp_path / "z_capacitance_only.lib"
+    path.write_text(text[:start] + group + text[end:])
+    assert kit.kit_pin_caps("casework_ebufn_1", path=path)["Z"] == {
+        "capacitance": 0.75, "rise_capacitance": 0.75, "fall_capacitance": 0.75}
+
+
+def test_kit_pin_caps_of_the_shipped_ebufn_4_output():
+    caps = kit.kit_pin_caps("ebufn_4")
+    assert list(caps) == ["A", "TE_B", "Z"]
+    assert caps["Z"]["rise_capacitance"] == caps["Z"]["fall_capacitance"] == caps["Z"]["capacitance"] > 0
+
+
 @pytest.mark.parametrize(
     "cell, message",
     [

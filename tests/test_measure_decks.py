@@ -10,7 +10,9 @@ from pincouple.spice import runner
 
 
 def bench(name="a2bb2oi_1"):
+    flop = cells.cell(name).ff is not None
     return measure.Bench(
+        ramp_start_s=measure.FLOP_RAMP_START_S if flop else measure.RAMP_START_S,
         cell=cells.cell(name),
         column="extracted",
         corner="tt",
@@ -47,7 +49,7 @@ def test_instance_fixture_and_ramp():
 
 
 def test_decks_hold_one_slew_and_at_most_32_instances():
-    specs = measure.first_specs(bench())
+    specs, _ = measure.first_specs(bench())
     assert len(specs) == 4 * 8 * 2 * 2
     groups = measure.plan_decks(bench(), specs)
     assert all(len(group) <= runner.MAX_INSTANCES for group in groups)
@@ -94,3 +96,63 @@ def test_fa_2_held_run_clamps_both_outputs():
     assert measure.levels(bench("fa_2"), spec) == ({"COUT": 0, "SUM": 1}, {"COUT": 1, "SUM": 0})
     spec = measure.Spec("A", "rise", (("B", 0), ("CIN", 0)), "free", 0.15)
     assert measure.levels(bench("fa_2"), spec) == ({"COUT": 0, "SUM": 0}, {"COUT": 0, "SUM": 1})
+
+
+# flop and three-state fixtures
+
+def levels_at(points, time_ns):
+    times = [time for time, _ in points]
+    values = [value for _, value in points]
+    import numpy as np
+    return float(np.interp(time_ns * 1e-9, times, values))
+
+
+def test_flop_deck_clears_loads_and_then_sets_the_side_state():
+    state = (("CLK", 1), ("D", 0), ("IQ", 1), ("RESET_B", 1), ("SCE", 0))
+    spec = measure.Spec("SCD", "rise", state, "free", 0.15)
+    sources = measure.flop_sources(bench("sdfrtp_1"), spec)
+    # cleared at the start, then a 1 is clocked in through SCD with SCE high (the first loading vector)
+    assert levels_at(sources["RESET_B"], 0.2) == 0.0 and levels_at(sources["RESET_B"], 0.6) == 1.8
+    assert levels_at(sources["SCD"], 0.8) == 1.8 and levels_at(sources["SCE"], 0.8) == 1.8
+    assert levels_at(sources["D"], 0.8) == 0.0
+    assert levels_at(sources["CLK"], 0.7) == 0.0 and levels_at(sources["CLK"], 1.0) == 1.8
+    # the clock stays high for this state, and SCE falls only after it rose
+    assert levels_at(sources["CLK"], 2.5) == 1.8
+    assert levels_at(sources["SCE"], 1.5) == 1.8 and levels_at(sources["SCE"], 2.5) == 0.0
+    # the measured pin sits at its start level before its ramp
+    assert levels_at(sources["SCD"], 2.5) == 0.0
+    text = measure.instance_lines(bench("sdfrtp_1"), spec, "u03")
+    assert "vu03 u03_SCD 0 pwl(" in text and " 2.6e-09 0 2.85e-09 1.8)" in text
+    assert "cu03_Q u03_Q 0 5e-15" in text
+
+
+def test_flop_deck_returns_the_clock_low_for_a_low_clock_state():
+    state = (("D", 1), ("IQ", 0), ("RESET_B", 0), ("SCD", 1), ("SCE", 1))
+    spec = measure.Spec("CLK", "rise", state, "clamped", 0.15)
+    sources = measure.flop_sources(bench("sdfrtp_1"), spec)
+    assert levels_at(sources["CLK"], 1.0) == 1.8 and levels_at(sources["CLK"], 2.5) == 0.0
+    assert levels_at(sources["RESET_B"], 2.5) == 0.0
+    text = measure.instance_lines(bench("sdfrtp_1"), spec, "u00")
+    assert "vu00_Q u00_Q 0 0" in text
+
+
+def test_flop_deck_saves_from_just_before_the_ramp():
+    spec = measure.Spec("D", "rise", (("CLK", 0), ("IQ", 0), ("RESET_B", 1), ("SCD", 0), ("SCE", 0)), "free", 0.15)
+    job = measure.build_job(bench("sdfrtp_1"), [spec], "saving")
+    assert "tran 2e-12 4.95e-09 2.5e-09 2e-12" in job.deck
+
+
+def test_three_state_fixtures():
+    ebufn = bench("ebufn_4")
+    enable = measure.instance_lines(ebufn, measure.Spec("TE_B", "fall", (("A", 1),), "free", 0.15), "u00")
+    # Z floats before the edge, so it starts at the rail opposite to the one it is driven to
+    assert "cu00_Z u00_Z 0 5e-15" in enable and ".ic v(u00_Z)=0" in enable
+    held = measure.instance_lines(ebufn, measure.Spec("TE_B", "fall", (("A", 1),), "clamped", 0.15), "u01")
+    assert "vu01_Z u01_Z 0 1.8" in held
+    disable = measure.instance_lines(ebufn, measure.Spec("TE_B", "rise", (("A", 1),), "clamped", 0.15), "u02")
+    assert "vu02_Z u02_Z 0 1.8" in disable
+    driven = measure.instance_lines(ebufn, measure.Spec("Z", "rise", (("A", 0), ("TE_B", 1)), "free", 0.15), "u03")
+    assert "vu03 u03_Z 0 pwl(0 0 1e-10 0 3.5e-10 1.8)" in driven and "cu03_Z" not in driven
+    assert measure.saved_vectors(ebufn, measure.Spec("Z", "rise", (("A", 0), ("TE_B", 1)), "free", 0.15), "u03") == [
+        "i(vu03)", "v(u03_z)"]
+    assert measure.modes_of(ebufn.cell, "Z") == ("free",) and measure.modes_of(ebufn.cell, "A") == measure.MODES

@@ -75,7 +75,7 @@ def edit(path: Path, old: str, new: str) -> None:
 def comparison_job(cell: str, library: Path) -> tuple[measure.Bench, list[measure.Spec], runner.Job]:
     bench = measure.bench_for(cell, "extracted", "tt", NETLISTS, library)
     switching = []
-    for spec in measure.first_specs(bench):
+    for spec in measure.first_specs(bench)[0]:
         before, after = measure.levels(bench, spec)
         if before != after:
             switching.append(spec)

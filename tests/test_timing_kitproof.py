@@ -264,3 +264,71 @@ def test_command_fails_without_the_kit_cell(tmp_path, capsys):
 def test_proof_file_round_trips():
     result = case_proof("a21oi_extracted.json")
     assert json.loads(json.dumps(result)) == result
+
+
+# three-state and constraint arcs
+
+def disable_group(fall_values):
+    axes = ((0.01, 0.5), (0.005, 0.05))
+    tables = {"cell_rise": Table("cell_rise", "t", *axes, [[0.10, 0.11], [0.20, 0.21]], 10),
+              "cell_fall": Table("cell_fall", "t", *axes, fall_values, 20)}
+    return TimingGroup("Z", "TE_B", "three_state_disable", "positive_unate", None, tables, 5)
+
+
+def disable_arc():
+    return {"related_pin": "TE_B", "output": "Z", "timing_sense": "positive_unate", "timing_type": "three_state_disable",
+            "index_1": [0.01, 0.5], "index_2": [0.005, 0.05],
+            "tables": {"cell_rise": [[0.12, 0.11], [0.20, 0.24]], "cell_fall": [[0.05, 0.06], [0.07, 0.08]]}}
+
+
+def test_disable_points_where_the_kit_is_not_positive_are_left_out_of_the_median():
+    from pincouple.timing.kitproof import arc_errors
+    rows, skipped = arc_errors("sky130_fd_sc_hd__ebufn_4", disable_arc(), disable_group([[-0.01, 0.0], [0.05, 0.04]]))
+    assert [(row["table"], row["slew_ns"], row["load_pf"]) for row in skipped] == [
+        ("cell_fall", 0.01, 0.005), ("cell_fall", 0.01, 0.05)]
+    assert len(rows) == 6
+    assert {(row["table"], row["slew_ns"], row["load_pf"]): round(row["error"], 9) for row in rows}[
+        ("cell_rise", 0.5, 0.05)] == round(0.24 / 0.21 - 1, 9)
+    # a delay arc of any other kind with a kit value that is not positive is an error
+    other = dict(disable_arc(), timing_type="three_state_enable")
+    with pytest.raises(ProofError, match="the kit gives -0.01 ns"):
+        arc_errors("sky130_fd_sc_hd__ebufn_4", other, disable_group([[-0.01, 0.0], [0.05, 0.04]]))
+
+
+def test_arc_with_a_table_the_kit_does_not_hold_fails():
+    from pincouple.timing.kitproof import arc_errors
+    arc = disable_arc()
+    arc["tables"]["rise_transition"] = arc["tables"]["cell_rise"]
+    with pytest.raises(ProofError, match="the kit has no rise_transition"):
+        arc_errors("sky130_fd_sc_hd__ebufn_4", arc, disable_group([[0.05, 0.06], [0.05, 0.04]]))
+
+
+def test_constraint_rows_are_differences_in_ps_at_every_kit_point():
+    from pincouple.timing.kitproof import constraint_rows
+    setup = TimingGroup("D", "CLK", "setup_rising", None, None, {
+        "rise_constraint": Table("rise_constraint", "vio", (0.01, 1.5), (0.01, 1.5), [[0.10, 0.30], [0.05, 0.20]], 7)}, 3)
+    pulse = TimingGroup("CLK", "CLK", "min_pulse_width", None, None, {
+        "fall_constraint": Table("fall_constraint", "c", (0.01, 1.5), (), [[0.2, 2.5]], 9)}, 8)
+    arc = {"related_pin": "CLK", "constrained": "D", "timing_type": "setup_rising", "index_1": [0.01, 0.5, 1.5],
+           "index_2": [0.01, 1.5], "tables": {"rise_constraint": [[0.12, 0.28], [0.0, 0.0], [0.03, 0.21]]}}
+    rows = constraint_rows("sky130_fd_sc_hd__sdfrtp_1", arc, [setup, pulse])
+    assert [round(row["difference_ps"], 6) for row in rows] == [20.0, -20.0, -20.0, 10.0]
+    width = {"related_pin": "CLK", "constrained": "CLK", "timing_type": "min_pulse_width", "index_1": [0.01, 1.5],
+             "index_2": None, "tables": {"fall_constraint": [0.25, 2.4]}}
+    assert [round(row["difference_ps"], 6) for row in constraint_rows("sky130_fd_sc_hd__sdfrtp_1", width, [setup, pulse])] == [
+        50.0, -100.0]
+    with pytest.raises(ProofError, match="the kit has 0 timing groups"):
+        constraint_rows("sky130_fd_sc_hd__sdfrtp_1", dict(arc, timing_type="hold_rising"), [setup, pulse])
+    with pytest.raises(ProofError, match="not on our axis"):
+        constraint_rows("sky130_fd_sc_hd__sdfrtp_1", dict(arc, index_2=[0.02, 1.5]), [setup, pulse])
+
+
+def test_kit_loads_below_the_own_capacitance_are_left_out_and_listed():
+    from pincouple.timing.kitproof import arc_errors
+    arc = dict(disable_arc(), timing_type="three_state_enable", index_2=[0.01, 0.05], below_own_pf=[0.005])
+    rows, skipped = arc_errors("sky130_fd_sc_hd__ebufn_4", arc, disable_group([[0.04, 0.06], [0.05, 0.04]]))
+    assert sorted({row["load_pf"] for row in rows}) == [0.05]
+    assert len(skipped) == 4 and {row["reason"] for row in skipped} == {"below Z's own capacitance"}
+    # a kit point missing from our axis for no listed reason is an error
+    with pytest.raises(ProofError, match="not on our axis"):
+        arc_errors("sky130_fd_sc_hd__ebufn_4", dict(arc, below_own_pf=[]), disable_group([[0.04, 0.06], [0.05, 0.04]]))

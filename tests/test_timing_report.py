@@ -206,3 +206,44 @@ def test_command_fails_on_a_garbled_arc_result(tmp_path, capsys):
     code, out = command(tmp_path, results=[str(CASES / "garbled.json"), str(CASES / "a21oi_plain.json")])
     assert code == 1
     assert "arc result" in capsys.readouterr().err and not out.exists()
+
+
+# three-state and constraint sections, on made-up arcs added to the case results
+
+def with_three_state_and_constraints():
+    results = case_results()
+    disable = dict(results[0]["arcs"][0], timing_type="three_state_disable", output="Y", pull_ohm=8200.0, share=0.1,
+                   pull_reason="fits the raw-file budget", share_reason="a fixed step", transitions="the bench's slope",
+                   driven_offset_worst_v=0.61, load_offset_pf=0.011, below_own_pf=[0.005, 0.009])
+    owned = dict(results[0]["arcs"][0], load_offset_pf=0.011, below_own_pf=[0.005, 0.009], load_offset_check={
+        "slew": 0.01, "load": 0.011, "delay_ns": 0.09245, "whole_load_delay_ns": 0.12183, "difference_ns": 0.02938,
+        "predicted_ns": 0.03052, "passes": True})
+    setup = {"related_pin": "CLK", "output": None, "constrained": "D", "timing_sense": None, "timing_type": "setup_rising",
+             "index_1": [0.01, 1.5], "index_2": [0.01, 1.5], "rule": "Q within 10% of the long-margin delay",
+             "tables": {"rise_constraint": [[0.1215, 0.3], [0.08, 0.25]]},
+             "searches": {"halvings": 11, "decks": 12, "processes": 12, "unresolved": 0}, "passes": True}
+    width = dict(setup, constrained="CLK", timing_type="min_pulse_width", index_2=None,
+                 tables={"rise_constraint": [0.139, 0.8333]})
+    results[0]["arcs"] = [owned, disable, setup, width]
+    return results
+
+
+def test_three_state_and_constraint_sections():
+    proofs = case_proofs()
+    proofs["extracted"]["constraints"] = [{"cell": "sky130_fd_sc_hd__case_a21oi", "constrained": "D",
+                                           "timing_type": "setup_rising", "table": "rise_constraint",
+                                           "related_ns": 0.01, "constrained_ns": 0.01, "kit_ns": 0.1216,
+                                           "ours_ns": 0.1215, "difference_ps": -0.1}]
+    proofs["extracted"]["not_positive_in_kit"] = [{"cell": "sky130_fd_sc_hd__case_a21oi", "timing_type":
+                                                   "three_state_disable", "table": "cell_fall",
+                                                   "reason": "the kit's value is not positive"}] * 3
+    text = render(with_three_state_and_constraints(), proofs, case_signoffs())
+    part = section(text, "Three-state outputs")
+    assert "| case_a21oi | B1 to Y three_state_disable | extracted | 8.2 kOhm | 10% | 610 mV |" in part
+    assert "| case_a21oi | B1 to Y | extracted | 11.000 | 0.005, 0.009 | 0.01 ns, 11.000 fF | 92.45 | 121.83 | 29.38 | " \
+           "30.52 | passes |" in part
+    assert "| extracted | case_a21oi | three_state_disable | cell_fall | the kit's value is not positive | 3 |" in part
+    constraints = section(text, "Constraints")
+    assert "Searches: halvings 11, decks 12, processes 12, unresolved 0." in constraints
+    assert "| 0.01 ns | 121.5 | 300.0 |" in constraints and "| 139.0 | 833.3 |" in constraints
+    assert "| extracted | case_a21oi | D | setup_rising | rise_constraint | 0.01 | 0.01 | 121.6 | 121.5 | -0.1 |" in constraints

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from pincouple import kit
-from pincouple.liberty.writer import arcs_missing
+from pincouple.liberty.writer import arcs_missing, read_left_out
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import index_records, lookup
 
@@ -37,7 +37,10 @@ def library_pins(path: Path) -> tuple[float, dict]:
         if cell.name != "cell":
             continue
         for pin in cell.groups:
-            if pin.name != "pin" or pin.attributes.get("direction", ("",))[0] != "input":
+            if pin.name != "pin":
+                continue
+            direction = pin.attributes.get("direction", ("",))[0]
+            if direction != "input" and "three_state" not in pin.attributes:
                 continue
             where = f"{path}:{pin.line} {cell.args[0]} {pin.args[0]}"
             entry = {}
@@ -123,7 +126,6 @@ def compare(library: Path, measurements: list[dict], left_out: list[str]) -> lis
     return problems
 
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 AXIS_DECIMALS = 10
 
 
@@ -132,7 +134,8 @@ def numbers_of(text: str, where: str) -> list[float]:
 
 
 def library_timing(path: Path) -> dict:
-    """cell -> (related pin, output) -> sense and each table's axes and values, as written."""
+    """cell -> (related pin, pin, timing_type) -> sense and each table's axes and values, as written.
+    Delay arcs sit in output pins, constraints in the constrained input's pin."""
     library = kit.read_liberty(path)
     found = {}
     for cell in library.groups:
@@ -140,27 +143,36 @@ def library_timing(path: Path) -> dict:
             continue
         arcs = found.setdefault(cell.args[0], {})
         for pin in cell.groups:
-            if pin.name != "pin" or pin.attributes.get("direction", ("",))[0] != "output":
+            if pin.name != "pin":
                 continue
             for timing in (group for group in pin.groups if group.name == "timing"):
                 where = f"{path}:{timing.line} {cell.args[0]} {pin.args[0]}"
                 if "related_pin" not in timing.attributes:
                     raise ReadbackError(f"{where}: a timing group has no related_pin")
-                key = (timing.attributes["related_pin"][0], pin.args[0])
+                kind = timing.attributes.get("timing_type", ("combinational",))[0]
+                key = (timing.attributes["related_pin"][0], pin.args[0], kind)
                 if key in arcs:
-                    raise ReadbackError(f"{where}: two timing groups from {key[0]}")
-                entry = {"timing_sense": timing.attributes.get("timing_sense", ("",))[0], "tables": {}}
+                    raise ReadbackError(f"{where}: two {kind} groups from {key[0]}")
+                entry = {"timing_sense": timing.attributes.get("timing_sense", (None,))[0], "tables": {}}
                 for table in timing.groups:
                     complex_ = {name: args for name, args, _ in table.complex}
-                    if any(name not in complex_ for name in ("index_1", "index_2", "values")):
+                    # only a pulse-width table has one axis
+                    one_axis = bool(table.args) and table.args[0].startswith("pincouple_pulse_")
+                    needed = ("index_1", "values") if one_axis else ("index_1", "index_2", "values")
+                    if any(name not in complex_ for name in needed):
                         raise ReadbackError(f"{where}: {table.name} lacks its index or values")
                     entry["tables"][table.name] = {
                         "index_1": numbers_of(complex_["index_1"][0], where),
-                        "index_2": numbers_of(complex_["index_2"][0], where),
+                        "index_2": numbers_of(complex_["index_2"][0], where) if "index_2" in complex_ else None,
                         "values": [numbers_of(row, where) for row in complex_["values"]],
                     }
                 arcs[key] = entry
     return found
+
+
+def arc_key(arc: dict) -> tuple[str, str, str]:
+    pin = arc["output"] if arc.get("output") is not None else arc["constrained"]
+    return (arc["related_pin"], pin, arc["timing_type"])
 
 
 def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> list[str]:
@@ -176,25 +188,28 @@ def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> l
         if cell not in written:
             problems.append(f"{cell} has arc results but is not in {library}")
             continue
-        expected = {(arc["related_pin"], arc["output"]): arc for arc in result["arcs"]}
+        expected = {arc_key(arc): arc for arc in result["arcs"]}
         if set(expected) != set(written[cell]):
             problems.append(f"{cell}: arcs in Liberty {sorted(written[cell])}, measured {sorted(expected)}")
             continue
         for key, arc in expected.items():
             ours = written[cell][key]
-            name = f"{cell} {key[0]} to {key[1]}"
+            name = f"{cell} {key[0]} to {key[1]} {key[2]}"
             if ours["timing_sense"] != arc["timing_sense"]:
                 problems.append(f"{name}: timing_sense {ours['timing_sense']}, derived {arc['timing_sense']}")
-            if set(ours["tables"]) != set(TABLES):
-                problems.append(f"{name}: tables {sorted(ours['tables'])}, expected {sorted(TABLES)}")
+            if set(ours["tables"]) != set(arc["tables"]):
+                problems.append(f"{name}: tables {sorted(ours['tables'])}, expected {sorted(arc['tables'])}")
                 continue
-            for table in TABLES:
+            for table, rows in arc["tables"].items():
                 printed = ours["tables"][table]
                 for axis in ("index_1", "index_2"):
-                    if len(printed[axis]) != len(arc[axis]) or any(
-                            abs(a - b) > axis_tolerance for a, b in zip(printed[axis], arc[axis])):
+                    if (printed[axis] is None) != (arc[axis] is None):
+                        problems.append(f"{name} {table}: {axis} is written where none was measured, or missing")
+                    elif printed[axis] is not None and (len(printed[axis]) != len(arc[axis]) or any(
+                            abs(a - b) > axis_tolerance for a, b in zip(printed[axis], arc[axis]))):
                         problems.append(f"{name} {table}: {axis} differs from the measured axis")
-                rows = arc["tables"][table]
+                if arc["index_2"] is None:
+                    rows = [rows]
                 if [len(row) for row in printed["values"]] != [len(row) for row in rows]:
                     problems.append(f"{name} {table}: values of another shape than the measured table")
                     continue
@@ -205,10 +220,10 @@ def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> l
     return problems
 
 
-def left_out_cells(proof: dict, timing_proof: dict, results: list[dict]) -> list[str]:
-    """The cells that merge leaves out: those either kit proof leaves out, and those with an arc
-    that misses the check between grid points."""
-    left_out = set(proof["left_out"]) | set(timing_proof["left_out"])
+def left_out_cells(proof: dict, timing_proof: dict, results: list[dict], by_signoff=()) -> list[str]:
+    """The cells that merge leaves out: those either kit proof leaves out, those with an arc that
+    misses the check between grid points, and those the left-out list names for the column."""
+    left_out = set(proof["left_out"]) | set(timing_proof["left_out"]) | set(by_signoff)
     left_out |= {result["cell"] for result in results if arcs_missing(result)}
     return sorted(left_out)
 
@@ -220,12 +235,14 @@ def main(argv) -> int:
     parser.add_argument("--proof", type=Path, required=True)
     parser.add_argument("--timing-proof", type=Path, required=True)
     parser.add_argument("--arcs", type=Path, nargs="+", required=True)
+    parser.add_argument("--left-out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
         measurements = [json.loads(path.read_text()) for path in options.measurements]
         results = [json.loads(path.read_text()) for path in options.arcs]
-        left_out = left_out_cells(json.loads(options.proof.read_text()), json.loads(options.timing_proof.read_text()),
-                                  results)
+        proof = json.loads(options.proof.read_text())
+        left_out = left_out_cells(proof, json.loads(options.timing_proof.read_text()), results,
+                                  read_left_out(options.left_out, proof["column"]))
         problems = compare(options.library, measurements, left_out)
         problems += compare_timing(options.library, results, left_out)
     except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:

@@ -19,19 +19,27 @@ def number(value: float) -> str:
     return f"{value:.7f}"
 
 
-def pin_group(pin: str, values: dict, indent: str) -> list[str]:
-    """values are in pF: capacitance, rise and fall, and (least, greatest) over the slew grid per edge."""
-    inner = indent + INDENT
+def capacitance_lines(values: dict, inner: str) -> list[str]:
     return [
-        f'{indent}pin ("{pin}") {{',
-        f'{inner}direction : "input";',
         f"{inner}capacitance : {number(values['capacitance'])};",
         f"{inner}rise_capacitance : {number(values['rise'])};",
         f"{inner}fall_capacitance : {number(values['fall'])};",
         f"{inner}rise_capacitance_range ({number(values['rise_range'][0])}, {number(values['rise_range'][1])});",
         f"{inner}fall_capacitance_range ({number(values['fall_range'][0])}, {number(values['fall_range'][1])});",
+    ]
+
+
+def pin_group(pin: str, values: dict, indent: str, clock: bool = False, timing: list[str] = ()) -> list[str]:
+    """values are in pF: capacitance, rise and fall, and (least, greatest) over the slew grid per edge."""
+    inner = indent + INDENT
+    return [
+        f'{indent}pin ("{pin}") {{',
+        f'{inner}direction : "input";',
+        *([f'{inner}clock : "true";'] if clock else []),
+        *capacitance_lines(values, inner),
         f'{inner}related_ground_pin : "VGND";',
         f'{inner}related_power_pin : "VPWR";',
+        *timing,
         f"{indent}}}",
     ]
 
@@ -39,7 +47,13 @@ def pin_group(pin: str, values: dict, indent: str) -> list[str]:
 # the kit's axes carry up to ten decimals, and ours must hold them exactly
 AXIS_DECIMALS = 10
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TEMPLATE = re.compile(r'\("(pincouple_delay_(\d+)x(\d+))"\)')
+TEMPLATE = re.compile(r'\("(pincouple_(delay|constraint|pulse)_(\d+)(?:x(\d+))?)"\)')
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "pulse": ("related_pin_transition",),
+}
 
 
 def template_name(index_1, index_2) -> str:
@@ -68,6 +82,7 @@ def table_lines(name: str, arc: dict, indent: str) -> list[str]:
 
 
 def timing_lines(arc: dict, indent: str) -> list[str]:
+    """A delay arc writes the tables it holds, in the usual order (a disable or clear arc holds fewer)."""
     inner = indent + INDENT
     lines = [
         f"{indent}timing () {{",
@@ -75,21 +90,102 @@ def timing_lines(arc: dict, indent: str) -> list[str]:
         f'{inner}timing_sense : "{arc["timing_sense"]}";',
         f'{inner}timing_type : "{arc["timing_type"]}";',
     ]
+    unknown = set(arc["tables"]) - set(TABLE_ORDER)
+    if unknown or not arc["tables"]:
+        raise ValueError(f"{arc['related_pin']} to {arc['output']} {arc['timing_type']}: tables "
+                         f"{sorted(arc['tables'])}, expected some of {', '.join(TABLE_ORDER)}")
     for name in TABLE_ORDER:
-        lines += table_lines(name, arc, inner)
+        if name in arc["tables"]:
+            lines += table_lines(name, arc, inner)
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def constraint_table_lines(name: str, arc: dict, indent: str) -> list[str]:
+    inner = indent + INDENT
+    rows = arc["tables"][name]
+    if arc["index_2"] is None:
+        if len(rows) != len(arc["index_1"]) or any(isinstance(value, list) for value in rows):
+            raise ValueError(f"{name} of {arc['constrained']} {arc['timing_type']} does not fit its axis")
+        return [
+            f'{indent}{name} ("pincouple_pulse_{len(arc["index_1"])}") {{',
+            f'{inner}index_1 ("{numbers(arc["index_1"], AXIS_DECIMALS)}");',
+            f'{inner}values ("{numbers(rows)}");',
+            f"{indent}}}",
+        ]
+    if len(rows) != len(arc["index_1"]) or any(len(row) != len(arc["index_2"]) for row in rows):
+        raise ValueError(f"{name} of {arc['constrained']} {arc['timing_type']} does not fit its axes")
+    continued = ", \\\n" + inner + INDENT
+    quoted = ['"' + numbers(row) + '"' for row in rows]
+    return [
+        f'{indent}{name} ("pincouple_constraint_{len(arc["index_1"])}x{len(arc["index_2"])}") {{',
+        f'{inner}index_1 ("{numbers(arc["index_1"], AXIS_DECIMALS)}");',
+        f'{inner}index_2 ("{numbers(arc["index_2"], AXIS_DECIMALS)}");',
+        f"{inner}values ({continued.join(quoted)});",
+        f"{indent}}}",
+    ]
+
+
+def constraint_lines(arc: dict, indent: str) -> list[str]:
+    """Setup, hold, recovery, removal and pulse-width groups sit in the constrained pin's group."""
+    inner = indent + INDENT
+    unknown = set(arc["tables"]) - set(CONSTRAINT_TABLES)
+    if unknown or not arc["tables"]:
+        raise ValueError(f"{arc['constrained']} {arc['timing_type']}: tables {sorted(arc['tables'])}, expected "
+                         f"some of {', '.join(CONSTRAINT_TABLES)}")
+    lines = [
+        f"{indent}timing () {{",
+        f'{inner}related_pin : "{arc["related_pin"]}";',
+        f'{inner}timing_type : "{arc["timing_type"]}";',
+    ]
+    for name in CONSTRAINT_TABLES:
+        if name in arc["tables"]:
+            lines += constraint_table_lines(name, arc, inner)
     lines.append(f"{indent}}}")
     return lines
 
 
 def arcs_missing(arcs: dict) -> list[str]:
-    """Arcs whose check between points failed, each with its worst error."""
+    """Arcs whose check between points failed, each with its worst error, and constraint tables
+    with a search that did not resolve."""
     missing = []
     for arc in arcs["arcs"]:
-        if not arc["passes"]:
-            worst = arc["between_points_worst"]
-            missing.append(f"{arc['related_pin']} to {arc['output']} {worst['table']} {worst['error_ps']:+.2f} ps "
-                           f"({worst['error_pct']:+.2f}%) at {worst['slew']:.4g} ns, {worst['load']:.4g} pF")
+        if arc["passes"]:
+            continue
+        if arc.get("constrained") is not None:
+            searches = arc["searches"]
+            missing.append(f"{arc['constrained']} {arc['timing_type']} has {searches['unresolved']} unresolved "
+                           f"searches")
+            continue
+        worst = arc["between_points_worst"]
+        missing.append(f"{arc['related_pin']} to {arc['output']} {worst['table']} {worst['error_ps']:+.2f} ps "
+                       f"({worst['error_pct']:+.2f}%) at {worst['slew']:.4g} ns, {worst['load']:.4g} pF")
     return missing
+
+
+def pin_values(written: dict, scale: float) -> dict:
+    """Liberty numbers of one pin from its summary entry, in the library's capacitance unit."""
+    values = {
+        "rise": written["rise"]["value_ff"] * scale,
+        "fall": written["fall"]["value_ff"] * scale,
+        "rise_range": [value * scale for value in written["rise"]["range_ff"]],
+        "fall_range": [value * scale for value in written["fall"]["range_ff"]],
+    }
+    values["capacitance"] = (values["rise"] + values["fall"]) / 2
+    return values
+
+
+def ff_lines(flop: cells.FlipFlop, indent: str) -> list[str]:
+    inner = indent + INDENT
+    lines = [f'{indent}ff ("{flop.state}", "{flop.inverted_state}") {{']
+    if flop.clear is not None:
+        lines.append(f'{inner}clear : "{flop.clear}";')
+    lines += [
+        f'{inner}clocked_on : "{flop.clocked_on}";',
+        f'{inner}next_state : "{flop.next_state}";',
+        f"{indent}}}",
+    ]
+    return lines
 
 
 def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = None) -> str:
@@ -99,6 +195,10 @@ def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = No
     scale = 1e-15 / cap_unit_farads
     indent = INDENT
     inner = indent + INDENT
+    if arcs is not None and (arcs["cell"], arcs["column"]) != (measurement["cell"], measurement["column"]):
+        raise ValueError(f"arcs of {arcs['cell']} ({arcs['column']}) given with the measurement of "
+                         f"{measurement['cell']} ({measurement['column']})")
+    measured_arcs = (arcs or {}).get("arcs", [])
 
     lines = [f'{indent}cell ("{cell.name}") {{', f"{inner}area : {width * height:.6f};"]
     for port in cell.ports:
@@ -109,26 +209,25 @@ def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = No
                 f'{inner}{INDENT}voltage_name : "{port}";',
                 f"{inner}}}",
             ]
+    if cell.ff:
+        lines += ff_lines(cell.ff, inner)
+    clock = cells.clock_of(cell)[0] if cell.ff else None
     for pin in cell.inputs:
-        written = summary["pins"][pin]
-        values = {
-            "rise": written["rise"]["value_ff"] * scale,
-            "fall": written["fall"]["value_ff"] * scale,
-            "rise_range": [value * scale for value in written["rise"]["range_ff"]],
-            "fall_range": [value * scale for value in written["fall"]["range_ff"]],
-        }
-        values["capacitance"] = (values["rise"] + values["fall"]) / 2
-        lines += pin_group(pin, values, inner)
-    if arcs is not None and (arcs["cell"], arcs["column"]) != (measurement["cell"], measurement["column"]):
-        raise ValueError(f"arcs of {arcs['cell']} ({arcs['column']}) given with the measurement of "
-                         f"{measurement['cell']} ({measurement['column']})")
+        values = pin_values(summary["pins"][pin], scale)
+        constraints = [line for arc in measured_arcs if arc.get("constrained") == pin
+                       for line in constraint_lines(arc, inner + INDENT)]
+        lines += pin_group(pin, values, inner, clock=pin == clock, timing=constraints)
     for output in cell.outputs:
-        owned = [arc for arc in (arcs or {}).get("arcs", []) if arc["output"] == output]
+        owned = [arc for arc in measured_arcs if arc.get("output") == output]
         lines += [
             f'{inner}pin ("{output}") {{',
             f'{inner}{INDENT}direction : "output";',
             f'{inner}{INDENT}function : "{cell.functions[output]}";',
         ]
+        # a three-state output carries the capacitance measured with its driver off
+        if output in cell.three_state:
+            lines.append(f'{inner}{INDENT}three_state : "{cell.three_state[output]}";')
+            lines += capacitance_lines(pin_values(summary["pins"][output], scale), inner + INDENT)
         if owned:
             # STA flags a load past the grid instead of extrapolating
             lines.append(f"{inner}{INDENT}max_capacitance : {number(max(arc['index_2'][-1] for arc in owned))};")
@@ -185,17 +284,17 @@ def library_name(column: str, corner: str) -> str:
 
 
 def template_lines(groups_text: str) -> list[str]:
-    """One table template for every table size the cell groups use; the tables carry their own axes."""
+    """One table template for every kind and size of table the cell groups use; the tables carry their own axes."""
     lines = []
-    for name, rows, columns in sorted(set(TEMPLATE.findall(groups_text)), key=lambda found: (int(found[1]), int(found[2]))):
-        lines += [
-            f'{INDENT}lu_table_template ("{name}") {{',
-            f'{INDENT}{INDENT}variable_1 : "input_net_transition";',
-            f'{INDENT}{INDENT}variable_2 : "total_output_net_capacitance";',
-            f'{INDENT}{INDENT}index_1 ("{", ".join(str(index + 1) for index in range(int(rows)))}");',
-            f'{INDENT}{INDENT}index_2 ("{", ".join(str(index + 1) for index in range(int(columns)))}");',
-            f"{INDENT}}}",
-        ]
+    found = sorted(set(TEMPLATE.findall(groups_text)), key=lambda entry: (entry[1], int(entry[2]), int(entry[3] or 0)))
+    for name, kind, rows, columns in found:
+        variables = TEMPLATE_VARIABLES[kind]
+        lines.append(f'{INDENT}lu_table_template ("{name}") {{')
+        lines += [f'{INDENT}{INDENT}variable_{index + 1} : "{variable}";' for index, variable in enumerate(variables)]
+        sizes = [rows, columns][:len(variables)]
+        lines += [f'{INDENT}{INDENT}index_{index + 1} ("{", ".join(str(step + 1) for step in range(int(size)))}");'
+                  for index, size in enumerate(sizes)]
+        lines.append(f"{INDENT}}}")
     return lines
 
 
@@ -210,6 +309,30 @@ def merge(column: str, corner: str, groups: list[Path], written: list[str]) -> s
     body = "".join(by_cell[cell].read_text() for cell in sorted(written))
     lines = header_lines(header, library_name(column, corner)) + template_lines(body)
     return "\n".join(lines) + "\n" + body + "}\n"
+
+
+COLUMNS = ("extracted", "plain")
+
+
+def read_left_out(path: Path, column: str) -> dict[str, str]:
+    """Cells that a signoff accuracy check fails in a column, from rows of COLUMN CELL REASON; they are
+    left out of the library, because such a check can never stand on the pending list."""
+    found = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror or error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split(None, 2)
+        if len(fields) < 3 or fields[0] not in COLUMNS or not fields[1].startswith(f"{kit.LIBRARY}__"):
+            raise ValueError(f"{path}:{number}: expected COLUMN CELL REASON, got {line!r}")
+        if fields[0] == column:
+            if fields[1] in found:
+                raise ValueError(f"{path}:{number}: {fields[1]} is listed twice for {column}")
+            found[fields[1]] = fields[2]
+    return found
 
 
 def _write(path: Path, text: str) -> None:
@@ -245,10 +368,12 @@ def main_merge(argv) -> int:
     parser.add_argument("--proof", type=Path, required=True)
     parser.add_argument("--timing-proof", type=Path, required=True)
     parser.add_argument("--arcs", type=Path, nargs="+", required=True)
+    parser.add_argument("--left-out", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
         proof = json.loads(options.proof.read_text())
+        by_signoff = read_left_out(options.left_out, options.column)
         timing = json.loads(options.timing_proof.read_text())
         for path, found in ((options.proof, proof), (options.timing_proof, timing)):
             if found["column"] != options.column:
@@ -266,6 +391,10 @@ def main_merge(argv) -> int:
                 written.remove(arcs["cell"])
                 print(f"merge: {arcs['cell']} ({options.column}) is left out, its arcs miss between points: "
                       + "; ".join(missing))
+        for cell, reason in by_signoff.items():
+            if cell in written:
+                written.remove(cell)
+                print(f"merge: {cell} ({options.column}) is left out, {options.left_out} says: {reason}")
         text = merge(options.column, options.corner, options.groups, written)
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"merge: {error}", file=sys.stderr)

@@ -33,6 +33,17 @@ FIRST_SETTLE_S = 1.05 * SETTLE_AFTER_RAMP_S
 WINDOW_DOUBLINGS = 3
 MODES = ("free", "clamped")
 
+# A flop's stored state is set by the deck: a clear, a clocked load, then the side state's
+# levels, each move a 50 ps ramp (times in ns). The measured ramp starts a nanosecond later.
+FLOP_CLEAR_END_NS = 0.4
+FLOP_LOAD_NS = 0.8
+FLOP_CLOCK_BACK_NS = 1.2
+FLOP_SIDE_NS = 1.6
+FLOP_MOVE_NS = 0.05
+FLOP_RAMP_START_S = 2.6e-9
+# runs of a flop save from this long before the measured ramp
+FLOP_SAVED_BEFORE_S = 0.1e-9
+
 CORNERS = {"tt": {"liberty": "tt_025C_1v80", "models": "tt"}}
 
 
@@ -61,6 +72,7 @@ class Record:
     switching: bool
     outputs_before: dict
     outputs_after: dict
+    tail: dict | None = None
 
 
 @dataclass(frozen=True)
@@ -74,6 +86,7 @@ class Bench:
     threshold: dict   # edge -> input threshold fraction
     slew_span: dict   # edge -> slew threshold span fraction
     models: Path = field(default_factory=kit.model_library)   # absolute, decks run in the cache
+    ramp_start_s: float = RAMP_START_S
 
 
 def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path, models: Path | None = None) -> Bench:
@@ -97,6 +110,7 @@ def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path, model
         threshold={edge: header.input_threshold(edge) for edge in EDGES},
         slew_span={edge: header.slew_span(edge) for edge in EDGES},
         models=models,
+        ramp_start_s=FLOP_RAMP_START_S if cell.ff else RAMP_START_S,
     )
 
 
@@ -112,33 +126,135 @@ def step_s(bench: Bench, slew_ns: float) -> float:
 
 def stop_s(bench: Bench, slew_ns: float, settle_s: float = FIRST_SETTLE_S) -> float:
     ramp = max(slew_ns * 1e-9 / bench.slew_span[edge] for edge in EDGES)
-    return RAMP_START_S + ramp + settle_s
+    return bench.ramp_start_s + ramp + settle_s
 
 
 def instance_name(index: int) -> str:
     return f"u{index:02d}"
 
 
+def watched_outputs(bench: Bench, spec: Spec) -> list[str]:
+    """Outputs other than the measured pin, which a three-state output can be."""
+    return [output for output in bench.cell.outputs if output != spec.pin]
+
+
 def saved_vectors(bench: Bench, spec: Spec, name: str) -> list[str]:
     vectors = [f"i(v{name})", f"v({name}_{spec.pin})".lower()]
     if spec.mode == "free":
-        vectors += [f"v({name}_{output})".lower() for output in bench.cell.outputs]
+        vectors += [f"v({name}_{output})".lower() for output in watched_outputs(bench, spec)]
     return vectors
 
 
 def levels(bench: Bench, spec: Spec) -> tuple[dict, dict]:
-    """Function values before and after the edge."""
+    """Function values before and after the edge; None for an output whose driver is off."""
+    return cells.edge_levels(bench.cell, spec.pin, spec.edge, dict(spec.state))
+
+
+def output_fixture(bench: Bench, spec: Spec, name: str) -> list[str]:
+    """A free output carries the load, a held one a DC source at its level before the edge.
+
+    An output that is off before the edge is held at its level after it, so that it does not move.
+    A free output that is off before the edge starts at the rail opposite to the one it is driven
+    to, as in the enable arc, and one that is off throughout starts at VGND.
+    """
+    before, after = levels(bench, spec)
+    lines = []
+    for output in watched_outputs(bench, spec):
+        level = before[output] if before[output] is not None else after[output]
+        if spec.mode == "free" or level is None:
+            lines.append(f"c{name}_{output} {name}_{output} 0 {OUTPUT_LOAD_F:g}")
+            if before[output] is None:
+                start = 0 if after[output] is None else 1 - after[output]
+                lines.append(f".ic v({name}_{output})={start * bench.vdd:g}")
+        else:
+            lines.append(f"v{name}_{output} {name}_{output} 0 {level * bench.vdd:g}")
+    return lines
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{time:.6g} {level:g}" for time, level in points)
+
+
+def flop_sources(bench: Bench, spec: Spec) -> dict[str, list[tuple[float, float]]]:
+    """PWL corners of every input that set the stored state and then the side state.
+
+    The cell is cleared, the wanted state is clocked in with the data vector that loads it from
+    either state, and then every input moves to its level in the side state, the clock last of
+    all where it stays high, so that the state is not clocked again.
+    """
+    cell = bench.cell
+    clock, active = cells.clock_of(cell)
+    idle = 0 if active == "rise" else 1
+    wanted = dict(spec.state)[cell.ff.state]
+    loading = dict(zip([pin for pin in cell.inputs if pin != clock], map(int, cells.loading_vector(cell, wanted))))
+    clear_pins = cells.expression_pins(cell.ff.clear) if cell.ff.clear else set()
     start = 0 if spec.edge == "rise" else 1
-    before = dict(spec.state, **{spec.pin: start})
-    after = dict(spec.state, **{spec.pin: 1 - start})
-    return cells.outputs_for(bench.cell, before), cells.outputs_for(bench.cell, after)
+    final = {pin: value for pin, value in spec.state if pin in cell.inputs}
+    final[spec.pin] = start
+    move = FLOP_MOVE_NS * 1e-9
+
+    def steps(level: int, changes: list[tuple[float, int]]) -> list[tuple[float, float]]:
+        points = [(0.0, level * bench.vdd)]
+        for time_ns, new in changes:
+            if new != level:
+                points += [(time_ns * 1e-9, level * bench.vdd), (time_ns * 1e-9 + move, new * bench.vdd)]
+                level = new
+        return points
+
+    sources = {}
+    for pin in cell.inputs:
+        if pin == clock:
+            back = idle if final[pin] == idle else 1 - idle
+            sources[pin] = steps(idle, [(FLOP_LOAD_NS, 1 - idle), (FLOP_CLOCK_BACK_NS, back)])
+        elif pin in clear_pins:
+            asserted = next(level for level in (0, 1) if cells.evaluate(cell.ff.clear, {**loading, pin: level}))
+            sources[pin] = steps(asserted, [(FLOP_CLEAR_END_NS, loading[pin]), (FLOP_SIDE_NS, final[pin])])
+        else:
+            sources[pin] = steps(loading[pin], [(FLOP_SIDE_NS, final[pin])])
+    return sources
+
+
+def flop_instance_lines(bench: Bench, spec: Spec, name: str) -> str:
+    cell = bench.cell
+    sources = flop_sources(bench, spec)
+    end = (1 if spec.edge == "rise" else 0) * bench.vdd
+    ramp = [*sources[spec.pin], (bench.ramp_start_s, sources[spec.pin][-1][1]),
+            (bench.ramp_start_s + ramp_time_s(bench, spec), end)]
+    fixture = [f"v{name}_{pin} {name}_{pin} 0 " + (f"{points[0][1]:g}" if len(points) == 1 else f"pwl({_pwl(points)})")
+               for pin, points in sources.items() if pin != spec.pin]
+    fixture += output_fixture(bench, spec, name)
+    return deck.render_template(
+        "pincap_flop_instance",
+        name=name,
+        pin=spec.pin,
+        edge=spec.edge,
+        mode=spec.mode,
+        slew_ns=f"{spec.slew_ns:g}",
+        state=spec.state_text,
+        source=_pwl(ramp),
+        ports=" ".join(deck.instance_nodes(cell, name)),
+        cell=cell.name,
+        fixture="\n".join(fixture),
+    )
 
 
 def instance_lines(bench: Bench, spec: Spec, name: str) -> str:
     cell = bench.cell
+    if cell.ff:
+        return flop_instance_lines(bench, spec, name)
     nodes = deck.instance_nodes(cell, name)
     start, end = (0.0, bench.vdd) if spec.edge == "rise" else (bench.vdd, 0.0)
     before, _ = levels(bench, spec)
+
+    if cell.three_state:
+        fixture = [f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}" for side, value in spec.state]
+        fixture += output_fixture(bench, spec, name)
+        return deck.render_template(
+            "pincap_instance", name=name, pin=spec.pin, edge=spec.edge, mode=spec.mode, slew_ns=f"{spec.slew_ns:g}",
+            state=spec.state_text, start=f"{start:g}", end=f"{end:g}", t0=f"{RAMP_START_S:.6g}",
+            t1=f"{RAMP_START_S + ramp_time_s(bench, spec):.6g}", ports=" ".join(nodes), cell=cell.name,
+            fixture="\n".join(fixture),
+        )
 
     fixture = []
     for side, value in spec.state:
@@ -166,8 +282,12 @@ def instance_lines(bench: Bench, spec: Spec, name: str) -> str:
     )
 
 
+def saved_from_s(bench: Bench) -> float:
+    return bench.ramp_start_s - FLOP_SAVED_BEFORE_S if bench.cell.ff else 0.0
+
+
 def estimated_points(bench: Bench, slew_ns: float, settle_s: float = FIRST_SETTLE_S) -> int:
-    return int(1.3 * stop_s(bench, slew_ns, settle_s) / step_s(bench, slew_ns)) + 200
+    return int(1.3 * (stop_s(bench, slew_ns, settle_s) - saved_from_s(bench)) / step_s(bench, slew_ns)) + 200
 
 
 def plan_decks(bench: Bench, specs: list[Spec], settle_s: float = FIRST_SETTLE_S) -> list[list[Spec]]:
@@ -177,7 +297,7 @@ def plan_decks(bench: Bench, specs: list[Spec], settle_s: float = FIRST_SETTLE_S
         points = estimated_points(bench, slew, settle_s)
         current, vectors = [], 1
         for spec in [spec for spec in specs if spec.slew_ns == slew]:
-            count = 2 + (len(bench.cell.outputs) if spec.mode == "free" else 0)
+            count = 2 + (len(watched_outputs(bench, spec)) if spec.mode == "free" else 0)
             full = len(current) >= runner.MAX_INSTANCES or (vectors + count) * points * 8 > RAW_BUDGET_BYTES
             if current and full:
                 decks.append(current)
@@ -197,6 +317,9 @@ def build_job(bench: Bench, specs: list[Spec], label: str, settle_s: float = FIR
     names = [instance_name(index) for index in range(len(specs))]
     vectors = [vector for spec, name in zip(specs, names) for vector in saved_vectors(bench, spec, name)]
     instances = [instance_lines(bench, spec, name) for spec, name in zip(specs, names)]
+    if bench.cell.ff:
+        return deck.bench_job("pincap_flop", bench, label, instances, vectors, step_s(bench, slew),
+                              stop_s(bench, slew, settle_s), start_s=saved_from_s(bench))
     return deck.bench_job("pincap", bench, label, instances, vectors, step_s(bench, slew), stop_s(bench, slew, settle_s))
 
 
@@ -206,26 +329,44 @@ def evaluate(bench: Bench, spec: Spec, name: str, vectors: dict) -> Record:
     pin_voltage = vectors[f"v({name}_{spec.pin})".lower()]
     current = vectors[f"i(v{name})"]
     threshold_v = bench.threshold[spec.edge] * bench.vdd
-    charge = pin_charge(time, pin_voltage, current, RAMP_START_S, threshold_v)
+    ramp_start = bench.ramp_start_s
+    charge = pin_charge(time, pin_voltage, current, ramp_start, threshold_v)
 
+    # an output whose driver is off after the edge floats, so only driven ones must settle
+    before, after = levels(bench, spec)
     outputs = {}
     if spec.mode == "free":
-        outputs = {output: vectors[f"v({name}_{output})".lower()] for output in bench.cell.outputs}
+        outputs = {output: vectors[f"v({name}_{output})".lower()] for output in watched_outputs(bench, spec)}
     swing_charge = cumulative_charge(time, -np.asarray(current))
-    check_settled(time, swing_charge, outputs, RAMP_START_S, RAMP_START_S + ramp_time_s(bench, spec), bench.vdd, label)
+    swing_charge = swing_charge - np.interp(ramp_start, time, swing_charge)
+    driven = {output: voltage for output, voltage in outputs.items() if after[output] is not None}
+    tail = None
+    try:
+        check_settled(time, swing_charge, driven, ramp_start, ramp_start + ramp_time_s(bench, spec), bench.vdd, label)
+    except NotSettled as error:
+        # A three-state output driven with its driver off can keep drawing charge into an internal
+        # node that follows it through a transistor in weak inversion (ebufn_4 Z rising with A low),
+        # with a current that falls as 1/t, so no window meets the drift rule. Its threshold value is
+        # complete at the crossing, and the whole-swing value is kept with the tail named.
+        if spec.pin not in bench.cell.three_state or driven:
+            raise
+        tail = {"note": str(error), "end_current_a": float(-np.asarray(current)[-1])}
 
-    before, after = levels(bench, spec)
     if spec.mode == "free":
-        start_index = int(np.searchsorted(time, RAMP_START_S))
+        start_index = int(np.searchsorted(time, ramp_start))
         for output, voltage in outputs.items():
-            seen_before = logic_level(float(voltage[start_index]), bench.vdd, f"{label} {output} before the edge")
-            seen_after = logic_level(float(voltage[-1]), bench.vdd, f"{label} {output} after the edge")
-            if (seen_before, seen_after) != (before[output], after[output]):
-                raise MeasurementError(
-                    f"{label}: simulation and function disagree on {output}: ngspice gives {seen_before} to "
-                    f"{seen_after}, the function {before[output]} to {after[output]}"
-                )
-    switching = any(before[output] != after[output] for output in bench.cell.outputs)
+            checks = [("before", before[output], float(voltage[start_index])), ("after", after[output], float(voltage[-1]))]
+            for moment, expected, seen in checks:
+                if expected is None:
+                    continue
+                level = logic_level(seen, bench.vdd, f"{label} {output} {moment} the edge")
+                if level != expected:
+                    raise MeasurementError(
+                        f"{label}: simulation and function disagree on {output} {moment} the edge: ngspice gives "
+                        f"{level}, the function {expected}"
+                    )
+    # an enabled output starts at the opposite rail, so it moves
+    switching = any(after[output] is not None and before[output] != after[output] for output in bench.cell.outputs)
     return Record(
         pin=spec.pin,
         edge=spec.edge,
@@ -237,6 +378,7 @@ def evaluate(bench: Bench, spec: Spec, name: str, vectors: dict) -> Record:
         switching=switching,
         outputs_before=before,
         outputs_after=after,
+        tail=tail,
     )
 
 
@@ -275,14 +417,30 @@ def run_specs(bench: Bench, specs: list[Spec], cache: Path, workers: int | None,
     return [found[spec] for spec in specs]
 
 
-def first_specs(bench: Bench) -> list[Spec]:
-    specs = []
-    for pin in bench.cell.inputs:
-        for state in cells.side_states(bench.cell, pin):
+def measured_pins(cell: cells.Cell) -> list[str]:
+    """Inputs in port order, then three-state outputs, which are measured with the driver off."""
+    return [*cell.inputs, *(pin for pin in cell.outputs if pin in cell.three_state)]
+
+
+def modes_of(cell: cells.Cell, pin: str) -> tuple[str, ...]:
+    """A three-state output driven from outside has no other output to clamp, so it runs free only."""
+    return ("free",) if pin in cell.three_state else MODES
+
+
+def first_specs(bench: Bench) -> tuple[list[Spec], list[dict]]:
+    # state by state, then edge, which is the order that groups decks
+    specs, left_out = [], []
+    for pin in measured_pins(bench.cell):
+        by_edge = {}
+        for edge in EDGES:
+            states, dropped = cells.measured_states(bench.cell, pin, edge)
+            by_edge[edge] = [tuple(sorted(state.items())) for state in states]
+            left_out += [{"pin": pin, "edge": edge, **entry} for entry in dropped]
+        for state in dict.fromkeys(state for edge in EDGES for state in by_edge[edge]):
             for edge in EDGES:
-                for mode in MODES:
-                    specs.append(Spec(pin, edge, tuple(sorted(state.items())), mode, WRITTEN_SLEW_NS))
-    return specs
+                if state in by_edge[edge]:
+                    specs += [Spec(pin, edge, state, mode, WRITTEN_SLEW_NS) for mode in modes_of(bench.cell, pin)]
+    return specs, left_out
 
 
 def pick_written(records: list[Record], pin: str, edge: str) -> Record:
@@ -307,7 +465,7 @@ def grid_specs(bench: Bench, written: dict) -> list[Spec]:
         for slew in SLEW_GRID_NS:
             if slew == WRITTEN_SLEW_NS:
                 continue
-            for mode in MODES:
+            for mode in modes_of(bench.cell, pin):
                 specs.append(Spec(pin, edge, tuple(sorted(record.state.items())), mode, slew))
     return specs
 
@@ -318,8 +476,9 @@ def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, ca
     bench = bench_for(cell_name, column, corner, netlist_dir, models)
     tally = {"decks": 0, "ngspice_runs": 0, "largest_raw_bytes": 0}
 
-    records = run_specs(bench, first_specs(bench), cache, workers, tally)
-    written = {(pin, edge): pick_written(records, pin, edge) for pin in bench.cell.inputs for edge in EDGES}
+    specs, left_out = first_specs(bench)
+    records = run_specs(bench, specs, cache, workers, tally)
+    written = {(pin, edge): pick_written(records, pin, edge) for pin in measured_pins(bench.cell) for edge in EDGES}
     records += run_specs(bench, grid_specs(bench, written), cache, workers, tally)
 
     return {
@@ -336,7 +495,9 @@ def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, ca
         "written_slew_ns": WRITTEN_SLEW_NS,
         "slew_grid_ns": list(SLEW_GRID_NS),
         "output_load_ff": OUTPUT_LOAD_F * 1e15,
+        "ramp_start_ns": bench.ramp_start_s * 1e9,
         "written_states": {f"{pin}/{edge}": record.state for (pin, edge), record in written.items()},
+        "left_out_states": left_out,
         "records": [asdict(record) for record in records],
         "tally": dict(tally, seconds=round(clock.time() - started, 1)),
     }

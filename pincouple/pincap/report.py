@@ -20,6 +20,11 @@ def short(cell: str) -> str:
     return kit.short_name(cell)
 
 
+def figure(value: float | None, form: str = ".3f", scale: float = 1.0, suffix: str = "") -> str:
+    """A value, or "none" where there is none (a three-state output has no held run)."""
+    return "none" if value is None else f"{scale * value:{form}}{suffix}"
+
+
 def render(measurements: list[dict], proofs: dict) -> str:
     """proofs are the kit-proof files that make lib wrote and merged by, one per column."""
     corner = {measurement["corner"] for measurement in measurements}
@@ -88,7 +93,8 @@ def render(measurements: list[dict], proofs: dict) -> str:
                 entry = edges[edge]
                 out.append(
                     f"| {short(cell)} | {column} | {pin} | {edge} | {state_text(entry['state'])} | {entry['value_ff']:.3f} | "
-                    f"{entry['range_ff'][0]:.3f} to {entry['range_ff'][1]:.3f} | {entry['held_ff']:.3f} | {100 * entry['share']:.1f}% |"
+                    f"{entry['range_ff'][0]:.3f} to {entry['range_ff'][1]:.3f} | {figure(entry['held_ff'])} | "
+                    f"{figure(entry['share'], '.1f', 100, '%')} |"
                 )
 
     out += ["", "## Miller share of the written state over slew", "",
@@ -99,7 +105,8 @@ def render(measurements: list[dict], proofs: dict) -> str:
             for edge in EDGES:
                 grid = edges[edge]["grid"]
                 shares = " | ".join(
-                    f"{grid[slew]['free_ff']:.2f} / {grid[slew]['held_ff']:.2f} ({100 * grid[slew]['share']:.1f}%)"
+                    f"{grid[slew]['free_ff']:.2f} / {figure(grid[slew]['held_ff'], '.2f')} "
+                    f"({figure(grid[slew]['share'], '.1f', 100, '%')})"
                     for slew in measurements[0]["slew_grid_ns"]
                 )
                 out.append(f"| {short(cell)} | {column} | {pin} | {edge} | {shares} |")
@@ -116,10 +123,38 @@ def render(measurements: list[dict], proofs: dict) -> str:
         for arc in summary["arcs"]:
             out.append(
                 f"| {short(cell)} | {column} | {arc['pin']} | {arc['edge']} | {state_text(arc['state'])} | "
-                f"{', '.join(arc['switching_outputs']) or 'none'} | {arc['free_ff']:.3f} | {arc['held_ff']:.3f} | "
-                f"{arc['difference_ff']:+.3f} | {100 * arc['share']:.1f}% | {arc['free_swing_ff']:.3f} | "
-                f"{arc['held_swing_ff']:.3f} | {100 * arc['swing_share']:.1f}% |"
+                f"{', '.join(arc['switching_outputs']) or 'none'} | {arc['free_ff']:.3f} | {figure(arc['held_ff'])} | "
+                f"{figure(arc['difference_ff'], '+.3f')} | {figure(arc['share'], '.1f', 100, '%')} | "
+                f"{arc['free_swing_ff']:.3f} | {figure(arc['held_swing_ff'])} | {figure(arc['swing_share'], '.1f', 100, '%')} |"
             )
+
+    out += ["", "## States left out", "",
+            "Only states that the function allows are run. A flop cannot hold a 1 while its clear is asserted, and a "
+            "three-state output is measured with its driver off. The combinations below are the same in both columns.",
+            "", "| Cell | Pin | Edge | State | Reason |", "|---|---|---|---|---|"]
+    listed = {}
+    for measurement in measurements:
+        for entry in measurement.get("left_out_states", []):
+            listed.setdefault((measurement["cell"], entry["pin"], entry["edge"], state_text(entry["state"])), entry["reason"])
+    for (cell, pin, edge, state), reason in listed.items():
+        out.append(f"| {short(cell)} | {pin} | {edge} | {state} | {reason} |")
+    if not listed:
+        out.append("| none | | | | |")
+
+    out += ["", "## Runs kept without meeting the drift rule", "",
+            "A three-state output driven with its driver off can keep drawing charge into an internal node that "
+            "follows it through a transistor in weak inversion, with a current that falls as 1/t, so the whole-swing "
+            "charge never moves by less than 0.1% over the last fifth of a window. The threshold value is complete "
+            "at the pin's crossing, so these runs are kept; their whole-swing values depend on the window.", "",
+            "| Cell | Column | Pin | Edge | Side state | Slew (ns) | Threshold value | Whole-swing value | Current at the end |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    tails = [(measurement, record) for measurement in measurements for record in measurement["records"] if record.get("tail")]
+    for measurement, record in tails:
+        out.append(f"| {short(measurement['cell'])} | {measurement['column']} | {record['pin']} | {record['edge']} | "
+                   f"{state_text(record['state'])} | {record['slew_ns']:g} | {record['threshold_ff']:.3f} | "
+                   f"{record['swing_ff']:.3f} | {record['tail']['end_current_a']:.3g} A |")
+    if not tails:
+        out.append("| none | | | | | | | | |")
 
     out += ["", "## Pins named for the planted faults", "",
             "The Miller share here is that of the whole-swing charge in the written state at 0.15 ns, because the "
@@ -130,7 +165,7 @@ def render(measurements: list[dict], proofs: dict) -> str:
         entries = [
             (short(cell), pin, edge, summary["pins"][pin][edge])
             for (cell, col), summary in summaries.items() if col == column
-            for pin in summary["pins"] for edge in EDGES
+            for pin in summary["pins"] for edge in EDGES if summary["pins"][pin][edge]["held_ff"] is not None
         ]
         miller = max(entries, key=lambda entry: miller_share(entry[3]["swing_ff"], entry[3]["held_swing_ff"]))
         swing_share = miller_share(miller[3]["swing_ff"], miller[3]["held_swing_ff"])

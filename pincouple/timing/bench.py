@@ -24,6 +24,20 @@ SETTLE_FLOOR_S = 40e-12
 
 CORNERS = {"tt": {"liberty": "tt_025C_1v80", "models": "tt"}}
 
+KINDS = ("combinational", "three_state_enable", "three_state_disable")
+
+# A disabled output is pulled toward the rail opposite to its driven level and timed to the moment
+# it has left that level by a share of the swing. The reasons go into the arc's result.
+PULL_OHM = 8.2e3
+SHARE = 0.1
+PULL_REASON = ("the largest E12 value whose slowest disable run (Z to 1% of the far rail at the last "
+               "load, about 4.6 RC) fits one raw file's budget at the fastest slew's step")
+SHARE_REASON = ("a fixed step off the driven level, as data sheets time a disable; a larger share adds more "
+                "of the resistor's RC, a smaller one more of the driver's sag as the enable's edge weakens it")
+# The pull resistor drags the driven level off its rail. Past this share of the swing the resistor
+# rather than the cell sets the level, and the run fails.
+DRIVEN_LIMIT = 0.4
+
 
 class ArcError(MeasurementError):
     pass
@@ -43,13 +57,19 @@ class Point:
     state: tuple[tuple[str, int], ...]
     slew_ns: float
     load_pf: float
+    kind: str = "combinational"
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise ArcError(f"unknown kind of point {self.kind!r}")
 
     @property
     def state_text(self) -> str:
         return " ".join(f"{name}={value}" for name, value in self.state) or "none"
 
     def describe(self, cell: str) -> str:
-        return (f"{kit.short_name(cell)} {self.pin} {self.edge} to {self.output} [{self.state_text}] "
+        kind = "" if self.kind == "combinational" else f" ({self.kind})"
+        return (f"{kit.short_name(cell)} {self.pin} {self.edge} to {self.output}{kind} [{self.state_text}] "
                 f"at {self.slew_ns:g} ns, {self.load_pf:g} pF")
 
 
@@ -60,6 +80,7 @@ class Timing:
     output_edge: str
     settle_s: float       # from the end of the ramp until every output stays within 1% of its rail
     window_s: float
+    driven_v: float | None = None   # a disabled output's level before the edge
 
 
 @dataclass(frozen=True)
@@ -74,6 +95,7 @@ class Bench:
     thresholds: dict = field(hash=False)
     slew_derate: float = 1.0
     step_scale: float = 1.0
+    own_load_pf: dict = field(default_factory=dict, hash=False)   # output -> its written capacitance
 
     def input_threshold(self, edge: str) -> float:
         return self.thresholds[f"input_threshold_pct_{edge}"] / 100
@@ -88,6 +110,17 @@ class Bench:
     def ramp_s(self, edge: str, slew_ns: float) -> float:
         lower, upper = self.slew_levels(edge)
         return slew_ns * 1e-9 / (upper - lower)
+
+    def own_pf(self, output: str) -> float:
+        return self.own_load_pf.get(output, 0.0)
+
+    def attached_pf(self, point: Point) -> float:
+        """STA adds an output's own capacitance to the net, so the bench attaches the rest of the load."""
+        own = self.own_pf(point.output)
+        if point.load_pf < own:
+            raise ArcError(f"{point.describe(self.cell.name)}: the load lies below {point.output}'s own "
+                           f"capacitance of {own:g} pF")
+        return point.load_pf - own
 
 
 def bench_for(cell_name: str, column: str, corner: str, netlist_dir: Path, models: Path) -> Bench:
@@ -132,11 +165,37 @@ def levels(cell: cells.Cell, point: Point) -> tuple[dict, dict]:
     return before, after
 
 
-def output_edge(cell: cells.Cell, point: Point) -> str:
+def rails(cell: cells.Cell, point: Point) -> tuple[dict, dict]:
+    """Output rails before and after the edge. An output being enabled starts at the rail opposite to
+    its driven level, and one being disabled ends at the rail opposite to where it was driven."""
     before, after = levels(cell, point)
-    if before[point.output] == after[point.output]:
-        raise ArcError(f"{point.describe(cell.name)}: the state does not sensitise the arc")
+    what = point.describe(cell.name)
+    output = point.output
+    if point.kind == "combinational":
+        if before[output] == after[output]:
+            raise ArcError(f"{what}: the state does not sensitise the arc")
+    elif point.kind == "three_state_enable":
+        if before[output] is not None or after[output] is None:
+            raise ArcError(f"{what}: the edge does not enable {output}")
+        before = dict(before, **{output: 1 - after[output]})
+    elif before[output] is None or after[output] is not None:
+        raise ArcError(f"{what}: the edge does not disable {output}")
+    else:
+        after = dict(after, **{output: 1 - before[output]})
+    floating = [name for name in cell.outputs if before[name] is None or after[name] is None]
+    if floating:
+        raise ArcError(f"{what}: {floating[0]} is off, and only the measured output may float")
+    return before, after
+
+
+def output_edge(cell: cells.Cell, point: Point) -> str:
+    """A disabled output's edge is the way the resistor pulls it: leaving low (0 to Z) is a rise."""
+    _, after = rails(cell, point)
     return "rise" if after[point.output] else "fall"
+
+
+def pull_node(level: int) -> str:
+    return "vdd" if level else "0"
 
 
 def saved_vectors(bench: Bench, point: Point, name: str) -> list[str]:
@@ -145,6 +204,10 @@ def saved_vectors(bench: Bench, point: Point, name: str) -> list[str]:
 
 def instance_lines(bench: Bench, point: Point, name: str) -> str:
     cell = bench.cell
+    if cell.three_state:
+        return three_state_instance_lines(bench, point, name)
+    if bench.own_pf(point.output) or point.kind != "combinational":
+        raise ArcError(f"{point.describe(cell.name)}: only a three-state output has a kind or a load of its own")
     output_edge(cell, point)
     nodes = deck.instance_nodes(cell, name)
     start, end = (0.0, bench.vdd) if point.edge == "rise" else (bench.vdd, 0.0)
@@ -157,6 +220,45 @@ def instance_lines(bench: Bench, point: Point, name: str) -> str:
         edge=point.edge,
         slew_ns=f"{point.slew_ns:g}",
         load_pf=f"{point.load_pf:g}",
+        state=point.state_text,
+        start=f"{start:g}",
+        end=f"{end:g}",
+        t0=f"{RAMP_START_S:.6g}",
+        t1=f"{RAMP_START_S + bench.ramp_s(point.edge, point.slew_ns):.9g}",
+        ports=" ".join(nodes),
+        cell=cell.name,
+        fixture="\n".join(fixture),
+    )
+
+
+def three_state_instance_lines(bench: Bench, point: Point, name: str) -> str:
+    """Every instance of a cell with a three-state output, driven arcs included, since its output
+    carries a capacitance of its own."""
+    cell = bench.cell
+    before, after = rails(cell, point)
+    output = point.output
+    attached = bench.attached_pf(point)
+    nodes = deck.instance_nodes(cell, name)
+    start, end = (0.0, bench.vdd) if point.edge == "rise" else (bench.vdd, 0.0)
+    fixture = [f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}" for side, value in point.state]
+    if attached > 0:
+        fixture.append(f"c{name}_{output} {name}_{output} 0 {attached:.7g}p")
+
+    # Z floats until the enable, so the operating point needs its start
+    if point.kind == "three_state_enable":
+        fixture.append(f".ic v({name}_{output})={before[output] * bench.vdd:g}")
+    elif point.kind == "three_state_disable":
+        fixture.append(f"r{name}_{output} {name}_{output} {pull_node(after[output])} {PULL_OHM:g}")
+    return deck.render_template(
+        "arc_three_state_instance",
+        name=name,
+        pin=point.pin,
+        edge=point.edge,
+        kind=point.kind,
+        slew_ns=f"{point.slew_ns:g}",
+        load_pf=f"{point.load_pf:g}",
+        own_pf=f"{bench.own_pf(output):g}",
+        output=output,
         state=point.state_text,
         start=f"{start:g}",
         end=f"{end:g}",
@@ -221,15 +323,21 @@ def evaluate(bench: Bench, point: Point, name: str, vectors: dict) -> Timing:
         raise ArcError(f"{what}: the run holds {time.size} points")
     vdd = bench.vdd
     ramp_end = RAMP_START_S + bench.ramp_s(point.edge, point.slew_ns)
-    before, after = levels(cell, point)
+    before, after = rails(cell, point)
     edge_out = output_edge(cell, point)
+    disabled = point.kind == "three_state_disable"
 
-    # every output must end at its rail and stay there
+    # every output must end at its rail and stay there; a disabled one ends at the rail it is pulled to
     settled = 0.0
     for output in cell.outputs:
         voltage = vectors[f"v({name}_{output})".lower()]
         start_index = int(np.searchsorted(time, RAMP_START_S))
-        if abs(float(voltage[start_index]) - before[output] * vdd) > RAIL_FRACTION * vdd:
+        if disabled and output == point.output:
+            if abs(float(voltage[start_index]) - before[output] * vdd) > DRIVEN_LIMIT * vdd:
+                raise ArcError(f"{what}: {output} is driven to {float(voltage[start_index]):.4f} V against the "
+                               f"pull resistor, more than {DRIVEN_LIMIT:.0%} of the swing off its rail "
+                               f"({before[output]})")
+        elif abs(float(voltage[start_index]) - before[output] * vdd) > RAIL_FRACTION * vdd:
             raise ArcError(f"{what}: {output} starts at {float(voltage[start_index]):.4f} V, not at its rail "
                            f"({before[output]})")
         moment = settle_time(time, voltage, after[output] * vdd, vdd)
@@ -242,6 +350,21 @@ def evaluate(bench: Bench, point: Point, name: str, vectors: dict) -> Timing:
     pin_voltage = vectors[f"v({name}_{point.pin})".lower()]
     out_voltage = vectors[f"v({name}_{point.output})".lower()]
     t_in = last_crossing(time, pin_voltage, bench.input_threshold(point.edge) * vdd, 0.0, f"{what}: input")
+    if disabled:
+        # The slew thresholds are taken on the swing that is left, from the driven level to the far
+        # rail, because the resistor can hold the driven level past the lower one.
+        driven = float(out_voltage[int(np.searchsorted(time, RAMP_START_S))])
+        far = after[point.output] * vdd
+        away = SHARE * vdd if edge_out == "rise" else -SHARE * vdd
+        t_out = last_crossing(time, out_voltage, driven + away, RAMP_START_S, f"{what}: output")
+        lower, upper = bench.slew_levels(edge_out)
+        first, second = (lower, upper) if edge_out == "rise" else (1 - upper, 1 - lower)
+        t_first = last_crossing(time, out_voltage, driven + first * (far - driven), RAMP_START_S, f"{what}: output")
+        t_second = last_crossing(time, out_voltage, driven + second * (far - driven), RAMP_START_S, f"{what}: output")
+        if t_second <= t_first:
+            raise ArcError(f"{what}: the output's slew thresholds are crossed out of order")
+        return Timing(delay_ns=(t_out - t_in) * 1e9, transition_ns=(t_second - t_first) / bench.slew_derate * 1e9,
+                      output_edge=edge_out, settle_s=settled, window_s=float(time[-1]), driven_v=driven)
     t_out = last_crossing(time, out_voltage, bench.output_threshold(edge_out) * vdd, RAMP_START_S,
                           f"{what}: output")
     lower, upper = bench.slew_levels(edge_out)
@@ -292,7 +415,11 @@ def plan_decks(bench: Bench, points: list[Point], settle: dict) -> list[tuple[li
 
 
 def first_settle(point: Point) -> float:
-    return FIRST_SETTLE_S + FIRST_SETTLE_S_PER_PF * point.load_pf
+    settle = FIRST_SETTLE_S + FIRST_SETTLE_S_PER_PF * point.load_pf
+    if point.kind == "three_state_disable":
+        # the resistor pulls the whole load, the output's own capacitance included, to 1% of the swing
+        settle += np.log(1 / RAIL_FRACTION) * PULL_OHM * point.load_pf * 1e-12
+    return settle
 
 
 def run_points(bench: Bench, points: list[Point], cache: Path, workers, tally: dict,

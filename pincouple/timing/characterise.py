@@ -1,7 +1,8 @@
-"""Delay and transition tables of every combinational arc of a cell: state ranking, grid, and the
-check between grid points that adds axis points where interpolation misses."""
+"""Delay and transition tables of every combinational and three-state arc of a cell: state ranking,
+grid, and the check between grid points that adds axis points where interpolation misses."""
 
 import argparse
+import dataclasses
 import json
 import sys
 import time as clock
@@ -12,6 +13,7 @@ import numpy as np
 
 from pincouple import cells, kit
 from pincouple.pincap.method import EDGES, MeasurementError
+from pincouple.pincap.summary import summarize
 from pincouple.spice import runner
 from pincouple.timing import arcs as arc_rules
 from pincouple.timing import bench as benches
@@ -22,6 +24,14 @@ ERROR_PCT = 5.0
 ERROR_PS = 2.0
 REFINE_ROUNDS = 4
 CORNERS = benches.CORNERS
+BUILT = ("combinational", "three_state_enable", "three_state_disable")
+DISABLE_TRANSITIONS = ("the disabled output's slope through the pull resistor and the load, between the slew "
+                       "thresholds of the swing from its driven level to the far rail; it is the bench's, not the "
+                       "cell's, and is written because STA needs a slew on every delay arc")
+
+# The load-offset check compares the delay change from dropping the output's own capacitance with
+# the table's slope times that capacitance. A missing or doubled offset is off by the whole figure.
+OFFSET_CHECK_SHARE = 0.2
 
 
 class CharacterisationError(MeasurementError):
@@ -45,14 +55,28 @@ def flip(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 
 
-def candidates(cell: cells.Cell, pin: str, output: str) -> dict[str, list[Candidate]]:
-    """Output edge -> every (state, input edge) that makes it."""
+def candidates(cell: cells.Cell, pin: str, output: str, kind: str = "combinational") -> dict[str, list[Candidate]]:
+    """Output edge -> every (state, input edge) that makes it. An enabled output's edge runs toward
+    its driven level, and a disabled output's away from it (0 to Z is a rise)."""
     found = {"rise": [], "fall": []}
-    for state in arc_rules.sensitising_states(cell, pin, output):
-        side = tuple(sorted(state.side.items()))
+    if kind == "combinational":
+        for state in arc_rules.sensitising_states(cell, pin, output):
+            side = tuple(sorted(state.side.items()))
+            for edge in EDGES:
+                out = state.edge if edge == "rise" else flip(state.edge)
+                found[out].append(Candidate(side, edge))
+        return found
+    if kind not in BUILT:
+        raise CharacterisationError(f"{kit.short_name(cell.name)}: no candidates for {kind} arcs")
+    for side in cells.side_states(cell, pin):
         for edge in EDGES:
-            out = state.edge if edge == "rise" else flip(state.edge)
-            found[out].append(Candidate(side, edge))
+            start = 0 if edge == "rise" else 1
+            before = cells.outputs_for(cell, {**side, pin: start})[output]
+            after = cells.outputs_for(cell, {**side, pin: 1 - start})[output]
+            if kind == "three_state_enable" and before is None and after is not None:
+                found["rise" if after else "fall"].append(Candidate(tuple(sorted(side.items())), edge))
+            elif kind == "three_state_disable" and before is not None and after is None:
+                found["fall" if before else "rise"].append(Candidate(tuple(sorted(side.items())), edge))
     return found
 
 
@@ -132,7 +156,7 @@ class ArcRun:
 
     def point(self, candidate: Candidate, slew: float, load: float) -> benches.Point:
         return benches.Point(self.arc.related_pin, self.arc.output, candidate.edge, candidate.state,
-                             float(slew), float(load))
+                             float(slew), float(load), self.arc.timing_type)
 
     def settle_estimate(self, point: benches.Point) -> float:
         """Linear in the load through what this arc's runs needed so far, with a margin."""
@@ -176,10 +200,67 @@ def tables_for(run, chosen, index_1, index_2):
     return delay, transition, source
 
 
+def own_capacitance_pf(measurement: dict, pin: str) -> float:
+    """The pin's written capacitance from its pin-capacitance measurement."""
+    try:
+        written = summarize(measurement)["pins"][pin]
+        rise_ff, fall_ff = (written[edge]["value_ff"] for edge in EDGES)
+    except (KeyError, TypeError) as error:
+        raise CharacterisationError(f"the measurement gives no written capacitance of {pin} "
+                                    f"({type(error).__name__} {error})") from None
+    return mean_capacitance_pf(rise_ff, fall_ff)
+
+
+def mean_capacitance_pf(rise_ff, fall_ff) -> float:
+    """The mean of the written rise and fall values, as the header's convention has it, in pF."""
+    for value in (rise_ff, fall_ff):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise CharacterisationError(f"a written capacitance of {value!r} fF")
+    return (rise_ff + fall_ff) / 2 * 1e-3
+
+
+def read_measurement(path: Path, cell: cells.Cell, column: str) -> dict:
+    try:
+        measurement = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise CharacterisationError(f"cannot read the measurement {path}: {error.strerror or error}") from None
+    except ValueError as error:
+        raise CharacterisationError(f"the measurement {path} is not JSON: {error}") from None
+    if not isinstance(measurement, dict):
+        raise CharacterisationError(f"the measurement {path} holds no cell")
+    found = (measurement.get("cell"), measurement.get("column"))
+    if found != (cell.name, column):
+        raise CharacterisationError(f"the measurement {path} is of {found[0]} ({found[1]}), "
+                                    f"not of {cell.name} ({column})")
+    return measurement
+
+
+def load_offset_check(delay_ns: float, whole_ns: float, slope_ns_per_pf: float, own_pf: float) -> dict:
+    """Compares the delay with the whole axis value attached against the delay with the output's own
+    capacitance taken off, and the difference with what the table's slope predicts for it."""
+    difference = whole_ns - delay_ns
+    predicted = slope_ns_per_pf * own_pf
+    if not predicted > 0:
+        raise CharacterisationError(f"the table's slope of {slope_ns_per_pf:g} ns/pF and the own capacitance of "
+                                    f"{own_pf:g} pF predict no change of the delay")
+    bound = OFFSET_CHECK_SHARE * predicted
+    return {
+        "offset_pf": own_pf,
+        "delay_ns": delay_ns,
+        "whole_load_delay_ns": whole_ns,
+        "difference_ns": difference,
+        "slope_ns_per_pf": slope_ns_per_pf,
+        "predicted_ns": predicted,
+        "bound_ns": bound,
+        "passes": bool(abs(difference - predicted) <= bound),
+    }
+
+
 def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally) -> dict:
     cell = bench.cell
     run = ArcRun(bench, arc, cache, workers, tally)
-    by_edge = candidates(cell, arc.related_pin, arc.output)
+    by_edge = candidates(cell, arc.related_pin, arc.output, arc.timing_type)
+    names = TABLES
     index_1, index_2 = list(index_1), list(index_2)
     kit_1, kit_2 = list(index_1), list(index_2)
 
@@ -219,8 +300,8 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally) -> dic
         for out_edge, (delay, transition, _) in tables.items():
             for slew, load, i, j in centres:
                 candidate, timing = worst_at(run, chosen[out_edge], slew, load)
-                for table, values, simulated in ((TABLES[out_edge][0], delay, timing.delay_ns),
-                                                 (TABLES[out_edge][1], transition, timing.transition_ns)):
+                for table, values, simulated in ((names[out_edge][0], delay, timing.delay_ns),
+                                                 (names[out_edge][1], transition, timing.transition_ns)):
                     table_value = interpolate(index_1, index_2, values, slew, load)
                     entry = {"table": table, "slew": slew, "load": load, "state": candidate.text,
                              "table_ns": table_value, "ngspice_ns": simulated,
@@ -268,43 +349,131 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally) -> dic
         "between_points": checks,
         "between_points_worst": worst,
         "passes": all(entry["passes"] for entry in checks),
+        "load_offset_pf": bench.own_pf(arc.output),
     }
     for out_edge, (delay, transition, source) in tables.items():
-        result["tables"][TABLES[out_edge][0]] = delay.tolist()
-        result["tables"][TABLES[out_edge][1]] = transition.tolist()
+        result["tables"][names[out_edge][0]] = delay.tolist()
+        result["tables"][names[out_edge][1]] = transition.tolist()
         result["source"][out_edge] = source
+
+    if arc.timing_type == "three_state_disable":
+        offsets = [abs(timing.driven_v - (0.0 if timing.output_edge == "rise" else bench.vdd))
+                   for timing in run.found.values()]
+        result.update({
+            "pull_ohm": benches.PULL_OHM,
+            "pull_reason": benches.PULL_REASON,
+            "share": benches.SHARE,
+            "share_reason": benches.SHARE_REASON,
+            "transitions": DISABLE_TRANSITIONS,
+            "driven_offset_worst_v": max(offsets),
+        })
+
+    # the same point with the whole axis value attached, against the table's own slope
+    if arc.timing_type == "combinational" and bench.own_pf(arc.output) > 0:
+        own = bench.own_pf(arc.output)
+        candidate, timing = worst_at(run, chosen["rise"], index_1[0], index_2[0])
+        point = run.point(candidate, index_1[0], index_2[0])
+        whole = benches.run_points(dataclasses.replace(bench, own_load_pf={}), [point], cache, workers, tally)[point]
+        delay = tables["rise"][0]
+        slope = (delay[0, 1] - delay[0, 0]) / (index_2[1] - index_2[0])
+        check = load_offset_check(timing.delay_ns, whole.delay_ns, slope, own)
+        result["load_offset_check"] = {"table": "cell_rise", "slew": index_1[0], "load": index_2[0],
+                                       "state": candidate.text, **check}
+        if not check["passes"]:
+            raise CharacterisationError(
+                f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: with the whole {index_2[0]:g} pF "
+                f"attached the delay grows by {check['difference_ns'] * 1e3:.2f} ps, the table's slope predicts "
+                f"{check['predicted_ns'] * 1e3:.2f} ps for {own:g} pF, beyond {check['bound_ns'] * 1e3:.2f} ps")
     return result
 
 
 def axes_of(cell: cells.Cell, arc, corner: str) -> tuple[list, list]:
-    """The shipped table's axes for the arc; the four tables must share them."""
+    """The shipped table's axes for the arc; the tables we write must share them. The kit's disable
+    transitions are scalars, so a disable arc takes its axes from the delays alone."""
+    written = ["cell_rise", "cell_fall"] if arc.timing_type == "three_state_disable" else [
+        name for names in TABLES.values() for name in names]
     found = {table: kit_axes(cell.name, arc.related_pin, arc.output, table, timing_type=arc.timing_type,
                              corner=CORNERS[corner]["liberty"])
-             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+             for table in sorted(written)}
     if len(set(found.values())) != 1:
-        raise CharacterisationError(f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: the shipped "
-                                    "tables of this arc have different axes")
+        raise CharacterisationError(f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output} "
+                                    f"{arc.timing_type}: the shipped tables of this arc have different axes")
     index_1, index_2 = next(iter(found.values()))
     return list(index_1), list(index_2)
 
 
-def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, workers=None) -> dict:
+def own_loads(cell: cells.Cell, column: str, measurement: Path | None) -> dict[str, float]:
+    """Written capacitance of every three-state output, in pF, from the cell's pin-capacitance measurement."""
+    if measurement is None:
+        if cell.three_state:
+            raise CharacterisationError(f"{kit.short_name(cell.name)}: {', '.join(cell.three_state)} is a "
+                                        "three-state output with a written capacitance of its own, so its arcs "
+                                        "need the pin-capacitance measurement of the cell (--measurement)")
+        return {}
+    found = read_measurement(measurement, cell, column)
+    return {output: own_capacitance_pf(found, output) for output in cell.three_state}
+
+
+def built_arcs(cell: cells.Cell, arcs: list) -> list:
+    unbuilt = list(dict.fromkeys(arc.timing_type for arc in arcs if arc.timing_type not in BUILT))
+    if unbuilt:
+        raise CharacterisationError(f"{kit.short_name(cell.name)}: {', '.join(unbuilt)} arcs are built by the flop "
+                                    "and constraint modules, which this step does not run yet")
+    return arcs
+
+
+def fit_load_axis(index_2: list, own_pf: float) -> tuple[list, list]:
+    """The load axis of an output with a capacitance of its own, and the kit points it leaves out.
+
+    STA adds the pin's own capacitance to the net, so no total load below it can be asked for, and
+    the bench cannot attach a negative one. Kit points below it are replaced by one point at the
+    own capacitance itself (nothing attached).
+    """
+    below = [load for load in index_2 if load < own_pf]
+    if not below:
+        return list(index_2), []
+    kept = [load for load in index_2 if load > own_pf]
+    if not kept:
+        raise CharacterisationError(f"every load of the axis lies below the output's own capacitance of {own_pf:g} pF")
+    return [own_pf, *kept], below
+
+
+def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, workers=None,
+                      measurement: Path | None = None) -> dict:
     started = clock.time()
     bench = benches.bench_for(cell_name, column, corner, netlist_dir, models)
     header = kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
     if header.time_unit_seconds != 1e-9 or header.cap_unit_farads != 1e-12:
         raise CharacterisationError(f"tables are kept in ns and pF, the header gives {header.time_unit} and "
                                     f"{header.capacitive_load_unit}")
-    arcs = arc_rules.derive_arcs(bench.cell)
-    unbuilt = [arc for arc in arcs if arc.timing_type != "combinational"]
-    if unbuilt:
-        raise CharacterisationError(f"{kit.short_name(bench.cell.name)}: {unbuilt[0].timing_type} arcs are not built")
-    tally = {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0,
-             "ngspice_cpu_s": 0.0, "decks_without_cpu": 0}
+    def new_tally():
+        return {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0,
+                "ngspice_cpu_s": 0.0, "decks_without_cpu": 0}
+
     results = []
-    for arc in arcs:
-        index_1, index_2 = axes_of(bench.cell, arc, corner)
-        results.append(characterise_arc(bench, arc, index_1, index_2, cache, workers, tally))
+    tallies = {"delay": new_tally()}
+    if bench.cell.ff:
+        # the flop's clocked and clear arcs and its constraints have modules of their own
+        from pincouple.timing import constraints, flop
+
+        results += flop.characterise_flop(bench, cache, workers, tallies["delay"])
+        tallies["constraint"] = new_tally()
+        results += constraints.characterise_constraints(bench, cache, workers, tallies["constraint"])
+    else:
+        arcs = built_arcs(bench.cell, arc_rules.derive_arcs(bench.cell))
+        bench = dataclasses.replace(bench, own_load_pf=own_loads(bench.cell, column, measurement))
+        axes = {arc: axes_of(bench.cell, arc, corner) for arc in arcs}
+        for arc in arcs:
+            index_1, kit_2 = axes[arc]
+            index_2, below = fit_load_axis(kit_2, bench.own_load_pf.get(arc.output, 0.0))
+            result = characterise_arc(bench, arc, index_1, index_2, cache, workers, tallies["delay"])
+            result["kit_index_2"] = kit_2
+            result["below_own_pf"] = below
+            results.append(result)
+    tally = new_tally()
+    for part in tallies.values():
+        for key, value in part.items():
+            tally[key] = max(tally.get(key, 0), value) if key == "largest_raw_bytes" else tally.get(key, 0) + value
     return {
         "generator": "python -m pincouple arcs",
         "cell": bench.cell.name,
@@ -313,11 +482,13 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
         "vdd": bench.vdd,
         "temp": bench.temp,
         "thresholds": bench.thresholds,
+        "own_load_pf": bench.own_load_pf,
         "time_unit": header.time_unit,
         "load_unit": "pf",
         "step_rule": f"a {benches.STEPS_PER_RAMP}th of the input ramp, at most {benches.MAX_STEP_S * 1e12:g} ps",
         "arcs": results,
         "tally": dict(tally, seconds=round(clock.time() - started, 1)),
+        "tally_by_kind": tallies,
     }
 
 
@@ -329,12 +500,14 @@ def main(argv) -> int:
     parser.add_argument("--netlists", type=Path, default=Path("build/netlists"))
     parser.add_argument("--models", type=Path, required=True)
     parser.add_argument("--cache", type=Path, default=Path("build/cache"))
+    parser.add_argument("--measurement", type=Path, default=None,
+                        help="the cell's pin-capacitance measurement, needed for a three-state output")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--jobs", type=int, default=None)
     options = parser.parse_args(argv)
     try:
         result = characterise_cell(options.cell, options.column, options.corner, options.netlists, options.models,
-                                   options.cache, options.jobs)
+                                   options.cache, options.jobs, options.measurement)
     except (MeasurementError, runner.SimulationError, kit.KitError, KeyError, ValueError) as error:
         print(f"arcs: {error}", file=sys.stderr)
         return 1
@@ -344,10 +517,22 @@ def main(argv) -> int:
     temporary.rename(options.out)
     tally = result["tally"]
     for arc in result["arcs"]:
+        if arc.get("output") is None:
+            searches = ", ".join(f"{key} {value}" for key, value in arc["searches"].items())
+            print(f"{kit.short_name(result['cell'])} {options.column} {arc['constrained']} {arc['timing_type']}: "
+                  f"{searches}, {'passes' if arc['passes'] else 'MISSES'}")
+            continue
         worst = arc["between_points_worst"]
-        print(f"{kit.short_name(result['cell'])} {options.column} {arc['related_pin']} to {arc['output']}: "
+        kind = "" if arc["timing_type"] == "combinational" else f" {arc['timing_type']}"
+        print(f"{kit.short_name(result['cell'])} {options.column} {arc['related_pin']} to {arc['output']}{kind}: "
               f"{len(arc['index_1'])}x{len(arc['index_2'])} grid, worst between points {worst['table']} "
               f"{worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%), {'passes' if arc['passes'] else 'MISSES'}")
+        if "load_offset_check" in arc:
+            check = arc["load_offset_check"]
+            print(f"{kit.short_name(result['cell'])} {options.column} {arc['related_pin']} to {arc['output']}: "
+                  f"{check['offset_pf'] * 1e3:.3f} fF of {arc['output']}'s own taken off the load, the delay at "
+                  f"{check['slew']:g} ns, {check['load']:g} pF moves {check['difference_ns'] * 1e3:.2f} ps against "
+                  f"{check['predicted_ns'] * 1e3:.2f} ps by the table's slope")
     print(f"{kit.short_name(result['cell'])} {options.column}: {tally['instances']} instances in {tally['decks']} decks, "
           f"{tally['ngspice_runs']} ngspice runs, {tally['instance_steps']} instance-steps, {tally['seconds']} s, "
           f"ngspice CPU behind the tables {tally['ngspice_cpu_s']:.1f} s"

@@ -43,7 +43,11 @@ def read_results(paths) -> list[dict]:
 
 
 def arc_name(arc: dict) -> str:
-    return f"{arc['related_pin']} to {arc['output']}"
+    if arc.get("output") is None:
+        return f"{arc['related_pin']} to {arc['constrained']} {arc['timing_type']}"
+    if arc["timing_type"] == "combinational":
+        return f"{arc['related_pin']} to {arc['output']}"
+    return f"{arc['related_pin']} to {arc['output']} {arc['timing_type']}"
 
 
 def position(axis: list, value: float, where: str) -> int:
@@ -122,58 +126,114 @@ def kit_group(groups, cell: str, arc: dict):
     return found[0]
 
 
-def arc_errors(cell: str, arc: dict, group) -> list[dict]:
+def arc_errors(cell: str, arc: dict, group) -> tuple[list[dict], list[dict]]:
+    """Rows of the median for every table the arc writes, and the kit points left out of it: those
+    whose value is not positive (ebufn_4's disable cell_fall), where a relative error has no meaning,
+    and loads below the output's own capacitance, which our axis cannot hold (ebufn_4's Z)."""
     where = f"{kit.short_name(cell)} {arc_name(arc)}"
     index_1, index_2 = arc["index_1"], arc["index_2"]
-    rows = []
-    for table in KINDS:
-        if table not in arc["tables"]:
-            raise ProofError(f"{where}: our result has no {table} table")
+    rows, skipped = [], []
+    written = [table for table in KINDS if table in arc["tables"]]
+    if not written or set(arc["tables"]) - set(KINDS):
+        raise ProofError(f"{where}: our result holds tables {sorted(arc['tables'])}")
+    for table in written:
         if table not in group.tables:
             raise ProofError(f"{where}: the kit has no {table} table (line {group.line})")
         ours = arc["tables"][table]
         if len(ours) != len(index_1) or any(len(row) != len(index_2) for row in ours):
             raise ProofError(f"{where}: our {table} table does not fit its {len(index_1)}x{len(index_2)} axes")
         shipped = group.tables[table]
+        if arc["timing_type"] == "three_state_disable" and KINDS[table] == "transition" and not shipped.index_1:
+            # the kit writes a scalar here, so there is no point to compare
+            skipped.append({"cell": cell, "related_pin": arc["related_pin"], "output": arc["output"],
+                            "timing_type": arc["timing_type"], "table": table, "slew_ns": None, "load_pf": None,
+                            "kit_ns": shipped.values[0][0], "reason": "the kit's table is a scalar"})
+            continue
         if not shipped.index_1 or not shipped.index_2:
             raise ProofError(f"{where}: the kit's {table} table (line {shipped.line}) is not two-dimensional")
 
+        below = arc.get("below_own_pf", [])
         for kit_i, slew in enumerate(shipped.index_1):
             i = position(index_1, slew, f"{where} {table} index_1")
             for kit_j, load in enumerate(shipped.index_2):
-                j = position(index_2, load, f"{where} {table} index_2")
                 theirs = shipped.values[kit_i][kit_j]
+                if load in below:
+                    skipped.append({"cell": cell, "related_pin": arc["related_pin"], "output": arc["output"],
+                                    "timing_type": arc["timing_type"], "table": table, "slew_ns": slew,
+                                    "load_pf": load, "kit_ns": theirs,
+                                    "reason": f"below {arc['output']}'s own capacitance"})
+                    continue
+                j = position(index_2, load, f"{where} {table} index_2")
                 value = ours[i][j]
-                if theirs <= 0:
-                    raise ProofError(f"{where} {table} at {slew:g} ns, {load:g} pF: the kit gives {theirs:g} ns")
                 if not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ProofError(f"{where} {table} at {slew:g} ns, {load:g} pF: our value is {value!r}")
-                rows.append({
-                    "cell": cell, "related_pin": arc["related_pin"], "output": arc["output"], "table": table,
+                row = {
+                    "cell": cell, "related_pin": arc["related_pin"], "output": arc["output"],
+                    "timing_type": arc["timing_type"], "table": table,
                     "kind": KINDS[table], "slew_index": kit_i, "load_index": kit_j, "slew_ns": slew, "load_pf": load,
-                    "ours_ns": value, "kit_ns": theirs, "error": (value - theirs) / theirs,
-                })
+                    "ours_ns": value, "kit_ns": theirs,
+                }
+                if theirs <= 0:
+                    if arc["timing_type"] != "three_state_disable":
+                        raise ProofError(f"{where} {table} at {slew:g} ns, {load:g} pF: the kit gives {theirs:g} ns")
+                    skipped.append({**row, "reason": "the kit's value is not positive"})
+                    continue
+                rows.append({**row, "error": (value - theirs) / theirs})
+    return rows, skipped
+
+
+def constraint_rows(cell: str, arc: dict, groups) -> list[dict]:
+    """Our constraint values beside the kit's at every kit point, in ps; reported, not in the median,
+    because a setup or hold time can be zero or negative."""
+    where = f"{kit.short_name(cell)} {arc_name(arc)}"
+    found = [group for group in groups if group.pin == arc["constrained"] and group.related_pin == arc["related_pin"]
+             and group.timing_type == arc["timing_type"]]
+    if len(found) != 1:
+        raise ProofError(f"{where}: the kit has {len(found)} timing groups for this constraint")
+    rows = []
+    for table, ours in arc["tables"].items():
+        if table not in found[0].tables:
+            raise ProofError(f"{where}: the kit has no {table} table (line {found[0].line})")
+        shipped = found[0].tables[table]
+        two_axes = arc["index_2"] is not None
+        for kit_i, related in enumerate(shipped.index_1):
+            i = position(arc["index_1"], related, f"{where} {table} index_1")
+            points = enumerate(shipped.index_2) if two_axes else [(None, None)]
+            for kit_j, constrained in points:
+                j = None if kit_j is None else position(arc["index_2"], constrained, f"{where} {table} index_2")
+                theirs = shipped.values[kit_i][kit_j] if two_axes else shipped.values[0][kit_i]
+                value = ours[i][j] if two_axes else ours[i]
+                rows.append({"cell": cell, "related_pin": arc["related_pin"], "constrained": arc["constrained"],
+                             "timing_type": arc["timing_type"], "table": table, "related_ns": related,
+                             "constrained_ns": constrained, "ours_ns": value, "kit_ns": theirs,
+                             "difference_ps": (value - theirs) * 1e3})
     return rows
 
 
-def cell_errors(result: dict, kit_path: Path) -> list[dict]:
+def cell_errors(result: dict, kit_path: Path) -> tuple[list[dict], list[dict], list[dict]]:
+    """Median rows, kit points left out of the median, and constraint rows of one cell."""
     cell = result["cell"]
     groups = kit_timing(cell, path=kit_path)
     if not result["arcs"]:
         raise ProofError(f"{kit.short_name(cell)}: the result holds no arcs")
 
-    ours = {(arc["related_pin"], arc["output"], arc["timing_type"]) for arc in result["arcs"]}
-    if len(ours) != len(result["arcs"]):
+    keys = [(arc["related_pin"], arc.get("output") or arc.get("constrained"), arc["timing_type"]) for arc in result["arcs"]]
+    if len(set(keys)) != len(keys):
         raise ProofError(f"{kit.short_name(cell)}: an arc is given twice")
     for group in groups:
-        if group.timing_type == "combinational" and (group.related_pin, group.pin, "combinational") not in ours:
+        if group.timing_type == "combinational" and (group.related_pin, group.pin, "combinational") not in keys:
             raise ProofError(f"{kit.short_name(cell)}: the kit's arc {group.related_pin} to {group.pin} "
                              "is missing from our result")
 
-    rows = []
+    rows, skipped, constraints = [], [], []
     for arc in result["arcs"]:
-        rows += arc_errors(cell, arc, kit_group(groups, cell, arc))
-    return rows
+        if arc.get("output") is None:
+            constraints += constraint_rows(cell, arc, groups)
+            continue
+        found, left = arc_errors(cell, arc, kit_group(groups, cell, arc))
+        rows += found
+        skipped += left
+    return rows, skipped, constraints
 
 
 def medians(rows: list[dict]) -> dict:
@@ -257,12 +317,15 @@ def proof(results: list[dict], column: str, kit_path: Path | None = None, limits
             raise ProofError(f"{kit.short_name(result['cell'])}: our tables are in {result['time_unit']} and "
                              f"{result['load_unit']}, the comparison needs 1ns and pf")
 
-    errors = []
+    errors, skipped, constraints = [], [], []
     for result in results:
-        errors += cell_errors(result, kit_path)
+        found, left, constraint = cell_errors(result, kit_path)
+        errors += found
+        skipped += left
+        constraints += constraint
     verdict = verdicts(errors, limit_pct(column, limits_file))
     return {"generator": "python -m pincouple timingproof", "column": column, "corner": corner, **verdict,
-            "errors": errors}
+            "errors": errors, "not_positive_in_kit": skipped, "constraints": constraints}
 
 
 def main(argv) -> int:

@@ -35,18 +35,19 @@ def netlist_elements(path: Path) -> tuple[int, int]:
 def first_pass(bench, arc, index_1, index_2) -> list[benches.Point]:
     """Ranking, grid and centres on the shipped axes, with every candidate counted on the grid;
     points added later and windows run again are not in it."""
-    by_edge = characterise.candidates(bench.cell, arc.related_pin, arc.output)
+    by_edge = characterise.candidates(bench.cell, arc.related_pin, arc.output, arc.timing_type)
     points = []
     for members in by_edge.values():
         if len(members) > 1:
             for i, j in characterise.five_points(index_1, index_2):
-                points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, index_1[i], index_2[j])
+                points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, index_1[i], index_2[j],
+                                         arc.timing_type)
                            for member in members]
         chosen = members[:1]
         centres = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
                    for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
         grid = [(slew, load) for slew in index_1 for load in index_2]
-        points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, slew, load)
+        points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, slew, load, arc.timing_type)
                    for member in chosen for slew, load in grid + centres]
     return list(dict.fromkeys(points))
 
@@ -80,7 +81,7 @@ def main(argv) -> int:
             for name in options.cells:
                 bench = benches.bench_for(name, column, options.corner, options.netlists, options.models)
                 points = []
-                arcs = [arc for arc in arc_rules.derive_arcs(bench.cell) if arc.timing_type == "combinational"]
+                arcs = [arc for arc in arc_rules.derive_arcs(bench.cell) if arc.timing_type in characterise.BUILT]
                 for arc in arcs:
                     index_1, index_2 = characterise.axes_of(bench.cell, arc, options.corner)
                     points += first_pass(bench, arc, index_1, index_2)

@@ -25,7 +25,11 @@ def short(cell: str) -> str:
 
 
 def arc_text(arc: dict) -> str:
-    return f"{arc['related_pin']} to {arc['output']}"
+    if arc.get("output") is None:
+        return f"{arc['related_pin']} to {arc['constrained']} {arc['timing_type']}"
+    if arc["timing_type"] == "combinational":
+        return f"{arc['related_pin']} to {arc['output']}"
+    return f"{arc['related_pin']} to {arc['output']} {arc['timing_type']}"
 
 
 def state_of(candidate: str) -> str:
@@ -211,21 +215,22 @@ def state_section(keyed) -> list[str]:
            "|---|---|---|---|---|---|"]
     ranked = []
     for (cell, column, name), arc in keyed.items():
-        for edge in ("rise", "fall"):
+        edges = [edge for edge in ("rise", "fall") if edge in arc["candidates"]]
+        for edge in edges:
             candidates = arc["candidates"][edge]
             chosen = ", ".join(state_of(text) for text in arc["chosen"][edge])
             out.append(f"| {short(cell)} | {name} | {column} | {edge} | {len(candidates)} | {chosen} |")
-        if any(arc["ranking"][edge] for edge in ("rise", "fall")):
+        if any(arc["ranking"].get(edge) for edge in edges):
             ranked.append((cell, column, name, arc))
 
     for cell, column, name, arc in ranked:
-        states = list(dict.fromkeys(state_of(text) for edge in ("rise", "fall") for row in arc["ranking"][edge]
+        states = list(dict.fromkeys(state_of(text) for edge in ("rise", "fall") for row in arc["ranking"].get(edge, [])
                                     for text in row["delays_ns"]))
         out += ["", f"### {short(cell)} {name}, {column}", "",
                 "| Output | Slew (ns) | Load (pF) | " + " | ".join(states) + " |",
                 "|---|---|---|" + "---|" * len(states)]
         for edge in ("rise", "fall"):
-            for row in arc["ranking"][edge]:
+            for row in arc["ranking"].get(edge, []):
                 delays = {state_of(text): value for text, value in row["delays_ns"].items()}
                 slowest = state_of(row["slowest"])
                 entries = []
@@ -278,6 +283,94 @@ def check_section(keyed) -> list[str]:
             f"{worst['slew']:.6g} | {worst['load']:.6g} | {state_of(worst['state'])} | {worst['table_ns'] * 1e3:.2f} | "
             f"{worst['ngspice_ns'] * 1e3:.2f} | {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%) | "
             f"{'passes' if arc['passes'] else 'MISSES'} |")
+    return out
+
+
+def three_state_section(keyed, proofs, columns) -> list[str]:
+    """The disable bench's resistor and share, the load axis of an output with a capacitance of its
+    own (design review R14), and the kit points left out of the median."""
+    disabled = [(cell, column, name, arc) for (cell, column, name), arc in keyed.items()
+                if arc["timing_type"] == "three_state_disable"]
+    owned = [(cell, column, name, arc) for (cell, column, name), arc in keyed.items() if arc.get("load_offset_pf")]
+    if not disabled and not owned:
+        return []
+    out = ["## Three-state outputs", "",
+           "An enable run starts the output at the rail opposite to the one it is driven to. A disable run pulls it "
+           "toward the opposite rail through a resistor, and the delay runs from the input's threshold crossing to "
+           "the moment the output has left its driven level by a share of the swing.", "",
+           "| Cell | Arc | Column | Pull resistor | Share | Worst driven level off its rail | Why |",
+           "|---|---|---|---|---|---|---|"]
+    for cell, column, name, arc in disabled:
+        out.append(f"| {short(cell)} | {name} | {column} | {arc['pull_ohm'] / 1e3:g} kOhm | {100 * arc['share']:g}% | "
+                   f"{arc['driven_offset_worst_v'] * 1e3:.0f} mV | {cell_text(arc['pull_reason'])}; "
+                   f"{cell_text(arc['share_reason'])} |")
+    if disabled:
+        out += ["", f"Disable transitions: {cell_text(disabled[0][3]['transitions'])}."]
+    out += ["", "An output with a capacitance of its own is loaded at each table point by the axis value less that "
+            "capacitance, because STA adds the pin's capacitance to the net. Kit load points below it cannot be "
+            "asked for, so the table starts at the capacitance itself (nothing attached) and those points are left "
+            "out of the kit comparison. The check measures the first point of the A to Z table both ways and "
+            "compares the difference with the table's own slope.", "",
+            "| Cell | Arc | Column | Own capacitance (fF) | Kit loads left out (pF) | Check point | Delay, less own (ps) | "
+            "Delay, whole value (ps) | Difference (ps) | Slope predicts (ps) | Verdict |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, column, name, arc in owned:
+        below = ", ".join(f"{value:g}" for value in arc.get("below_own_pf", [])) or "none"
+        check = arc.get("load_offset_check")
+        if check is None:
+            out.append(f"| {short(cell)} | {name} | {column} | {arc['load_offset_pf'] * 1e3:.3f} | {below} | "
+                       "| | | | | |")
+            continue
+        out.append(f"| {short(cell)} | {name} | {column} | {arc['load_offset_pf'] * 1e3:.3f} | {below} | "
+                   f"{check['slew']:g} ns, {check['load'] * 1e3:.3f} fF | {check['delay_ns'] * 1e3:.2f} | "
+                   f"{check['whole_load_delay_ns'] * 1e3:.2f} | {check['difference_ns'] * 1e3:.2f} | "
+                   f"{check['predicted_ns'] * 1e3:.2f} | {'passes' if check['passes'] else 'MISSES'} |")
+    skipped = [(column, row) for column in columns for row in proofs[column].get("not_positive_in_kit", [])]
+    if skipped:
+        counts = {}
+        for column, row in skipped:
+            key = (column, short(row["cell"]), row["timing_type"], row["table"], row["reason"])
+            counts[key] = counts.get(key, 0) + 1
+        out += ["", "Kit points left out of the median:", "", "| Column | Cell | Arc kind | Table | Reason | Points |",
+                "|---|---|---|---|---|---|"]
+        out += [f"| {column} | {cell} | {kind} | {table} | {reason} | {count} |"
+                for (column, cell, kind, table, reason), count in counts.items()]
+    return out
+
+
+def constraint_section(constraints, proofs, columns) -> list[str]:
+    if not constraints:
+        return []
+    out = ["## Constraints", "",
+           "Each value is found by bisection between a time that works and one that fails. Each halving is one "
+           "deck that holds the current probe of every open search side by side. Values are in ps; index_1 is the "
+           "related pin's transition and index_2 the constrained pin's.", ""]
+    for (cell, column, name), arc in constraints.items():
+        searches = arc["searches"]
+        counts = ", ".join(f"{key} {count_text(value)}" for key, value in searches.items()
+                           if isinstance(value, (int, float)))
+        out += [f"### {short(cell)} {name}, {column}", "", f"Rule: {cell_text(arc['rule'])}. Searches: {counts}.", ""]
+        for table, values in arc["tables"].items():
+            if arc["index_2"] is None:
+                out += [f"{table}:", "", "| " + " | ".join(f"{value:g} ns" for value in arc["index_1"]) + " |",
+                        "|" + "---|" * len(arc["index_1"]),
+                        "| " + " | ".join(f"{value * 1e3:.1f}" for value in values) + " |", ""]
+                continue
+            out += [f"{table}:", "", "| related \\ constrained | " + " | ".join(f"{value:g} ns" for value in arc["index_2"])
+                    + " |", "|---|" + "---|" * len(arc["index_2"])]
+            out += [f"| {related:g} ns | " + " | ".join(f"{value * 1e3:.1f}" for value in row) + " |"
+                    for related, row in zip(arc["index_1"], values)]
+            out.append("")
+    rows = [(column, row) for column in columns for row in proofs[column].get("constraints", [])]
+    if rows:
+        out += ["Against the kit's constraint tables (not part of the median, because a constraint can be zero or "
+                "negative):", "", "| Column | Cell | Pin | Kind | Table | Related (ns) | Constrained (ns) | Kit (ps) | "
+                "Ours (ps) | Difference (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for column, row in rows:
+            constrained = "" if row["constrained_ns"] is None else f"{row['constrained_ns']:g}"
+            out.append(f"| {column} | {short(row['cell'])} | {row['constrained']} | {row['timing_type']} | {row['table']} | "
+                       f"{row['related_ns']:g} | {constrained} | {row['kit_ns'] * 1e3:.1f} | {row['ours_ns'] * 1e3:.1f} | "
+                       f"{row['difference_ps']:+.1f} |")
     return out
 
 
@@ -341,9 +434,12 @@ def render(results: list[dict], proofs: dict, signoffs: dict) -> str:
         if proofs[column].get("corner") != corner:
             raise ReportError(f"the {column} kit proof is of corner {proofs[column].get('corner')}, not {corner}")
 
-    keyed = {}
+    keyed, constraints = {}, {}
     for result in sorted(results, key=lambda result: (result["cell"], result["column"])):
         for arc in result["arcs"]:
+            if arc.get("output") is None:
+                constraints[(result["cell"], result["column"], arc_text(arc))] = arc
+                continue
             key = (result["cell"], result["column"], arc_text(arc))
             if key in keyed:
                 raise ReportError(f"{short(key[0])} {key[2]} ({key[1]}) is given twice")
@@ -373,6 +469,8 @@ def render(results: list[dict], proofs: dict, signoffs: dict) -> str:
     out += state_section(keyed) + [""]
     out += grid_section(keyed) + [""]
     out += check_section(keyed) + [""]
+    out += three_state_section(keyed, proofs, columns) + [""]
+    out += constraint_section(constraints, proofs, columns) + [""]
     out += tally_section(results) + [""]
     out += signoff_section(columns, signoffs)
     return "\n".join(out) + "\n"
