@@ -285,16 +285,16 @@ def check(error_ps, simulated_ns):
 
 def test_worst_check_in_either_order():
     near, far = check(1.5, 0.02), check(4.0, 0.1)     # 75% and 80% of their bounds
-    assert flop.worst_check([near, far]) is far
-    assert flop.worst_check([far, near]) is far
+    assert characterise.worst_check([near, far]) is far
+    assert characterise.worst_check([far, near]) is far
 
 
 def test_worst_check_tie_keeps_the_first_and_nothing_fails():
     first, second = check(-1.0, 0.01), check(1.0, 0.02)
-    assert flop.worst_check([first, second]) is first
-    assert flop.worst_check([second, first]) is second
+    assert characterise.worst_check([first, second]) is first
+    assert characterise.worst_check([second, first]) is second
     with pytest.raises(characterise.CharacterisationError):
-        flop.worst_check([])
+        characterise.worst_check([])
 
 
 def test_clear_axes_are_the_kits_and_it_has_no_rise_tables():

@@ -244,26 +244,8 @@ def instance_lines(bench: Bench, spec: Spec, name: str) -> str:
         return flop_instance_lines(bench, spec, name)
     nodes = deck.instance_nodes(cell, name)
     start, end = (0.0, bench.vdd) if spec.edge == "rise" else (bench.vdd, 0.0)
-    before, _ = levels(bench, spec)
-
-    if cell.three_state:
-        fixture = [f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}" for side, value in spec.state]
-        fixture += output_fixture(bench, spec, name)
-        return deck.render_template(
-            "pincap_instance", name=name, pin=spec.pin, edge=spec.edge, mode=spec.mode, slew_ns=f"{spec.slew_ns:g}",
-            state=spec.state_text, start=f"{start:g}", end=f"{end:g}", t0=f"{RAMP_START_S:.6g}",
-            t1=f"{RAMP_START_S + ramp_time_s(bench, spec):.6g}", ports=" ".join(nodes), cell=cell.name,
-            fixture="\n".join(fixture),
-        )
-
-    fixture = []
-    for side, value in spec.state:
-        fixture.append(f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}")
-    for output in cell.outputs:
-        if spec.mode == "free":
-            fixture.append(f"c{name}_{output} {name}_{output} 0 {OUTPUT_LOAD_F:g}")
-        else:
-            fixture.append(f"v{name}_{output} {name}_{output} 0 {before[output] * bench.vdd:g}")
+    fixture = [f"v{name}_{side} {name}_{side} 0 {value * bench.vdd:g}" for side, value in spec.state]
+    fixture += output_fixture(bench, spec, name)
     return deck.render_template(
         "pincap_instance",
         name=name,

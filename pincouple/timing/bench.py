@@ -422,34 +422,44 @@ def first_settle(point: Point) -> float:
     return settle
 
 
+def count_run(tally: dict, result: runner.Result, instances: int) -> None:
+    tally["decks"] = tally.get("decks", 0) + 1
+    tally["ngspice_runs"] = tally.get("ngspice_runs", 0) + (0 if result.cached else 1)
+    tally["instances"] = tally.get("instances", 0) + instances
+    tally["instance_steps"] = tally.get("instance_steps", 0) + instances * len(result.vectors["time"])
+    tally["largest_raw_bytes"] = max(tally.get("largest_raw_bytes", 0), result.raw_bytes)
+    runner.count_cpu(tally, result)
+
+
+def deck_label(bench: Bench, group: list[Point], window: float, index: int) -> str:
+    return (f"{kit.short_name(bench.cell.name)} {bench.column} {group[0].slew_ns:g} ns window {window * 1e9:.3g} ns "
+            f"deck {index}")
+
+
 def run_points(bench: Bench, points: list[Point], cache: Path, workers, tally: dict,
-               settle: dict | None = None) -> dict[Point, Timing]:
+               settle: dict | None = None, build=None, judge=None, first=None, label=None) -> dict[Point, Timing]:
     """Run every point; a point that has not settled runs again with its window doubled, at most
-    five times, and then fails. Any other failure stops the arc with the point's description."""
+    five times, and then fails. Any other failure stops the arc with the point's description.
+    build, judge, first and label default to this module's deck builder, evaluation, first window
+    and deck label; a flop gives its own."""
+    build, judge = build or build_job, judge or evaluate
+    first, label = first or first_settle, label or deck_label
     settle = dict(settle or {})
     for point in points:
-        settle.setdefault(point, first_settle(point))
+        settle.setdefault(point, first(point))
     found: dict[Point, Timing] = {}
     waiting = list(dict.fromkeys(points))
     for attempt in range(WINDOW_DOUBLINGS + 1):
         groups = plan_decks(bench, waiting, settle)
-        jobs = [
-            build_job(bench, group, window, f"{kit.short_name(bench.cell.name)} {bench.column} "
-                      f"{group[0].slew_ns:g} ns window {window * 1e9:.3g} ns deck {index}")
-            for index, (group, window) in enumerate(groups)
-        ]
+        jobs = [build(bench, group, window, label(bench, group, window, index))
+                for index, (group, window) in enumerate(groups)]
         results = runner.run_all(jobs, cache, workers)
         unsettled = []
         for (group, window), result in zip(groups, results):
-            tally["decks"] = tally.get("decks", 0) + 1
-            tally["ngspice_runs"] = tally.get("ngspice_runs", 0) + (0 if result.cached else 1)
-            tally["instances"] = tally.get("instances", 0) + len(group)
-            tally["instance_steps"] = tally.get("instance_steps", 0) + len(group) * len(result.vectors["time"])
-            tally["largest_raw_bytes"] = max(tally.get("largest_raw_bytes", 0), result.raw_bytes)
-            runner.count_cpu(tally, result)
+            count_run(tally, result, len(group))
             for index, point in enumerate(group):
                 try:
-                    found[point] = evaluate(bench, point, instance_name(index), result.vectors)
+                    found[point] = judge(bench, point, instance_name(index), result.vectors)
                 except NotSettled as error:
                     unsettled.append((point, error, window))
         if not unsettled:

@@ -143,6 +143,13 @@ def midpoint_error(axis, values_along, k: int) -> float:
     return abs(np.polyval(coefficients, middle) - linear)
 
 
+def worst_check(checks: list[dict]) -> dict:
+    """The check furthest past (or nearest to) its bound; a tie keeps the first."""
+    if not checks:
+        raise CharacterisationError("no check between points to rank")
+    return max(checks, key=lambda entry: abs(entry["error_ps"]) / bound_ps(entry["ngspice_ns"]))
+
+
 class ArcRun:
     """Measurements of one arc: every simulated point is kept and reused by later steps."""
 
@@ -256,10 +263,13 @@ def load_offset_check(delay_ns: float, whole_ns: float, slope_ns_per_pf: float, 
     }
 
 
-def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally) -> dict:
+def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge=None, run=None) -> dict:
+    """by_edge and run default to the candidates and runs of a combinational or three-state arc; a
+    flop gives its own (pincouple.timing.flop)."""
     cell = bench.cell
-    run = ArcRun(bench, arc, cache, workers, tally)
-    by_edge = candidates(cell, arc.related_pin, arc.output, arc.timing_type)
+    run = run if run is not None else ArcRun(bench, arc, cache, workers, tally)
+    if by_edge is None:
+        by_edge = candidates(cell, arc.related_pin, arc.output, arc.timing_type)
     names = TABLES
     index_1, index_2 = list(index_1), list(index_2)
     kit_1, kit_2 = list(index_1), list(index_2)
@@ -330,7 +340,7 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally) -> dic
         index_1 = sorted(set(index_1) | new_1)
         index_2 = sorted(set(index_2) | new_2)
 
-    worst = max(checks, key=lambda entry: abs(entry["error_ps"]) / bound_ps(entry["ngspice_ns"]))
+    worst = worst_check(checks)
     result = {
         "related_pin": arc.related_pin,
         "output": arc.output,

@@ -355,52 +355,17 @@ def first_settle(point: Point) -> float:
     return FIRST_SETTLE_S + FIRST_SETTLE_S_PER_PF * point.load_pf
 
 
+def deck_label(bench: Bench, group: list[Point], window: float, index: int) -> str:
+    return (f"{kit.short_name(bench.cell.name)} {bench.column} {group[0].pin} {group[0].slew_ns:g} ns window "
+            f"{window * 1e9:.3g} ns deck {index}")
+
+
 def run_points(bench: Bench, points: list[Point], cache: Path, workers, tally: dict,
                settle: dict | None = None) -> dict[Point, Timing]:
-    """Every point, in decks planned as for the combinational arcs. A point that has not settled runs
-    again with its window doubled, at most five times, and any other failure stops the arc."""
-    settle = dict(settle or {})
-    for point in points:
-        settle.setdefault(point, first_settle(point))
-    found: dict[Point, Timing] = {}
-    waiting = list(dict.fromkeys(points))
-    for attempt in range(benches.WINDOW_DOUBLINGS + 1):
-        groups = benches.plan_decks(bench, waiting, settle)
-        jobs = [
-            build_job(bench, group, window, f"{kit.short_name(bench.cell.name)} {bench.column} {group[0].pin} "
-                      f"{group[0].slew_ns:g} ns window {window * 1e9:.3g} ns deck {index}")
-            for index, (group, window) in enumerate(groups)
-        ]
-        results = runner.run_all(jobs, cache, workers)
-        unsettled = []
-        for (group, window), result in zip(groups, results):
-            count_run(tally, result, len(group))
-            for index, point in enumerate(group):
-                try:
-                    found[point] = evaluate(bench, point, benches.instance_name(index), result.vectors)
-                except NotSettled as error:
-                    unsettled.append((point, error, window))
-        if not unsettled:
-            break
-        if attempt == benches.WINDOW_DOUBLINGS:
-            raise NotSettled(f"{unsettled[0][1]} (still after {benches.WINDOW_DOUBLINGS} doublings of the window)")
-        tally["rerun_longer"] = tally.get("rerun_longer", 0) + len(unsettled)
-        waiting = [point for point, _, _ in unsettled]
-        for point, _, window in unsettled:
-            settle[point] = 2 * window
-    return {point: found[point] for point in points}
+    """Every point, in decks planned and windows doubled as for the combinational arcs."""
+    return benches.run_points(bench, points, cache, workers, tally, settle, build=build_job, judge=evaluate,
+                              first=first_settle, label=deck_label)
 
-
-def count_run(tally: dict, result: runner.Result, instances: int) -> None:
-    tally["decks"] = tally.get("decks", 0) + 1
-    tally["ngspice_runs"] = tally.get("ngspice_runs", 0) + (0 if result.cached else 1)
-    tally["instances"] = tally.get("instances", 0) + instances
-    tally["instance_steps"] = tally.get("instance_steps", 0) + instances * len(result.vectors["time"])
-    tally["largest_raw_bytes"] = max(tally.get("largest_raw_bytes", 0), result.raw_bytes)
-    runner.count_cpu(tally, result)
-
-
-# state setting check
 
 HOLD_S = 5e-9
 HOLD_STEP_S = 2e-12
@@ -474,7 +439,7 @@ def check_state_setting(bench: Bench, cache: Path, workers, tally: dict) -> str:
     """Run the hold deck and describe how the state is set; any instance off its rail fails."""
     label = f"{kit.short_name(bench.cell.name)} {bench.column} state setting"
     (result,) = runner.run_all([held_job(bench, label)], cache, workers)
-    count_run(tally, result, len(held_cases(bench.cell)))
+    benches.count_run(tally, result, len(held_cases(bench.cell)))
     failures = held_failures(bench, result.vectors)
     if failures:
         raise StateError(f"{label}: the stored state does not hold: " + "; ".join(failures))
@@ -505,110 +470,6 @@ class FlopRun(characterise.ArcRun):
             return
         settle = {point: self.settle_estimate(point) for point in waiting}
         self.found.update(run_points(self.bench, waiting, self.cache, self.workers, self.tally, settle))
-
-
-def worst_check(checks: list[dict]) -> dict:
-    """The check furthest past (or nearest to) its bound; a tie keeps the first."""
-    if not checks:
-        raise characterise.CharacterisationError("no check between points to rank")
-    return max(checks, key=lambda entry: abs(entry["error_ps"]) / characterise.bound_ps(entry["ngspice_ns"]))
-
-
-def characterise_arc(bench: Bench, arc, by_edge: dict[str, list[Candidate]], index_1, index_2, cache, workers,
-                     tally) -> dict:
-    cell = bench.cell
-    run = FlopRun(bench, arc, cache, workers, tally)
-    index_1, index_2 = list(index_1), list(index_2)
-    kit_1, kit_2 = list(index_1), list(index_2)
-    if not by_edge or not all(by_edge.values()):
-        raise characterise.CharacterisationError(f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: "
-                                                 "an output edge has no sensitising state")
-
-    # rank states at the four corners and the centre
-    ranking, chosen = {}, {}
-    corners = characterise.five_points(index_1, index_2)
-    run.measure([run.point(member, index_1[i], index_2[j]) for members in by_edge.values() for member in members
-                 for i, j in corners if len(members) > 1])
-    for out_edge, members in by_edge.items():
-        if len(members) == 1:
-            chosen[out_edge], ranking[out_edge] = list(members), []
-            continue
-        rows, winners = [], []
-        for i, j in corners:
-            delays = {member: run.timing(member, index_1[i], index_2[j]).delay_ns for member in members}
-            winner = characterise.slowest(delays)
-            winners.append(winner)
-            rows.append({"slew": index_1[i], "load": index_2[j], "slowest": winner.text,
-                         "delays_ns": {member.text: delay for member, delay in delays.items()}})
-        chosen[out_edge] = [member for member in members if member in winners]
-        ranking[out_edge] = rows
-
-    # grid and the check between points, splitting an axis where it misses
-    added = {"index_1": [], "index_2": []}
-    for round_number in range(characterise.REFINE_ROUNDS + 1):
-        centres = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, i, j)
-                   for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
-        wanted = [(slew, load) for slew in index_1 for load in index_2] + [(slew, load) for slew, load, _, _ in centres]
-        run.measure([run.point(member, slew, load) for members in chosen.values() for member in members
-                     for slew, load in wanted])
-        tables = {out_edge: characterise.tables_for(run, chosen[out_edge], index_1, index_2) for out_edge in chosen}
-        checks, misses = [], []
-        for out_edge, (delay, transition, _) in tables.items():
-            delay_table, transition_table = characterise.TABLES[out_edge]
-            for slew, load, i, j in centres:
-                candidate, timing = characterise.worst_at(run, chosen[out_edge], slew, load)
-                for table, values, simulated in ((delay_table, delay, timing.delay_ns),
-                                                 (transition_table, transition, timing.transition_ns)):
-                    table_value = characterise.interpolate(index_1, index_2, values, slew, load)
-                    entry = {"table": table, "slew": slew, "load": load, "state": candidate.text,
-                             "table_ns": table_value, "ngspice_ns": simulated,
-                             **characterise.error_figures(table_value, simulated)}
-                    checks.append(entry)
-                    if not entry["passes"]:
-                        misses.append((i, j, values))
-        if not misses or round_number == characterise.REFINE_ROUNDS:
-            break
-
-        new_1, new_2 = set(), set()
-        for i, j, values in misses:
-            if characterise.midpoint_error(index_1, values[:, j], i) >= characterise.midpoint_error(index_2, values[i, :], j):
-                new_1.add((index_1[i] + index_1[i + 1]) / 2)
-            else:
-                new_2.add((index_2[j] + index_2[j + 1]) / 2)
-        for value in sorted(new_1):
-            added["index_1"].append({"value": value, "round": round_number + 1,
-                                     "reason": "interpolation between input slews missed at the interval's centre"})
-        for value in sorted(new_2):
-            added["index_2"].append({"value": value, "round": round_number + 1,
-                                     "reason": "interpolation between loads missed at the interval's centre"})
-        index_1 = sorted(set(index_1) | new_1)
-        index_2 = sorted(set(index_2) | new_2)
-
-    result = {
-        "related_pin": arc.related_pin,
-        "output": arc.output,
-        "timing_sense": arc.timing_sense,
-        "timing_type": arc.timing_type,
-        "kit_index_1": kit_1,
-        "kit_index_2": kit_2,
-        "index_1": index_1,
-        "index_2": index_2,
-        "added": added,
-        "candidates": {edge: [member.text for member in members] for edge, members in by_edge.items()},
-        "ranking": ranking,
-        "chosen": {edge: [member.text for member in members] for edge, members in chosen.items()},
-        "tables": {},
-        "source": {},
-        "between_points": checks,
-        "between_points_worst": worst_check(checks),
-        "passes": all(entry["passes"] for entry in checks),
-        "load_offset_pf": 0.0,
-    }
-    for out_edge, (delay, transition, source) in tables.items():
-        result["tables"][characterise.TABLES[out_edge][0]] = delay.tolist()
-        result["tables"][characterise.TABLES[out_edge][1]] = transition.tolist()
-        result["source"][out_edge] = source
-    return result
 
 
 def arc_candidates(cell: cells.Cell, arc) -> dict[str, list[Candidate]]:
@@ -647,7 +508,8 @@ def characterise_flop(bench: Bench, cache: Path, workers, tally: dict) -> list[d
         by_edge = arc_candidates(cell, arc)
         tables = [table for edge in by_edge for table in characterise.TABLES[edge]]
         index_1, index_2 = axes_of(cell, arc, tables, bench.corner)
-        result = characterise_arc(bench, arc, by_edge, index_1, index_2, cache, workers, tally)
+        run = FlopRun(bench, arc, cache, workers, tally)
+        result = characterise.characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge, run)
         result["state_setting"] = setting
         results.append(result)
     return results
