@@ -66,7 +66,11 @@ First review of the plan
      - sdfrtp_1 side states included RESET_B low with Q high, which cannot exist.
      - medium
      - Only states that the function allows are run, and the report lists those left out.
-     - not built yet (plan:R1:cell-sdfrtp_1).
+     - tests/test_cells.py: for CLK, D, SCD and SCE each edge keeps 24 of 32 states and leaves out
+       the 8 with RESET_B low and IQ high; RESET_B rising keeps the 16 with IQ low, RESET_B falling
+       all 32. make lib measures sdfrtp_1 in the 560 kept combinations per column, each with its
+       stored state set by a clear and a clocked load in the deck and checked at the ramp's start,
+       and reports/pincap_tt.md lists the 80 left out with the reason.
    * - R6
      - Direct-run searches alone would take about 1,600 decks at 6 s of model loading each.
      - high
@@ -217,8 +221,16 @@ Review of the timing-arc plan
        twice (A to Z cell_rise from about 93 to 122 ps at 0.01 ns, 5.70 fF).
      - medium
      - The bench attaches the axis value less the written Z capacitance, and no axis point may lie
-       below it.
-     - not built yet (plan:R1:cell-ebufn_4).
+       below it. Our Z, measured with the driver off, is 10.99 fF extracted and 7.52 fF plain, above
+       the kit's first axis points (5.70, 6.58 and 9.01 fF), so those points give way to one point at
+       Z's own capacitance (nothing attached) and the kit comparison lists them as left out.
+     - tests/test_three_state.py: the offset, the axis that gives way, and the check of one point
+       measured both ways. In make lib's runs the A to Z cell_rise at 0.01 ns and Z's own
+       capacitance moves by 61.02 ps with the whole value attached against 62.88 ps by the table's
+       slope (extracted; plain 35.49 against 39.65 ps). OpenSTA counts Z's pin capacitance in the
+       net's load (report_net), as the fix assumes. signoff's arcs check attaches the whole table
+       load, so it fails the extracted ebufn_4 tables by that capacitance, and the cell stands in
+       signoff/left-out and on signoff/pending with its figures.
    * - R15
      - The plan listed fa_2 CIN to COUT but not A and B to COUT.
      - medium

@@ -337,6 +337,21 @@ def edge_levels(cell: Cell, pin: str, edge: str, side: dict[str, int]) -> tuple[
             outputs_for(cell, {**after, cell.ff.state: new_state}))
 
 
+def measured_pins(cell: Cell) -> list[str]:
+    """Inputs in port order, then three-state outputs, which are measured with the driver off."""
+    return [*cell.inputs, *(pin for pin in cell.outputs if pin in cell.three_state)]
+
+
+def side_names(cell: Cell, pin: str) -> list[str]:
+    """The names a measured pin's side state sets, sorted: every input for a three-state output, else
+    the other inputs and a flop's stored state."""
+    if pin in cell.three_state:
+        return sorted(cell.inputs)
+    if pin not in cell.inputs:
+        raise ValueError(f"{pin} is not a measured pin of {cell.name}")
+    return sorted([*(name for name in cell.inputs if name != pin), *cell.state_variables[:1]])
+
+
 def measured_states(cell: Cell, pin: str, edge: str) -> tuple[list[dict[str, int]], list[dict]]:
     """Side states to run for one pin and edge, and the combinations left out with the reason.
 

@@ -77,10 +77,10 @@ def read_sample(path: Path) -> Sample:
                 raise SampleError(f"{where}: edge {edge!r} is not rise or fall")
             name = kit.full_name(cell_name)
             cell = cells.cell(name)
-            if pin not in cell.inputs:
-                raise SampleError(f"{where}: {pin} is not an input of {cell_name}")
+            if pin not in cells.measured_pins(cell):
+                raise SampleError(f"{where}: {pin} is not a measured pin of {cell_name}")
             state = parse_state(words[5:], where)
-            others = sorted(set(cell.inputs) - {pin})
+            others = cells.side_names(cell, pin)
             if sorted(state) != others:
                 raise SampleError(f"{where}: the side state sets {sorted(state)}, {cell_name} {pin} needs {others}")
             key = (column, name, pin, edge)
@@ -108,7 +108,7 @@ def check(sample: Sample, measurements: list[dict]) -> list[str]:
         short = kit.short_name(name)
         chosen = measurement["written_states"]
         cell = cells.cell(name)
-        for pin in cell.inputs:
+        for pin in cells.measured_pins(cell):
             for edge in EDGES:
                 key = (column, name, pin, edge)
                 if f"{pin}/{edge}" not in chosen:
@@ -143,7 +143,7 @@ def render(sample_cells: list[str], measurements: list[dict], command: str) -> s
             raise SampleError(f"two measurements of {kit.short_name(name)} in the {column} column")
         found.add((column, name))
         cell = cells.cell(name)
-        for pin in cell.inputs:
+        for pin in cells.measured_pins(cell):
             for edge in EDGES:
                 state = measurement["written_states"].get(f"{pin}/{edge}")
                 if state is None:

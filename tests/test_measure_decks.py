@@ -156,3 +156,29 @@ def test_three_state_fixtures():
     assert measure.saved_vectors(ebufn, measure.Spec("Z", "rise", (("A", 0), ("TE_B", 1)), "free", 0.15), "u03") == [
         "i(vu03)", "v(u03_z)"]
     assert measure.modes_of(ebufn.cell, "Z") == ("free",) and measure.modes_of(ebufn.cell, "A") == measure.MODES
+
+
+def driven_z_vectors(pin, tail_amps):
+    import numpy as np
+    time = np.linspace(0, 2.5e-9, 2501)
+    ramp = measure.ramp_time_s(bench("ebufn_4"), measure.Spec(pin, "rise", (), "free", 0.15))
+    voltage = np.interp(time, [measure.RAMP_START_S, measure.RAMP_START_S + ramp], [0.0, 1.8])
+    # 10 fF charged along the ramp, then a tail current into the pin
+    current = -np.gradient(10e-15 * voltage, time) - tail_amps * (time > measure.RAMP_START_S + ramp)
+    return {"time": time, f"v(u00_{pin.lower()})": voltage, "i(vu00)": current}
+
+
+def test_driven_three_state_output_keeps_a_tail_and_an_input_does_not():
+    ebufn = bench("ebufn_4")
+    spec = measure.Spec("Z", "rise", (("A", 0), ("TE_B", 1)), "free", 0.15)
+    settled = measure.evaluate(ebufn, spec, "u00", driven_z_vectors("Z", 0.0))
+    assert settled.tail is None and abs(settled.threshold_ff - 10.0) < 0.05
+    # 30 nA moves the charge by 0.08% over the last fifth, inside the rule; 300 nA by 0.8%
+    assert measure.evaluate(ebufn, spec, "u00", driven_z_vectors("Z", 30e-9)).tail is None
+    tailed = measure.evaluate(ebufn, spec, "u00", driven_z_vectors("Z", 300e-9))
+    assert tailed.tail["end_current_a"] == pytest.approx(300e-9, rel=0.05)
+    assert abs(tailed.threshold_ff - 10.0) < 0.05 and tailed.swing_ff > settled.swing_ff
+    # the same drift on an input pin is not kept
+    side = measure.Spec("A", "rise", (("TE_B", 1),), "clamped", 0.15)
+    with pytest.raises(measure.NotSettled, match="whole-swing charge moves"):
+        measure.evaluate(ebufn, side, "u00", driven_z_vectors("A", 300e-9))

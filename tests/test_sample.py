@@ -49,7 +49,7 @@ def write_case(tmp_path, text):
     ("cell clkinv_8\nstate extracted clkinv_8 A rise\n", "cannot read"),
     ("cell clkinv_8\nstate nokit clkinv_8 A rise none\n", "column 'nokit'"),
     ("cell clkinv_8\nstate extracted clkinv_8 A up none\n", "edge 'up'"),
-    ("cell clkinv_8\nstate extracted clkinv_8 Y rise none\n", "Y is not an input"),
+    ("cell clkinv_8\nstate extracted clkinv_8 Y rise none\n", "Y is not a measured pin"),
     ("cell a2bb2oi_1\nstate extracted a2bb2oi_1 B1 fall A1_N=0 A2_N=1\n", "needs"),
     ("cell a2bb2oi_1\nstate extracted a2bb2oi_1 B1 fall A1_N=0 A2_N=2 B2=0\n", "not NAME=0"),
     ("cell a2bb2oi_1\nstate extracted a2bb2oi_1 B1 fall A1_N=0 A1_N=1 B2=0\n", "set twice"),
@@ -133,3 +133,15 @@ def test_command_line(tmp_path, capsys):
     assert sample.main(["check", "--sample", str(out), str(tmp_path / "nothing.json")]) == 1
     (tmp_path / "garbled.json").write_text("{not json")
     assert sample.main(["check", "--sample", str(out), str(tmp_path / "garbled.json")]) == 1
+
+
+def test_three_state_output_and_flop_states_are_read(tmp_path):
+    text = ("cell ebufn_4\ncell sdfrtp_1\nstate extracted ebufn_4 Z rise A=0 TE_B=1\n"
+            "state plain sdfrtp_1 D fall CLK=0 IQ=0 RESET_B=1 SCD=0 SCE=0\n")
+    path = tmp_path / "sample"
+    path.write_text(text)
+    found = sample.read_sample(path)
+    assert found.states[("extracted", "sky130_fd_sc_hd__ebufn_4", "Z", "rise")] == {"A": 0, "TE_B": 1}
+    path.write_text(text.replace(" IQ=0", ""))
+    with pytest.raises(sample.SampleError, match=r"needs \['CLK', 'IQ', 'RESET_B', 'SCD', 'SCE'\]"):
+        sample.read_sample(path)

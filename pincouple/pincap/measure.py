@@ -327,7 +327,7 @@ def evaluate(bench: Bench, spec: Spec, name: str, vectors: dict) -> Record:
         check_settled(time, swing_charge, driven, ramp_start, ramp_start + ramp_time_s(bench, spec), bench.vdd, label)
     except NotSettled as error:
         # A three-state output driven with its driver off can keep drawing charge into an internal
-        # node that follows it through a transistor in weak inversion (ebufn_4 Z rising with A low),
+        # node that follows it through a device ending in weak inversion (ebufn_4 Z rising with A low),
         # with a current that falls as 1/t, so no window meets the drift rule. Its threshold value is
         # complete at the crossing, and the whole-swing value is kept with the tail named.
         if spec.pin not in bench.cell.three_state or driven:
@@ -399,11 +399,6 @@ def run_specs(bench: Bench, specs: list[Spec], cache: Path, workers: int | None,
     return [found[spec] for spec in specs]
 
 
-def measured_pins(cell: cells.Cell) -> list[str]:
-    """Inputs in port order, then three-state outputs, which are measured with the driver off."""
-    return [*cell.inputs, *(pin for pin in cell.outputs if pin in cell.three_state)]
-
-
 def modes_of(cell: cells.Cell, pin: str) -> tuple[str, ...]:
     """A three-state output driven from outside has no other output to clamp, so it runs free only."""
     return ("free",) if pin in cell.three_state else MODES
@@ -412,7 +407,7 @@ def modes_of(cell: cells.Cell, pin: str) -> tuple[str, ...]:
 def first_specs(bench: Bench) -> tuple[list[Spec], list[dict]]:
     # state by state, then edge, which is the order that groups decks
     specs, left_out = [], []
-    for pin in measured_pins(bench.cell):
+    for pin in cells.measured_pins(bench.cell):
         by_edge = {}
         for edge in EDGES:
             states, dropped = cells.measured_states(bench.cell, pin, edge)
@@ -460,7 +455,7 @@ def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, ca
 
     specs, left_out = first_specs(bench)
     records = run_specs(bench, specs, cache, workers, tally)
-    written = {(pin, edge): pick_written(records, pin, edge) for pin in measured_pins(bench.cell) for edge in EDGES}
+    written = {(pin, edge): pick_written(records, pin, edge) for pin in cells.measured_pins(bench.cell) for edge in EDGES}
     records += run_specs(bench, grid_specs(bench, written), cache, workers, tally)
 
     return {

@@ -143,7 +143,7 @@ def render(measurements: list[dict], proofs: dict) -> str:
 
     out += ["", "## Runs kept without meeting the drift rule", "",
             "A three-state output driven with its driver off can keep drawing charge into an internal node that "
-            "follows it through a transistor in weak inversion, with a current that falls as 1/t, so the whole-swing "
+            "follows it through a device ending in weak inversion, with a current that falls as 1/t, so the whole-swing "
             "charge never moves by less than 0.1% over the last fifth of a window. The threshold value is complete "
             "at the pin's crossing, so these runs are kept; their whole-swing values depend on the window.", "",
             "| Cell | Column | Pin | Edge | Side state | Slew (ns) | Threshold value | Whole-swing value | Current at the end |",

@@ -1,6 +1,6 @@
 # pincouple
 
-pincouple gives EDA developers reference data on receiver pin capacitance in sky130_fd_sc_hd, and later on coupled-wire effects along timed paths. Every number comes from our own ngspice runs on two netlist columns of each cell: the layout re-extracted by Magic with parasitic R and C (extracted), and the kit's CDL converted to ngspice (plain). The results leave the project as Liberty files that OpenSTA and Yosys read, with the pin capacitance and the delay and transition tables of every combinational arc.
+pincouple gives EDA developers reference data on receiver pin capacitance in sky130_fd_sc_hd, and later on coupled-wire effects along timed paths. Every number comes from our own ngspice runs on two netlist columns of each cell: the layout re-extracted by Magic with parasitic R and C (extracted), and the kit's CDL converted to ngspice (plain). The results leave the project as Liberty files that OpenSTA and Yosys read, with the pin capacitance, the delay and transition tables of every combinational, three-state and clocked arc, and the flop's constraint tables.
 
 ## Set-up on a fresh machine
 
@@ -19,6 +19,8 @@ Both commands create the virtual environment `.venv` with the pinned packages of
 
 Each input pin is driven by an ideal ramp in every side state of the other inputs, with every output loaded by 5 fF (free) or clamped by a DC source at its level before the edge (held). The written rise or fall capacitance is the charge from the start of the ramp to the pin's 50% crossing, over the voltage change to it, taken at a slew of 0.15 ns in the side state that gives the greatest value. The charge over the whole swing is reported beside it. A run must settle (2 ns after the ramp at least, outputs within 1% of a rail, whole-swing charge moving less than 0.1% over the last fifth of the window), or it is run again with the window doubled, at most three times, and then fails. The range attributes hold the least and greatest value of the written state over slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns.
 
+Two cells need more than a side state. ebufn_4's Z is measured with its driver off (TE_B high), in both levels of A, by driving Z itself, and Liberty gives Z that capacitance; Z has no other output to clamp, so it has no held value. With A low, the internal node between the two pull-down devices follows Z through the upper one, whose gate is high, until that device ends in weak inversion, so the source keeps delivering a current that falls as 1/t, and no window meets the 0.1% drift rule; such a run is kept, because the threshold value is complete at the pin's crossing, and reports/pincap_tt.md lists it with the current at its end. sdfrtp_1 also has a stored state: each deck clears the flop, clocks the wanted state in, sets the side state (the clock last where it stays high), and starts the measured ramp a nanosecond later, and a run whose Q is not at the stored level then fails. A stored 1 under an asserted clear cannot exist, so those combinations are left out and listed.
+
 Every deck loads a subset of the kit's device models (`make models`): the tt section's parameters, models_global, and only those subcircuits of models_fet.spice that the built netlists instantiate. mux4_2's pass devices are sky130_fd_pr__special_nfet_01v8, which models_fet.spice lacks; the section's legacy corner file includes that device's own model and mismatch files, and the subset copies both whole. tests/test_models.py runs one deck of each cell with the subset and with the kit's whole library and requires equal results. signoff keeps simulating with the whole library.
 
 ## How a timing arc is made
@@ -26,6 +28,10 @@ Every deck loads a subset of the kit's device models (`make models`): the tt sec
 The arcs follow from each cell's function, one for every input that an output depends on, with the timing sense from the function. The input is a straight ramp whose 0 to 100% time is the table's slew over 0.6, the output carries the table's load, and the delay runs from the input's 50% crossing to the output's, the transition from 20% to 80%, as the kit's tt header gives them. The step is a fiftieth of the ramp and at most 5 ps. Every output must end within 1% of its rail, or the point runs again with its window doubled, at most five times, and then fails.
 
 Where several side states sensitise an arc, they are ranked at the four corners and the centre of the table, and the grid is run in every state that was slowest at one of those points, each point taking the largest delay with its own transition. The axes are the shipped table's for the same arc. The centre of every grid interval is then simulated and compared with the table's bilinear interpolation; where it misses 5% or 2 ps, the midpoint is added to the axis that bends more, at most four times. A cell whose arcs still miss is left out of its library and stands on signoff/pending with the worst error. `make lib` prints the run list of the arcs (decks, instances and predicted CPU seconds) before it starts, and reports/timing_tt.md gives the states, the added points and the kit medians.
+
+ebufn_4's enable arc starts Z at the rail opposite to the one it is driven to. Its disable arc pulls Z toward the opposite rail through 8.2 kOhm and times it to the moment Z has left its driven level by 10% of the swing; the transitions of that arc are Z's slope through the resistor, which STA needs but which belongs to the bench rather than the cell. Z's tables attach each load less Z's own written capacitance, because OpenSTA adds that capacitance to the net, and kit load points below it give way to one point at the capacitance itself. sdfrtp_1's clock and clear arcs set the stored state by initial conditions on the storage nodes, found in each netlist from the devices around Q, and a short run checks that each state holds. Its setup, hold, recovery, removal and pulse-width tables are found by bisection, with the probes of every open search side by side in one deck per halving.
+
+A cell that one of signoff's accuracy checks fails is listed in signoff/left-out with the figures of that run, and make leaves it out of the column's library, because such a check can't stand on the pending list. The extracted ebufn_4 stands there: signoff's arcs check attaches the whole table load to Z, where our tables attach the load less Z's own capacitance.
 
 | Make target | Output |
 |---|---|
