@@ -45,7 +45,7 @@ def constraint_arc(constrained, kind, tables=("rise_constraint", "fall_constrain
                   for number, name in enumerate(tables)}
     return {"related_pin": constrained if pulse else "CLK", "output": None, "constrained": constrained,
             "timing_sense": None, "timing_type": kind, "index_1": RELATED, "index_2": None if pulse else CONSTRAINED,
-            "tables": values, "passes": True, "searches": {"unresolved": 0}}
+            "tables": values, "passes": True, "searches": {name: {"unresolved": 0} for name in tables}}
 
 
 def flop_arcs():
@@ -167,8 +167,9 @@ def test_constraint_with_an_unknown_table_fails():
 
 def test_unresolved_constraint_is_named():
     unresolved = flop_arcs()
-    unresolved["arcs"][2].update(passes=False, searches={"unresolved": 2})
-    assert writer.arcs_missing(unresolved) == ["D setup_rising has 2 unresolved searches"]
+    unresolved["arcs"][2].update(passes=False, searches={"rise_constraint": {"unresolved": 2},
+                                                         "fall_constraint": {"unresolved": 1}})
+    assert writer.arcs_missing(unresolved) == ["D setup_rising has 3 unresolved searches"]
 
 
 def test_opensta_reads_the_flop_and_the_three_state_buffer(tmp_path):

@@ -221,7 +221,8 @@ def with_three_state_and_constraints():
     setup = {"related_pin": "CLK", "output": None, "constrained": "D", "timing_sense": None, "timing_type": "setup_rising",
              "index_1": [0.01, 1.5], "index_2": [0.01, 1.5], "rule": "Q within 10% of the long-margin delay",
              "tables": {"rise_constraint": [[0.1215, 0.3], [0.08, 0.25]]},
-             "searches": {"halvings": 11, "decks": 12, "processes": 12, "unresolved": 0}, "passes": True}
+             "searches": {"rise_constraint": {"searches": 4, "halvings": 11, "decks": 12, "processes": 12,
+                                              "unresolved": 0}}, "passes": True}
     width = dict(setup, constrained="CLK", timing_type="min_pulse_width", index_2=None,
                  tables={"rise_constraint": [0.139, 0.8333]})
     results[0]["arcs"] = [owned, disable, setup, width]
@@ -244,6 +245,6 @@ def test_three_state_and_constraint_sections():
            "30.52 | passes |" in part
     assert "| extracted | case_a21oi | three_state_disable | cell_fall | the kit's value is not positive | 3 |" in part
     constraints = section(text, "Constraints")
-    assert "Searches: halvings 11, decks 12, processes 12, unresolved 0." in constraints
+    assert "rise_constraint searches: searches 4, halvings 11, decks 12, processes 12, unresolved 0." in constraints
     assert "| 0.01 ns | 121.5 | 300.0 |" in constraints and "| 139.0 | 833.3 |" in constraints
     assert "| extracted | case_a21oi | D | setup_rising | rise_constraint | 0.01 | 0.01 | 121.6 | 121.5 | -0.1 |" in constraints

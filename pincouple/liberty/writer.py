@@ -153,9 +153,8 @@ def arcs_missing(arcs: dict) -> list[str]:
         if arc["passes"]:
             continue
         if arc.get("constrained") is not None:
-            searches = arc["searches"]
-            missing.append(f"{arc['constrained']} {arc['timing_type']} has {searches['unresolved']} unresolved "
-                           f"searches")
+            unresolved = sum(table["unresolved"] for table in arc["searches"].values())
+            missing.append(f"{arc['constrained']} {arc['timing_type']} has {unresolved} unresolved searches")
             continue
         worst = arc["between_points_worst"]
         missing.append(f"{arc['related_pin']} to {arc['output']} {worst['table']} {worst['error_ps']:+.2f} ps "

@@ -346,11 +346,10 @@ def constraint_section(constraints, proofs, columns) -> list[str]:
            "deck that holds the current probe of every open search side by side. Values are in ps; index_1 is the "
            "related pin's transition and index_2 the constrained pin's.", ""]
     for (cell, column, name), arc in constraints.items():
-        searches = arc["searches"]
-        counts = ", ".join(f"{key} {count_text(value)}" for key, value in searches.items()
-                           if isinstance(value, (int, float)))
-        out += [f"### {short(cell)} {name}, {column}", "", f"Rule: {cell_text(arc['rule'])}. Searches: {counts}.", ""]
+        out += [f"### {short(cell)} {name}, {column}", "", f"Rule: {cell_text(arc['rule'])}.", ""]
         for table, values in arc["tables"].items():
+            counts = ", ".join(f"{key} {count_text(value)}" for key, value in arc["searches"][table].items())
+            out += [f"{table} searches: {counts}.", ""]
             if arc["index_2"] is None:
                 out += [f"{table}:", "", "| " + " | ".join(f"{value:g} ns" for value in arc["index_1"]) + " |",
                         "|" + "---|" * len(arc["index_1"]),
