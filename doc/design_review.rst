@@ -194,7 +194,14 @@ Review of the timing-arc plan
      - make lib prints the run list; each run's tally (decks, ngspice runs, instances,
        instance-steps, seconds) stands in build/arcs and reports/timing_tt.md, and the closing note
        compares prediction with measurement. tests/test_models.py shows the subset gives the whole
-       library's results. The side-by-side searches: not built yet (plan:R1:cell-sdfrtp_1).
+       library's results. sdfrtp_1's state is set by initial conditions on its storage nodes, found in
+       each netlist from the devices around Q and checked by a 5 ns hold run of both states at both
+       clock levels (tests/test_flop_timing.py). Constraint searches run side by side, four probes a
+       deck, because ngspice takes every instance through every other's fine steps (17 searches at
+       0.01 ns on the plain flop took 93 CPU s at three a deck and 238 s at 32, with the same
+       results); tests/test_constraints.py runs them side by side on a stand-in. The plain column's
+       384 searches took 1311 decks and 2670 CPU s; reports/timing_tt.md gives the halvings and decks
+       of every table.
    * - R12
      - ABC refuses libraries of fewer than three cell classes, and no CI sample of the first plan
        met both the Yosys check and the two-core budget.
@@ -215,7 +222,12 @@ Review of the timing-arc plan
        ramps.
      - medium
      - Each constraint check says what it observes, and short pulses are clipped triangles.
-     - not built yet (plan:R1:cell-sdfrtp_1).
+     - tests/test_constraints.py: the capture rule (setup, hold, recovery and both clock pulses),
+       the removal rule and the clear-pulse rule, each on a clean pass, a clean fail and one just
+       past the 10% line; a pulse shorter than its ramps drawn as a clipped triangle; a bisection
+       that can't bracket fails without a value; the least working time and the hardest state with
+       unequal candidates in both orders; and a setup and a clipped clock pulse on the plain flop in
+       ngspice. make lib resolves every search of sdfrtp_1 in both columns.
    * - R14
      - ebufn_4's Z axis already holds Z's own capacitance, so attaching the axis value counts it
        twice (A to Z cell_rise from about 93 to 122 ps at 0.01 ns, 5.70 fF).
