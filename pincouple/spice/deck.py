@@ -43,12 +43,11 @@ def instance_nodes(cell, name: str) -> list[str]:
 
 
 def bench_job(template_name: str, bench, label: str, instances: list[str], vectors: list[str],
-              step_s: float, stop_s: float, start_s: float | None = None) -> runner.Job:
+              step_s: float, stop_s: float, start_s: float | None = None, fields: dict | None = None) -> runner.Job:
     """A many-instance bench deck of one cell and column; bench gives the cell, netlist, models,
-    supply and temperature. start_s, for a template that has it, is where saving begins."""
-    saving = {} if start_s is None else {"start": f"{start_s:.6g}"}
-    text = render_template(
-        template_name,
+    supply and temperature. start_s, for a template that has it, is where saving begins, and fields
+    fill or replace any other field of the template."""
+    filled = dict(
         cell=bench.cell.name,
         column=bench.column,
         corner=bench.corner,
@@ -63,7 +62,9 @@ def bench_job(template_name: str, bench, label: str, instances: list[str], vecto
         step=f"{step_s:.4g}",
         stop=f"{stop_s:.6g}",
         raw=runner.RAW_NAME,
-        **saving,
     )
+    if start_s is not None:
+        filled["start"] = f"{start_s:.6g}"
+    text = render_template(template_name, **{**filled, **(fields or {})})
     return runner.Job(deck=text, vectors=tuple(vectors), includes=(bench.netlist,), label=label,
                       instances=len(instances), models=bench.models)

@@ -347,26 +347,8 @@ def instance_lines(bench: benches.Bench, search: Search, value_s: float, name: s
 
 def constraint_job(bench: benches.Bench, label: str, instances: list[str], vectors: list[str], step_s: float,
                    stop_s: float) -> runner.Job:
-    text = deck.render_template(
-        "constraint",
-        cell=bench.cell.name,
-        column=bench.column,
-        corner=bench.corner,
-        label=label,
-        models=runner.deck_models_name(bench.models),
-        netlist=bench.netlist.name,
-        temp=f"{bench.temp:g}",
-        seed=runner.SEED,
-        vdd=f"{bench.vdd:g}",
-        instances="\n".join(instances),
-        vectors=" ".join(vectors),
-        step=f"{step_s:.4g}",
-        stop=f"{stop_s:.9e}",
-        tmax=f"{step_s * TMAX_SHARE:.7e}",
-        raw=runner.RAW_NAME,
-    )
-    return runner.Job(deck=text, vectors=tuple(vectors), includes=(bench.netlist,), label=label,
-                      instances=len(instances), models=bench.models)
+    return deck.bench_job("constraint", bench, label, instances, vectors, step_s, stop_s,
+                          fields={"stop": f"{stop_s:.9e}", "tmax": f"{step_s * TMAX_SHARE:.7e}"})
 
 
 def output_vector(cell: cells.Cell, name: str) -> str:
