@@ -365,6 +365,13 @@ def evaluate(bench: Bench, point: Point, name: str, vectors: dict) -> Timing:
             raise ArcError(f"{what}: the output's slew thresholds are crossed out of order")
         return Timing(delay_ns=(t_out - t_in) * 1e9, transition_ns=(t_second - t_first) / bench.slew_derate * 1e9,
                       output_edge=edge_out, settle_s=settled, window_s=float(time[-1]), driven_v=driven)
+    return driven_timing(bench, time, out_voltage, t_in, edge_out, settled, what)
+
+
+def driven_timing(bench: Bench, time, out_voltage, t_in: float, edge_out: str, settled: float, what: str) -> Timing:
+    """Delay from the input's crossing at t_in to the output's threshold crossing, and the output's
+    transition between the slew thresholds, by the header's levels."""
+    vdd = bench.vdd
     t_out = last_crossing(time, out_voltage, bench.output_threshold(edge_out) * vdd, RAMP_START_S,
                           f"{what}: output")
     lower, upper = bench.slew_levels(edge_out)

@@ -334,21 +334,7 @@ def evaluate(bench: Bench, point: Point, name: str, vectors: dict) -> Timing:
     pin_voltage = vector(vectors, f"v({name}_{point.pin})".lower(), what)
     out_voltage = vector(vectors, f"v({name}_{point.output})".lower(), what)
     t_in = benches.last_crossing(time, pin_voltage, bench.input_threshold(point.edge) * vdd, 0.0, f"{what}: input")
-    t_out = benches.last_crossing(time, out_voltage, bench.output_threshold(edge_out) * vdd, benches.RAMP_START_S,
-                                  f"{what}: output")
-    lower, upper = bench.slew_levels(edge_out)
-    t_lower = benches.last_crossing(time, out_voltage, lower * vdd, benches.RAMP_START_S, f"{what}: output")
-    t_upper = benches.last_crossing(time, out_voltage, upper * vdd, benches.RAMP_START_S, f"{what}: output")
-    transition = (t_upper - t_lower) if edge_out == "rise" else (t_lower - t_upper)
-    if transition <= 0:
-        raise ArcError(f"{what}: the output's slew thresholds are crossed out of order")
-    return Timing(
-        delay_ns=(t_out - t_in) * 1e9,
-        transition_ns=transition / bench.slew_derate * 1e9,
-        output_edge=edge_out,
-        settle_s=settled,
-        window_s=float(time[-1]),
-    )
+    return benches.driven_timing(bench, time, out_voltage, t_in, edge_out, settled, what)
 
 
 def first_settle(point: Point) -> float:
