@@ -20,6 +20,7 @@ STEPS = {
     "timingproof": ("pincouple.timing.kitproof", "main"),
     "timingreport": ("pincouple.timing.report", "main"),
     "sample": ("pincouple.sample", "main"),
+    "techfile": ("pincouple.magictech", "main"),
 }
 
 

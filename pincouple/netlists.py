@@ -13,18 +13,23 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from pincouple import kit
+from pincouple import kit, magictech
 
 DEFAULT_OUT = Path("build/netlists")
 DEFAULT_LVS = Path("build/lvs")
-COLUMNS = ("extracted", "connectivity", "plain")
+COLUMNS = ("extracted", "connectivity", "conly", "plain")
 EXTRACT_SCRIPT = Path(__file__).resolve().parent.parent / "tcl" / "extract.tcl"
+TECH_NAME = "sky130A.tech"
 
 MAGIC_LIMIT_S = 120
 NETGEN_LIMIT_S = 300
 
 # Relative limit on W and L between the plain and connectivity netlists.
 TOLERANCE = 0.01
+
+# Relative limit on each net's total and each pair's coupling between the repaired R+C netlist
+# and the C-only extraction.
+CAPACITANCE_TOLERANCE = 0.001
 
 MODEL_PREFIX = "sky130_fd_pr__"
 
@@ -84,6 +89,7 @@ class Extraction:
     cell: str
     extracted: Path
     connectivity: Path
+    conly: Path
     seconds: float
     resistors: int
     capacitors: int
@@ -322,6 +328,236 @@ def write_plain(cell: str, out: Path | str = DEFAULT_OUT, cdl: Path | None = Non
     return path
 
 
+# capacitance repair
+
+# extresist moves every coupling of a net it splits to ground on both sides, ext2spice still writes
+# the coupling where both nets keep their names (ports and rails), and an internal net that extresist
+# replaces loses its own area and fringe capacitance (Magic 8.3.629, resis/ResRex.c and
+# extflat/EFflat.c). So every capacitor is taken from the C-only extraction and placed on the R+C
+# network, each net's share at a node following the capacitance that extresist gave that node.
+
+RESISTOR_NODE = re.compile(r"^(?P<net>.+)\.[tn]\d+$")
+RNODE = re.compile(r'^rnode\s+"(?P<name>[^"]+)"\s+(?P<r>\S+)\s+(?P<c>\S+)\s+(?P<x>\S+)\s+(?P<y>\S+)\s+\S+\s*$')
+
+
+@dataclass(frozen=True)
+class Site:
+    """A point of a net where extresist put capacitance (aF), at its layout position."""
+
+    node: str
+    weight: float
+    x: float
+    y: float
+
+
+def net_name(name: str) -> str:
+    """ext2spice writes internal nets as a_X_Y# alone and as a_X_Y.tN once extresist splits them."""
+    return name.removesuffix("#")
+
+
+def read_rnodes(text: str, source: str) -> list[Site]:
+    """One site per node, with the sum of its rnode capacitances at the mean of their positions.
+    A net's own node appears once per label and can carry negative entries, because extresist gives
+    it what is left of the net's couplings after its pieces took theirs."""
+    entries: dict[str, list[tuple[float, float, float]]] = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("rnode"):
+            continue
+        match = RNODE.match(line)
+        try:
+            if not match:
+                raise ValueError
+            values = tuple(float(match.group(key)) for key in ("c", "x", "y"))
+        except ValueError:
+            raise NetlistError(f"{source} line {number}: cannot read '{line}'") from None
+        entries.setdefault(match.group("name"), []).append(values)
+    if not entries:
+        raise NetlistError(f"{source}: no rnode line")
+    return [Site(node, sum(entry[0] for entry in found), sum(entry[1] for entry in found) / len(found),
+                 sum(entry[2] for entry in found) / len(found)) for node, found in entries.items()]
+
+
+def capacitor_value(element: Element) -> float:
+    return spice_number(element.model, element.where)
+
+
+def net_couplings(subcircuit: Subcircuit, net_of) -> dict[tuple[str, str], float]:
+    """Capacitance between each pair of nets, summed over every capacitor between their nodes."""
+    pairs: dict[tuple[str, str], float] = {}
+    for element in subcircuit.elements:
+        if element.letter != "C":
+            continue
+        first, second = (net_of(node, element.where) for node in element.nodes)
+        if first == second:
+            raise NetlistError(f"{element.where}: {element.name} lies between two nodes of {first}")
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + capacitor_value(element)
+    return pairs
+
+
+def plain_net(node: str, where: str) -> str:
+    return net_name(node)
+
+
+def node_nets(subcircuit: Subcircuit, nets: set[str]) -> dict[str, str]:
+    """Every node of the R+C netlist with the C-only net it belongs to."""
+    found = {}
+    for element in subcircuit.elements:
+        for node in element.nodes:
+            if node in found:
+                continue
+            match = RESISTOR_NODE.match(node)
+            if net_name(node) in nets:
+                found[node] = net_name(node)
+            elif match and net_name(match.group("net")) in nets:
+                found[node] = net_name(match.group("net"))
+            else:
+                raise NetlistError(f"{element.where}: node {node} belongs to no net of the C-only extraction")
+    for port in subcircuit.ports:
+        if port not in found:
+            found[port] = net_name(port)
+    return found
+
+
+def spread(value: float, first: list[tuple[str, float]], second: list[tuple[str, float]]) -> dict[tuple[str, str], float]:
+    """One coupling over the sites of both nets, each side in proportion to its shares. Magic gives
+    no place for a coupling, so the sites are paired in their order across the cell (the least
+    movement along the row), which keeps every site's share exact with at most n + m - 1 capacitors."""
+    def edges(shares):
+        total = sum(share for _, share in shares)
+        running, found = 0.0, []
+        for node, share in shares:
+            running += share
+            found.append((running / total, node))
+        found[-1] = (1.0, found[-1][1])
+        return found
+
+    upper_first, upper_second = edges(first), edges(second)
+    placed: dict[tuple[str, str], float] = {}
+    lower, i, j = 0.0, 0, 0
+    while i < len(upper_first) and j < len(upper_second):
+        upper = min(upper_first[i][0], upper_second[j][0])
+        if upper > lower:
+            key = (upper_first[i][1], upper_second[j][1])
+            placed[key] = placed.get(key, 0.0) + value * (upper - lower)
+        lower = upper
+        if upper_first[i][0] <= upper:
+            i += 1
+        if upper_second[j][0] <= upper:
+            j += 1
+    return placed
+
+
+def net_sites(subcircuit: Subcircuit, nodes: dict[str, str], rnodes: list[Site], where: str) -> dict[str, list[tuple[str, float]]]:
+    """Each net's nodes with their shares, ordered along the cell. A node whose sum is negative
+    (sdfrtp_1's D, -8.4 aF) takes no share. A net that extresist left whole, or whose pieces it gave
+    no capacitance, keeps everything at its own node."""
+    by_net: dict[str, list[Site]] = {}
+    for site in rnodes:
+        if site.node not in nodes:
+            raise NetlistError(f"{where}: extresist node {site.node} is not in the R+C netlist")
+        by_net.setdefault(nodes[site.node], []).append(site)
+    whole = {}
+    for node, net in nodes.items():
+        if net_name(node) == net:
+            whole[net] = node
+    shares = {}
+    for net in sorted(set(nodes.values())):
+        sites = [site for site in by_net.get(net, []) if site.weight > 0]
+        if sites:
+            sites.sort(key=lambda site: (site.x, site.y, site.node))
+            shares[net] = [(site.node, site.weight) for site in sites]
+        elif net in whole:
+            shares[net] = [(whole[net], 1.0)]
+        else:
+            raise NetlistError(f"{where}: net {net} has neither a node of its own nor capacitance on its pieces")
+    return shares
+
+
+def placed_capacitors(rc: Subcircuit, conly: Subcircuit, rnodes: list[Site], where: str) -> dict[tuple[str, str], float]:
+    nets = {net_name(node) for element in conly.elements for node in element.nodes} | {net_name(port) for port in conly.ports}
+    nodes = node_nets(rc, nets)
+    couplings = net_couplings(conly, plain_net)
+    missing = sorted({net for pair in couplings for net in pair} - set(nodes.values()))
+    if missing:
+        raise NetlistError(f"{conly.source}: nets {', '.join(missing)} have no node in the R+C netlist")
+    shares = net_sites(rc, nodes, rnodes, where)
+    placed: dict[tuple[str, str], float] = {}
+    for (first, second), value in sorted(couplings.items()):
+        if value == 0:
+            continue
+        for (one, other), part in spread(value, shares[first], shares[second]).items():
+            key = tuple(sorted((one, other)))
+            placed[key] = placed.get(key, 0.0) + part
+    return placed
+
+
+def capacitance_problems(repaired: Subcircuit, conly: Subcircuit, tolerance: float = CAPACITANCE_TOLERANCE) -> list[str]:
+    """Each net's total and each pair's coupling of the repaired netlist against the C-only one."""
+    nets = {net_name(node) for element in conly.elements for node in element.nodes} | {net_name(port) for port in conly.ports}
+    nodes = node_nets(repaired, nets)
+    ours = net_couplings(repaired, lambda node, where: nodes[node])
+    theirs = {pair: value for pair, value in net_couplings(conly, plain_net).items() if value != 0}
+    problems = []
+
+    def totals(pairs):
+        found: dict[str, float] = {}
+        for pair, value in pairs.items():
+            for net in pair:
+                found[net] = found.get(net, 0.0) + value
+        return found
+
+    def compare(what, one, other):
+        for key in sorted(set(one) | set(other)):
+            a, b = one.get(key, 0.0), other.get(key, 0.0)
+            if abs(a - b) > tolerance * max(abs(a), abs(b)):
+                label = key if isinstance(key, str) else " to ".join(key)
+                problems.append(f"{what} {label}: {a * 1e15:.5f} fF in {repaired.source} against {b * 1e15:.5f} fF "
+                                f"in {conly.source}")
+
+    compare("total of", totals(ours), totals(theirs))
+    compare("coupling", ours, theirs)
+    return problems
+
+
+def repaired_text(rc_text: str, conly_text: str, rnode_text: str, cell: str, sources: tuple[str, str, str],
+                  reordered_from: list[str] | None = None) -> str:
+    """The R+C netlist's devices and resistors with the C-only capacitors placed on them, capacitors
+    sorted by their nodes."""
+    rc_source, conly_source, rnode_source = sources
+    rc = read_subcircuit(rc_text, cell, rc_source)
+    conly = read_subcircuit(conly_text, cell, conly_source)
+    if not any(element.letter == "C" for element in conly.elements):
+        raise NetlistError(f"{conly_source}: the C-only netlist of {cell} holds no capacitor")
+    placed = placed_capacitors(rc, conly, read_rnodes(rnode_text, rnode_source), rnode_source)
+
+    lines = [f"* R+C netlist of {cell}: Magic's devices and resistors with the capacitors of its C-only "
+             "extraction, written by pincouple.netlists"]
+    if reordered_from:
+        lines.append(f"* ports reordered to the CDL order (Magic wrote {' '.join(reordered_from)})")
+    lines.append(f".subckt {cell} {' '.join(rc.ports)}")
+    lines += [element.text for element in rc.elements if element.letter != "C"]
+    for number, ((first, second), value) in enumerate(sorted(placed.items())):
+        lines.append(f"C{number} {first} {second} {value * 1e15:.6g}f")
+    lines.append(f".ends {cell}")
+    repaired = "\n".join(lines) + "\n"
+
+    problems = capacitance_problems(read_subcircuit(repaired, cell, "the repaired netlist"), conly)
+    if problems:
+        raise NetlistError(f"{cell}: the repaired netlist does not keep the C-only capacitance: " + "; ".join(problems[:5]))
+    return repaired
+
+
+def repair_files(rc: Path, conly: Path, rnodes: Path, cell: str, ports: list[str]) -> tuple[str, bool]:
+    texts = [require_file(path, what).read_text() for path, what in
+             ((rc, "R+C netlist from Magic"), (conly, "C-only netlist from Magic"), (rnodes, "extresist output"))]
+    original = read_subcircuit(texts[0], cell, str(rc)).ports
+    rc_text, reordered = order_ports(texts[0], cell, ports, str(rc))
+    text = repaired_text(rc_text, texts[1], texts[2], cell, (str(rc), str(conly), str(rnodes)),
+                         original if reordered else None)
+    return text, reordered
+
+
 # Magic extraction
 
 def order_ports(text: str, cell: str, ports: list[str], source: str) -> tuple[str, bool]:
@@ -357,36 +593,49 @@ def work_folder(cell: str, out: Path | str = DEFAULT_OUT) -> Path:
     return Path(tempfile.mkdtemp(prefix=f"run-{os.getpid()}-", dir=parent))
 
 
-def extract(cell: str, out: Path | str = DEFAULT_OUT) -> Extraction:
+def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magictech.DEFAULT_COPY) -> Extraction:
     cell = kit.full_name(cell)
     out = Path(out)
-    extracted = netlist_path("extracted", cell, out)
-    connectivity = netlist_path("connectivity", cell, out)
-    for path in (extracted, connectivity):
+    targets = {column: netlist_path(column, cell, out) for column in ("extracted", "connectivity", "conly")}
+    for path in targets.values():
         path.unlink(missing_ok=True)
 
     layout = require_file(kit.mag_dir() / f"{cell}.mag", f"layout of {cell}")
     rcfile = require_file(kit.magicrc(), "kit magicrc")
+    tech = require_file(Path(tech).resolve(), "Magic technology copy (make tech writes it)")
     script = require_file(EXTRACT_SCRIPT, "Magic extraction script")
     magic = require_tool("magic")
+    setarch = require_tool("setarch")
     reference = read_cdl_cell(cell)
     ports = reference.ports
 
     work = work_folder(cell, out)
 
-    environment = dict(
-        os.environ,
-        OMP_NUM_THREADS="1",
-        PINCOUPLE_CELL=cell,
-        PINCOUPLE_MAG_DIR=str(layout.parent),
-        PINCOUPLE_RC_NETLIST="rc.spice",
-        PINCOUPLE_CONNECTIVITY_NETLIST="connectivity.spice",
-    )
+    # Magic's hash tables follow heap addresses, so with address randomisation its capacitors come
+    # out in another order and with other last digits on every run, and the heap also moves with
+    # the environment that Tcl copies. Magic therefore runs without randomisation, in an environment
+    # of its own whose values are the same in every clone, and reads the technology copy by a
+    # relative name, as it does the script.
+    shutil.copyfile(tech, work / TECH_NAME)
+    shutil.copyfile(script, work / script.name)
+    environment = {
+        "PATH": f"{Path(magic).parent}:/usr/bin:/bin",
+        # Magic stops with a segmentation fault when HOME is unset; it finds no .magicrc here
+        "HOME": "/nonexistent",
+        "PDK_ROOT": str(kit.pdk_root()),
+        "OMP_NUM_THREADS": "1",
+        "PINCOUPLE_CELL": cell,
+        "PINCOUPLE_MAG_DIR": str(layout.parent),
+        "PINCOUPLE_TECH": TECH_NAME,
+        "PINCOUPLE_RC_NETLIST": "rc.spice",
+        "PINCOUPLE_CONLY_NETLIST": "conly.spice",
+        "PINCOUPLE_CONNECTIVITY_NETLIST": "connectivity.spice",
+    }
     started = time.monotonic()
     try:
         run = subprocess.run(
-            [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile)],
-            input=f"source {{{script}}}\nquit -noprompt\n",
+            [setarch, os.uname().machine, "-R", magic, "-dnull", "-noconsole", "-rcfile", str(rcfile)],
+            input=f"source {script.name}\nquit -noprompt\n",
             cwd=work, env=environment, capture_output=True, text=True, timeout=MAGIC_LIMIT_S,
         )
     except subprocess.TimeoutExpired:
@@ -401,27 +650,29 @@ def extract(cell: str, out: Path | str = DEFAULT_OUT) -> Extraction:
     if f"extract.tcl done: {cell}" not in run.stdout:
         raise NetlistError(f"{cell}: Magic stopped before the end of the extraction script, exit {run.returncode} (see {transcript})")
 
-    rc_path = require_file(work / "rc.spice", "R+C netlist from Magic")
+    rc_text, reordered = repair_files(work / "rc.spice", work / "conly.spice", work / f"{cell}.res.ext", cell, ports)
     connectivity_path = require_file(work / "connectivity.spice", "connectivity netlist from Magic")
-    rc_text, reordered = order_ports(rc_path.read_text(), cell, ports, str(rc_path))
     connectivity_text, _ = order_ports(connectivity_path.read_text(), cell, ports, str(connectivity_path))
+    conly_text, _ = order_ports((work / "conly.spice").read_text(), cell, ports, str(work / "conly.spice"))
 
-    rc = read_subcircuit(rc_text, cell, str(rc_path))
+    rc = read_subcircuit(rc_text, cell, str(work / "rc.spice"))
     plain_wires = read_subcircuit(connectivity_text, cell, str(connectivity_path))
     if plain_wires.count("R") or plain_wires.count("C"):
         raise NetlistError(f"{connectivity_path}: connectivity netlist of {cell} holds "
                            f"{plain_wires.count('R')} resistors and {plain_wires.count('C')} capacitors")
     if reference.devices() and not rc.devices():
-        raise NetlistError(f"{rc_path}: no devices in {cell}")
+        raise NetlistError(f"{work / 'rc.spice'}: no devices in {cell}")
 
     # Each netlist is written in the run's folder and then renamed into place,
     # so that another run of the cell never reads a half-written file.
-    for path, text in ((extracted, rc_text), (connectivity, connectivity_text)):
+    texts = {"extracted": rc_text, "connectivity": connectivity_text, "conly": conly_text}
+    for column, path in targets.items():
         path.parent.mkdir(parents=True, exist_ok=True)
-        finished = work / f"{path.parent.name}_in_cdl_order.spice"
-        finished.write_text(text)
+        finished = work / f"{column}_in_cdl_order.spice"
+        finished.write_text(texts[column])
         os.replace(finished, path)
-    return Extraction(cell, extracted, connectivity, seconds, rc.count("R"), rc.count("C"), reordered, work)
+    return Extraction(cell, targets["extracted"], targets["connectivity"], targets["conly"], seconds,
+                      rc.count("R"), rc.count("C"), reordered, work)
 
 
 # device comparisons
@@ -684,11 +935,13 @@ def cell_arguments(program: str) -> argparse.ArgumentParser:
 
 
 def main_extract(argv: list[str]) -> int:
-    args = cell_arguments("extract").parse_args(argv)
+    parser = cell_arguments("extract")
+    parser.add_argument("--tech", type=Path, default=magictech.DEFAULT_COPY, help="Magic technology copy")
+    args = parser.parse_args(argv)
     status = 0
     for cell in args.cells:
         try:
-            result = extract(cell, args.out)
+            result = extract(cell, args.out, args.tech)
         except (NetlistError, kit.KitError) as error:
             print(f"extract: {error}", file=sys.stderr)
             status = 1

@@ -1,8 +1,10 @@
-# Magic extraction of one standard cell into an R+C netlist and a connectivity netlist
+# Magic extraction of one standard cell into R+C, C-only and connectivity netlists
 
 set cell $::env(PINCOUPLE_CELL)
 set mag_dir $::env(PINCOUPLE_MAG_DIR)
+set tech $::env(PINCOUPLE_TECH)
 set rc_netlist $::env(PINCOUPLE_RC_NETLIST)
+set conly_netlist $::env(PINCOUPLE_CONLY_NETLIST)
 set connectivity_netlist $::env(PINCOUPLE_CONNECTIVITY_NETLIST)
 
 proc fail {message} {
@@ -19,6 +21,14 @@ proc step {label script} {
 # Magic creates an empty cell when load finds no file, so the layout is checked first.
 if {![file exists [file join $mag_dir $cell.mag]]} {
     fail "no layout $cell.mag in $mag_dir"
+}
+
+# The kit's magicrc loads the kit's own file and then halves the grid, so both are done again.
+step "technology" {
+    tech load $tech
+    if {[lindex [tech lambda] 1] < 2} {
+        scalegrid 1 2
+    }
 }
 
 step "load" {
@@ -58,6 +68,16 @@ step "ext2spice R+C" {
 }
 if {![file exists $rc_netlist]} {
     fail "ext2spice wrote no $rc_netlist"
+}
+
+# C-only netlist, whose capacitors pincouple.netlists places on the R+C network
+step "ext2spice C-only" {
+    ext2spice extresist off
+    ext2spice cthresh 0
+    ext2spice -o $conly_netlist
+}
+if {![file exists $conly_netlist]} {
+    fail "ext2spice wrote no $conly_netlist"
 }
 
 # connectivity netlist

@@ -1,17 +1,18 @@
+import importlib.util
 import os
 import re
 import shutil
 import subprocess
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from pincouple import cells, kit, netlists
+from pincouple import cells, kit, magictech, netlists
 from pincouple.netlists import NetlistError
 
 CASES = Path(__file__).parent / "cases" / "netlists"
+FAULT = Path(__file__).parent / "faults" / "mux4_2_select_length.py"
 CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2")
 CDL_ONLY = {"m", "mult", "sa", "sb", "sd", "topography", "area", "perim"}
 SUPPLIES = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
@@ -28,9 +29,16 @@ VECTORS = {
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def tech(tmp_path_factory):
+    path = tmp_path_factory.mktemp("magic") / "sky130A.tech"
+    magictech.write_copy(path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, tech):
     out = tmp_path_factory.mktemp("netlists")
-    extractions = {cell: netlists.extract(cell, out) for cell in CELLS}
+    extractions = {cell: netlists.extract(cell, out, tech) for cell in CELLS}
     for cell in CELLS:
         netlists.write_plain(cell, out)
     return out, extractions
@@ -38,11 +46,6 @@ def built(tmp_path_factory):
 
 def sizes_case(name):
     return netlists.read_subcircuit((CASES / "sizes.spice").read_text(), name, "sizes.spice")
-
-
-def unnamed_elements(subcircuit):
-    return Counter((element.letter, element.nodes, element.model, tuple(sorted(element.parameters.items())))
-                   for element in subcircuit.elements)
 
 
 def with_doubled_length(source, target, instance):
@@ -90,24 +93,18 @@ def test_every_run_gets_its_own_work_folder(tmp_path):
         assert folder.parent == tmp_path / "work" / "sky130_fd_sc_hd__clkinv_8"
 
 
-def test_extractions_of_one_cell_at_the_same_time(built, tmp_path):
+def test_extractions_of_one_cell_at_the_same_time(built, tech, tmp_path):
     reference, _ = built
     with ThreadPoolExecutor(max_workers=3) as pool:
-        results = list(pool.map(lambda _: netlists.extract("clkinv_8", tmp_path), range(3)))
+        results = list(pool.map(lambda _: netlists.extract("clkinv_8", tmp_path, tech), range(3)))
     assert len({result.work for result in results}) == 3
     for result in results:
         assert (result.work / "magic.txt").is_file()
         assert result.extracted == tmp_path / "extracted" / "sky130_fd_sc_hd__clkinv_8.spice"
 
-    # Magic writes the coupling capacitors in an order that changes from run to
-    # run, and names them by that order, so the netlists are compared unnamed.
-    for column in ("extracted", "connectivity"):
-        written, built_before = (
-            netlists.read_netlist(netlists.netlist_path(column, "clkinv_8", out), "clkinv_8", column)
-            for out in (tmp_path, reference)
-        )
-        assert written.ports == built_before.ports
-        assert unnamed_elements(written) == unnamed_elements(built_before)
+    for column in ("extracted", "connectivity", "conly"):
+        written, built_before = (netlists.netlist_path(column, "clkinv_8", out).read_text() for out in (tmp_path, reference))
+        assert written == built_before, column
 
 
 def test_ports_are_put_in_cdl_order():
@@ -271,6 +268,32 @@ def test_lvs_catches_doubled_length_in_rc_netlist(built, tmp_path):
     assert not result.passed
     assert "L of X3 (sky130_fd_pr__nfet_01v8) is 0.3 in the R+C netlist against 0.15 in the connectivity netlist" \
         in result.failures
+
+
+def test_select_length_fault_hits_one_device_and_lvs_names_it(built, tmp_path, monkeypatch, capsys):
+    out, _ = built
+    netlist = tmp_path / "build" / "netlists" / "extracted" / "sky130_fd_sc_hd__mux4_2.spice"
+    netlist.parent.mkdir(parents=True)
+    shutil.copyfile(netlists.netlist_path("extracted", "mux4_2", out), netlist)
+    before = netlist.read_text().splitlines()
+
+    spec = importlib.util.spec_from_file_location("mux4_2_select_length", FAULT)
+    fault = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fault)
+    monkeypatch.chdir(tmp_path)
+    assert fault.main() == 0, capsys.readouterr().err
+
+    after = netlist.read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(after) == len(before) and len(changed) == 1
+    old, new = changed[0]
+    assert new == old.removesuffix("l=0.15") + "l=0.3"
+    instance = new.split()[0]
+
+    result = netlists.lvs("mux4_2", out, tmp_path / "lvs", extracted=netlist)
+    assert not result.passed
+    assert (f"L of {instance} (sky130_fd_pr__pfet_01v8_hvt) is 0.3 in the R+C netlist against 0.15 in the "
+            "connectivity netlist") in result.failures
 
 
 def test_lvs_command_line(built, tmp_path):
