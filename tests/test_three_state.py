@@ -385,7 +385,7 @@ def test_disable_arc_with_added_points(monkeypatch, tmp_path):
     monkeypatch.setattr(runner, "run_all", fake)
     arc = arcs.Arc("TE_B", "Z", "positive_unate", DISABLE)
 
-    result = characterise.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
+    [result] = characterise.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
     assert set(result["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert {entry["table"] for entry in result["between_points"]} == set(result["tables"])
     assert result["passes"]
@@ -410,7 +410,7 @@ def test_enable_arc_writes_four_tables(monkeypatch, tmp_path):
     monkeypatch.setattr(runner, "run_all", FakeThreeStateRunner(bench))
     arc = arcs.Arc("TE_B", "Z", "negative_unate", ENABLE)
 
-    result = characterise.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
+    [result] = characterise.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
     assert set(result["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert result["passes"] and result["load_offset_pf"] == OWN_PF
     assert "pull_ohm" not in result

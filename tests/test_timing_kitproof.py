@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from pincouple.pincap.kitproof import ProofError
-from pincouple.timing.kitproof import kit_group, main, proof, read_results, slower_of, verdicts, worst
+from pincouple.timing.kitproof import kit_group, main, pointwise_max, proof, read_results, verdicts, worst
 from pincouple.timing.kittables import Table, TimingGroup
 
 CASES = Path(__file__).parent / "cases" / "timing_report"
@@ -149,68 +149,66 @@ def test_kit_point_missing_from_our_axis_fails():
 
 
 def test_unate_arc_against_a_split_kit_arc_fails():
-    with pytest.raises(ProofError, match=r"case_xor2 A to X: the kit writes this arc as 2 timing groups "
-                                         r"\(positive_unate, negative_unate\), and our arc is positive_unate"):
+    with pytest.raises(ProofError, match=r"case_xor2: the kit's negative_unate group of A to X has no group of ours"):
         case_proof("xor2_split.json")
 
 
-# a non-unate arc that the kit splits into a positive_unate and a negative_unate group
+# our groups of one sense, set against the kit's group of that sense as their pointwise maximum
 
-def group(sense, delays, transitions, line, index_1=(0.1, 0.4), index_2=(0.01, 0.04)):
-    tables = {}
-    for edge, shift in (("rise", 0.0), ("fall", 0.5)):
-        tables[f"cell_{edge}"] = Table(f"cell_{edge}", "del_2_2", index_1, index_2,
-                                       [[value + shift for value in row] for row in delays], line)
-        tables[f"{edge}_transition"] = Table(f"{edge}_transition", "del_2_2", index_1, index_2,
-                                             [[value + shift for value in row] for row in transitions], line + 1)
-    return TimingGroup("X", "A", "combinational", sense, None, tables, line)
-
-
-# the positive group is slower at (0, 0) and (1, 1), the negative one at (0, 1) and (1, 0); every corner differs
-POSITIVE = group("positive_unate", [[0.10, 0.20], [0.35, 0.60]], [[0.01, 0.02], [0.03, 0.04]], 10)
-NEGATIVE = group("negative_unate", [[0.09, 0.25], [0.40, 0.55]], [[0.05, 0.06], [0.07, 0.08]], 20)
+def ours(delays, transitions, when=None, index_2=(0.01, 0.04)):
+    arc = {"related_pin": "A", "output": "X", "timing_type": "combinational", "timing_sense": "positive_unate",
+           "index_1": [0.1, 0.4], "index_2": list(index_2),
+           "tables": {"cell_rise": delays, "rise_transition": transitions}}
+    if when:
+        arc.update(when=when, sdf_cond=f"{when} == 1'b1", state={when: 1})
+    return arc
 
 
-@pytest.mark.parametrize("order", [(POSITIVE, NEGATIVE), (NEGATIVE, POSITIVE)])
-def test_split_arc_takes_the_slower_group_and_its_transition_at_each_point(order):
-    merged = slower_of(list(order), "case")
-    assert merged.timing_sense == "non_unate" and merged.line == 10
-    assert merged.tables["cell_rise"].values == [[0.10, 0.25], [0.40, 0.60]]
-    assert merged.tables["rise_transition"].values == [[0.01, 0.06], [0.07, 0.04]]
-    for name, expected in (("cell_fall", [[0.60, 0.75], [0.90, 1.10]]), ("fall_transition", [[0.51, 0.56], [0.57, 0.54]])):
-        for row, wanted in zip(merged.tables[name].values, expected, strict=True):
-            assert row == pytest.approx(wanted)
+# the first state is slower at (0, 0) and (1, 1), the second at (0, 1) and (1, 0), and every corner differs
+FIRST = ours([[0.10, 0.20], [0.35, 0.60]], [[0.01, 0.09], [0.03, 0.04]], when="B")
+SECOND = ours([[0.09, 0.25], [0.40, 0.55]], [[0.05, 0.06], [0.07, 0.02]], when="C")
 
 
-def test_split_arc_tie_takes_the_positive_group():
-    even = group("negative_unate", [[0.10, 0.20], [0.35, 0.60]], [[0.05, 0.06], [0.07, 0.08]], 20)
-    assert slower_of([even, POSITIVE], "case").tables["rise_transition"].values[0][0] == 0.01
+@pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_groups_of_one_sense_take_the_largest_value_at_each_point(order):
+    merged = pointwise_max(list(order), "case")
+    assert merged["tables"]["cell_rise"] == [[0.10, 0.25], [0.40, 0.60]]
+    assert merged["tables"]["rise_transition"] == [[0.05, 0.09], [0.07, 0.04]]
+    assert merged["groups"] == 2 and "when" not in merged and "sdf_cond" not in merged
+
+
+def test_one_group_is_compared_as_it_is():
+    assert pointwise_max([FIRST], "case") is FIRST
 
 
 @pytest.mark.parametrize("groups, message", [
-    ([POSITIVE, POSITIVE], "only a positive_unate and negative_unate pair"),
-    ([POSITIVE, NEGATIVE, NEGATIVE], "3 timing groups"),
-    ([POSITIVE, group("negative_unate", [[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2], [0.3, 0.4]], 20, index_2=(0.01, 0.05))],
+    ([], "no group to compare"),
+    ([FIRST, ours([[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2], [0.3, 0.4]], when="C", index_2=(0.01, 0.05))],
      "different axes"),
+    ([FIRST, {**SECOND, "tables": {"cell_rise": SECOND["tables"]["cell_rise"]}}], "different tables"),
 ])
-def test_split_arc_that_cannot_be_merged_fails(groups, message):
+def test_groups_that_cannot_be_merged_fail(groups, message):
     with pytest.raises(ProofError, match=message):
-        slower_of(groups, "case")
+        pointwise_max(groups, "case")
 
 
-def test_split_arc_with_a_table_missing_fails():
-    tables = dict(NEGATIVE.tables)
-    del tables["fall_transition"]
-    short = TimingGroup("X", "A", "combinational", "negative_unate", None, tables, 20)
-    with pytest.raises(ProofError, match="negative_unate group \\(line 20\\) has no fall_transition"):
-        slower_of([POSITIVE, short], "case")
+def kit_split(sense, line):
+    table = Table("cell_rise", "del_2_2", (0.1, 0.4), (0.01, 0.04), [[0.1, 0.2], [0.3, 0.4]], line)
+    return TimingGroup("X", "A", "combinational", sense, None, {"cell_rise": table}, line)
 
 
-def test_non_unate_arc_against_one_unate_kit_group_fails():
-    arc = {"related_pin": "A", "output": "X", "timing_type": "combinational", "timing_sense": "non_unate"}
-    with pytest.raises(ProofError, match="our arc is non_unate, the kit's one group is positive_unate"):
+POSITIVE = kit_split("positive_unate", 10)
+NEGATIVE = kit_split("negative_unate", 20)
+
+
+def test_kit_group_is_the_one_of_the_same_sense():
+    arc = {"related_pin": "A", "output": "X", "timing_type": "combinational", "timing_sense": "negative_unate"}
+    assert kit_group([POSITIVE, NEGATIVE], "sky130_fd_sc_hd__case_xor2", arc) is NEGATIVE
+    assert kit_group([NEGATIVE, POSITIVE], "sky130_fd_sc_hd__case_xor2", arc) is NEGATIVE
+    with pytest.raises(ProofError, match="0 of them negative_unate"):
         kit_group([POSITIVE], "sky130_fd_sc_hd__case_xor2", arc)
-    assert kit_group([POSITIVE, NEGATIVE], "sky130_fd_sc_hd__case_xor2", arc).timing_sense == "non_unate"
+    with pytest.raises(ProofError, match="2 of them negative_unate"):
+        kit_group([NEGATIVE, NEGATIVE], "sky130_fd_sc_hd__case_xor2", arc)
 
 
 def test_kit_arc_missing_from_our_result_fails():

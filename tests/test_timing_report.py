@@ -66,9 +66,9 @@ def test_departures_in_numbers_and_words(text):
 
 
 def test_chosen_states_and_ranking(text):
-    states = section(text, "Side states")
-    assert "| case_a21oi | B1 to Y | extracted | rise | 3 | A1=0 A2=0, A1=0 A2=1 |" in states
-    assert "| case_a21oi | B1 to Y | plain | fall | 3 | A1=0 A2=0 |" in states
+    states = section(text, "Side states and timing groups")
+    assert "| case_a21oi | B1 to Y | extracted | 3 | one group | no when | A1=0 A2=0, A1=0 A2=1 | A1=0 A2=0 |  |" in states
+    assert "| case_a21oi | B1 to Y | plain | 3 | one group | no when | A1=0 A2=0, A1=0 A2=1 | A1=0 A2=0 |  |" in states
     assert "| Output | Slew (ns) | Load (pF) | A1=0 A2=0 | A1=0 A2=1 | A1=1 A2=0 |" in states
     assert "| rise | 0.4 | 0.01 | 205.00 | **210.00** | 190.00 |" in states
     assert "| fall | 0.1 | 0.04 | **260.00** | 240.00 | 230.00 |" in states

@@ -263,9 +263,91 @@ def load_offset_check(delay_ns: float, whole_ns: float, slope_ns_per_pf: float, 
     }
 
 
-def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge=None, run=None) -> dict:
-    """by_edge and run default to the candidates and runs of a combinational or three-state arc; a
-    flop gives its own (pincouple.timing.flop)."""
+SENSES = ("positive_unate", "negative_unate")
+
+
+@dataclass(frozen=True, eq=False)
+class Group:
+    """One timing group of an arc: a sense, the side state that its when names (None for a group
+    without when), and the candidates whose slowest delay makes each output edge's tables."""
+
+    sense: str
+    state: tuple[tuple[str, int], ...] | None
+    chosen: dict
+
+
+def sense_units(arc, by_edge: dict) -> dict[str, dict[str, list[Candidate]]]:
+    """Sense -> output edge -> candidates. A combinational arc is split by the sense of each state,
+    as the kit writes a non-unate arc (a positive_unate and a negative_unate group); a three-state
+    or clocked arc keeps its own sense."""
+    if arc.timing_type != "combinational":
+        return {arc.timing_sense: by_edge}
+    units = {}
+    for sense in SENSES:
+        members = {edge: [member for member in found if (member.edge == edge) == (sense == "positive_unate")]
+                   for edge, found in by_edge.items()}
+        if any(members.values()):
+            if not all(members.values()):
+                raise CharacterisationError(f"{arc.related_pin} to {arc.output}: the {sense} states make only one "
+                                            "output edge")
+            units[sense] = members
+    return units
+
+
+def when_of(cell: cells.Cell, state) -> str:
+    values = dict(state)
+    return "&".join(name if values[name] else f"!{name}" for name in cell.inputs if name in values)
+
+
+def sdf_cond_of(cell: cells.Cell, state) -> str:
+    values = dict(state)
+    return " && ".join(f"{name} == 1'b{values[name]}" for name in cell.inputs if name in values)
+
+
+def plan_groups(arc, units: dict, winners: dict) -> tuple[list[Group], dict]:
+    """winners holds, per sense and output edge, the slowest candidate at each ranking point. A
+    combinational unit whose slowest state is the same at every ranking point, for both edges,
+    is one group without when. Otherwise the slowest state changes inside the grid, where one
+    table would jump, so every sensitising state of the unit gets a group of its own. Three-state
+    and clocked arcs keep one group that takes the slowest of the states that won somewhere."""
+    groups, kinds = [], {}
+    for sense, by_edge in units.items():
+        found = winners[sense]
+        if arc.timing_type != "combinational":
+            groups.append(Group(sense, None, {edge: [member for member in members if member in found[edge]]
+                                              for edge, members in by_edge.items()}))
+            kinds[sense] = "one group"
+        elif all(len(set(found[edge])) == 1 for edge in by_edge):
+            groups.append(Group(sense, None, {edge: [found[edge][0]] for edge in by_edge}))
+            kinds[sense] = "one group"
+        else:
+            states = list(dict.fromkeys(member.state for members in by_edge.values() for member in members))
+            for state in states:
+                groups.append(Group(sense, state, {edge: [member for member in members if member.state == state]
+                                                   for edge, members in by_edge.items()}))
+            kinds[sense] = "per state"
+    return groups, kinds
+
+
+def slowest_counts(run, units: dict, groups: list[Group], index_1, index_2) -> dict[Group, int]:
+    """Per-state groups: at how many grid points (over both edges) each state is its unit's slowest."""
+    counts = {}
+    for sense, by_edge in units.items():
+        members = [group for group in groups if group.sense == sense and group.state is not None]
+        if not members:
+            continue
+        counts.update({group: 0 for group in members})
+        for edge in by_edge:
+            for slew in index_1:
+                for load in index_2:
+                    delays = {group: run.timing(group.chosen[edge][0], slew, load).delay_ns for group in members}
+                    counts[slowest(delays)] += 1
+    return counts
+
+
+def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge=None, run=None) -> list[dict]:
+    """One result per timing group. by_edge and run default to the candidates and runs of a
+    combinational or three-state arc; a flop gives its own (pincouple.timing.flop)."""
     cell = bench.cell
     run = run if run is not None else ArcRun(bench, arc, cache, workers, tally)
     if by_edge is None:
@@ -273,52 +355,57 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edg
     names = TABLES
     index_1, index_2 = list(index_1), list(index_2)
     kit_1, kit_2 = list(index_1), list(index_2)
-
-    # rank side states at the four corners and the centre
-    ranking, chosen = {}, {}
     for out_edge, members in by_edge.items():
         if not members:
             raise CharacterisationError(f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: "
                                         f"no state makes a {out_edge} output")
-        if len(members) == 1:
-            chosen[out_edge] = members
-            ranking[out_edge] = []
-            continue
-        corners = five_points(index_1, index_2)
-        run.measure([run.point(member, index_1[i], index_2[j]) for member in members for i, j in corners])
-        rows, winners = [], []
-        for i, j in corners:
-            delays = {member: run.timing(member, index_1[i], index_2[j]).delay_ns for member in members}
-            winner = slowest(delays)
-            winners.append(winner)
-            rows.append({"slew": index_1[i], "load": index_2[j], "slowest": winner.text,
-                         "delays_ns": {member.text: delay for member, delay in delays.items()}})
-        chosen[out_edge] = [member for member in members if member in winners]
-        ranking[out_edge] = rows
+    units = sense_units(arc, by_edge)
+
+    # rank side states at the four corners and the centre
+    corners = five_points(index_1, index_2)
+    run.measure([run.point(member, index_1[i], index_2[j]) for members in by_edge.values() if len(members) > 1
+                 for member in members for i, j in corners])
+    ranking, winners = {}, {}
+    for sense, unit in units.items():
+        ranking[sense], winners[sense] = {}, {}
+        for out_edge, members in unit.items():
+            if len(members) == 1:
+                ranking[sense][out_edge], winners[sense][out_edge] = [], members * len(corners)
+                continue
+            rows, found = [], []
+            for i, j in corners:
+                delays = {member: run.timing(member, index_1[i], index_2[j]).delay_ns for member in members}
+                winner = slowest(delays)
+                found.append(winner)
+                rows.append({"slew": index_1[i], "load": index_2[j], "slowest": winner.text,
+                             "delays_ns": {member.text: delay for member, delay in delays.items()}})
+            ranking[sense][out_edge], winners[sense][out_edge] = rows, found
+    groups, kinds = plan_groups(arc, units, winners)
 
     # grid, then the check between points with axis points added where it misses
     added = {"index_1": [], "index_2": []}
+    everyone = [member for group in groups for members in group.chosen.values() for member in members]
     for round_number in range(REFINE_ROUNDS + 1):
-        run.measure([run.point(member, slew, load) for out_edge in chosen for member in chosen[out_edge]
-                     for slew in index_1 for load in index_2])
-        tables = {out_edge: tables_for(run, chosen[out_edge], index_1, index_2) for out_edge in chosen}
+        run.measure([run.point(member, slew, load) for member in everyone for slew in index_1 for load in index_2])
+        tables = {group: {out_edge: tables_for(run, members, index_1, index_2)
+                          for out_edge, members in group.chosen.items()} for group in groups}
         centres = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, i, j)
                    for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
-        run.measure([run.point(member, slew, load) for out_edge in chosen for member in chosen[out_edge]
-                     for slew, load, _, _ in centres])
-        checks, misses = [], []
-        for out_edge, (delay, transition, _) in tables.items():
-            for slew, load, i, j in centres:
-                candidate, timing = worst_at(run, chosen[out_edge], slew, load)
-                for table, values, simulated in ((names[out_edge][0], delay, timing.delay_ns),
-                                                 (names[out_edge][1], transition, timing.transition_ns)):
-                    table_value = interpolate(index_1, index_2, values, slew, load)
-                    entry = {"table": table, "slew": slew, "load": load, "state": candidate.text,
-                             "table_ns": table_value, "ngspice_ns": simulated,
-                             **error_figures(table_value, simulated)}
-                    checks.append(entry)
-                    if not entry["passes"]:
-                        misses.append((i, j, values))
+        run.measure([run.point(member, slew, load) for member in everyone for slew, load, _, _ in centres])
+        checks, misses = {group: [] for group in groups}, []
+        for group in groups:
+            for out_edge, (delay, transition, _) in tables[group].items():
+                for slew, load, i, j in centres:
+                    candidate, timing = worst_at(run, group.chosen[out_edge], slew, load)
+                    for table, values, simulated in ((names[out_edge][0], delay, timing.delay_ns),
+                                                     (names[out_edge][1], transition, timing.transition_ns)):
+                        table_value = interpolate(index_1, index_2, values, slew, load)
+                        entry = {"table": table, "slew": slew, "load": load, "state": candidate.text,
+                                 "table_ns": table_value, "ngspice_ns": simulated,
+                                 **error_figures(table_value, simulated)}
+                        checks[group].append(entry)
+                        if not entry["passes"]:
+                            misses.append((i, j, values))
         if not misses or round_number == REFINE_ROUNDS:
             break
 
@@ -340,36 +427,23 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edg
         index_1 = sorted(set(index_1) | new_1)
         index_2 = sorted(set(index_2) | new_2)
 
-    worst = worst_check(checks)
-    result = {
+    counts = slowest_counts(run, units, groups, index_1, index_2)
+    shared = {
         "related_pin": arc.related_pin,
         "output": arc.output,
-        "timing_sense": arc.timing_sense,
         "timing_type": arc.timing_type,
+        "arc_sense": arc.timing_sense,
         "kit_index_1": kit_1,
         "kit_index_2": kit_2,
         "index_1": index_1,
         "index_2": index_2,
         "added": added,
-        "candidates": {edge: [member.text for member in members] for edge, members in by_edge.items()},
-        "ranking": ranking,
-        "chosen": {edge: [member.text for member in members] for edge, members in chosen.items()},
-        "tables": {},
-        "source": {},
-        "between_points": checks,
-        "between_points_worst": worst,
-        "passes": all(entry["passes"] for entry in checks),
         "load_offset_pf": bench.own_pf(arc.output),
     }
-    for out_edge, (delay, transition, source) in tables.items():
-        result["tables"][names[out_edge][0]] = delay.tolist()
-        result["tables"][names[out_edge][1]] = transition.tolist()
-        result["source"][out_edge] = source
-
     if arc.timing_type == "three_state_disable":
         offsets = [abs(timing.driven_v - (0.0 if timing.output_edge == "rise" else bench.vdd))
                    for timing in run.found.values()]
-        result.update({
+        shared.update({
             "pull_ohm": benches.PULL_OHM,
             "pull_reason": benches.PULL_REASON,
             "share": benches.SHARE,
@@ -378,23 +452,52 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edg
             "driven_offset_worst_v": max(offsets),
         })
 
-    # the same point with the whole axis value attached, against the table's own slope
-    if arc.timing_type == "combinational" and bench.own_pf(arc.output) > 0:
-        own = bench.own_pf(arc.output)
-        candidate, timing = worst_at(run, chosen["rise"], index_1[0], index_2[0])
-        point = run.point(candidate, index_1[0], index_2[0])
-        whole = benches.run_points(dataclasses.replace(bench, own_load_pf={}), [point], cache, workers, tally)[point]
-        delay = tables["rise"][0]
-        slope = (delay[0, 1] - delay[0, 0]) / (index_2[1] - index_2[0])
-        check = load_offset_check(timing.delay_ns, whole.delay_ns, slope, own)
-        result["load_offset_check"] = {"table": "cell_rise", "slew": index_1[0], "load": index_2[0],
-                                       "state": candidate.text, **check}
-        if not check["passes"]:
-            raise CharacterisationError(
-                f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: with the whole {index_2[0]:g} pF "
-                f"attached the delay grows by {check['difference_ns'] * 1e3:.2f} ps, the table's slope predicts "
-                f"{check['predicted_ns'] * 1e3:.2f} ps for {own:g} pF, beyond {check['bound_ns'] * 1e3:.2f} ps")
-    return result
+    results = []
+    for group in groups:
+        result = {
+            **shared,
+            "timing_sense": group.sense,
+            "grouping": kinds[group.sense],
+            "candidates": {edge: [member.text for member in members] for edge, members in units[group.sense].items()},
+            "ranking": ranking[group.sense],
+            "chosen": {edge: [member.text for member in members] for edge, members in group.chosen.items()},
+            "tables": {},
+            "source": {},
+            "between_points": checks[group],
+            "between_points_worst": worst_check(checks[group]),
+            "passes": all(entry["passes"] for entry in checks[group]),
+        }
+        if group.state is not None:
+            result.update({"when": when_of(cell, group.state), "sdf_cond": sdf_cond_of(cell, group.state),
+                           "state": dict(group.state), "slowest_points": counts[group]})
+        for out_edge, (delay, transition, source) in tables[group].items():
+            result["tables"][names[out_edge][0]] = delay.tolist()
+            result["tables"][names[out_edge][1]] = transition.tolist()
+            result["source"][out_edge] = source
+
+        # the same point with the whole axis value attached, against the table's own slope
+        if arc.timing_type == "combinational" and bench.own_pf(arc.output) > 0:
+            result["load_offset_check"] = offset_check(bench, run, group, tables[group], index_1, index_2,
+                                                       cache, workers, tally)
+        results.append(result)
+    return results
+
+
+def offset_check(bench, run, group, tables, index_1, index_2, cache, workers, tally) -> dict:
+    own = bench.own_pf(run.arc.output)
+    edge = "rise" if "rise" in group.chosen else next(iter(group.chosen))
+    candidate, timing = worst_at(run, group.chosen[edge], index_1[0], index_2[0])
+    point = run.point(candidate, index_1[0], index_2[0])
+    whole = benches.run_points(dataclasses.replace(bench, own_load_pf={}), [point], cache, workers, tally)[point]
+    delay = tables[edge][0]
+    slope = (delay[0, 1] - delay[0, 0]) / (index_2[1] - index_2[0])
+    check = load_offset_check(timing.delay_ns, whole.delay_ns, slope, own)
+    if not check["passes"]:
+        raise CharacterisationError(
+            f"{kit.short_name(bench.cell.name)} {run.arc.related_pin} to {run.arc.output}: with the whole "
+            f"{index_2[0]:g} pF attached the delay grows by {check['difference_ns'] * 1e3:.2f} ps, the table's slope "
+            f"predicts {check['predicted_ns'] * 1e3:.2f} ps for {own:g} pF, beyond {check['bound_ns'] * 1e3:.2f} ps")
+    return {"table": TABLES[edge][0], "slew": index_1[0], "load": index_2[0], "state": candidate.text, **check}
 
 
 def axes_of(cell: cells.Cell, arc, corner: str) -> tuple[list, list]:
@@ -476,10 +579,10 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
         for arc in arcs:
             index_1, kit_2 = axes[arc]
             index_2, below = fit_load_axis(kit_2, bench.own_load_pf.get(arc.output, 0.0))
-            result = characterise_arc(bench, arc, index_1, index_2, cache, workers, tallies["delay"])
-            result["kit_index_2"] = kit_2
-            result["below_own_pf"] = below
-            results.append(result)
+            for result in characterise_arc(bench, arc, index_1, index_2, cache, workers, tallies["delay"]):
+                result["kit_index_2"] = kit_2
+                result["below_own_pf"] = below
+                results.append(result)
     tally = new_tally()
     for part in tallies.values():
         for key, value in part.items():
@@ -534,6 +637,7 @@ def main(argv) -> int:
             continue
         worst = arc["between_points_worst"]
         kind = "" if arc["timing_type"] == "combinational" else f" {arc['timing_type']}"
+        kind += f" {arc['timing_sense']}" + (f" when {arc['when']}" if "when" in arc else "")
         print(f"{kit.short_name(result['cell'])} {options.column} {arc['related_pin']} to {arc['output']}{kind}: "
               f"{len(arc['index_1'])}x{len(arc['index_2'])} grid, worst between points {worst['table']} "
               f"{worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%), {'passes' if arc['passes'] else 'MISSES'}")

@@ -495,7 +495,7 @@ def characterise_flop(bench: Bench, cache: Path, workers, tally: dict) -> list[d
         tables = [table for edge in by_edge for table in characterise.TABLES[edge]]
         index_1, index_2 = axes_of(cell, arc, tables, bench.corner)
         run = FlopRun(bench, arc, cache, workers, tally)
-        result = characterise.characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge, run)
-        result["state_setting"] = setting
-        results.append(result)
+        for result in characterise.characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge, run):
+            result["state_setting"] = setting
+            results.append(result)
     return results

@@ -10,7 +10,7 @@ from pathlib import Path
 from pincouple import kit
 from pincouple.pincap.kitproof import LIMITS_FILE, ProofError, limit_pct
 from pincouple.timing.bench import CORNERS
-from pincouple.timing.kittables import Table, TimingGroup, kit_timing
+from pincouple.timing.kittables import kit_timing
 
 KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
 WORST_POINTS = 5
@@ -58,72 +58,46 @@ def position(axis: list, value: float, where: str) -> int:
     raise ProofError(f"{where}: the kit's point {value:g} is not on our axis")
 
 
-PAIRS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-SPLIT_SENSES = ("positive_unate", "negative_unate")
-
-
-def slower_of(groups, where: str) -> TimingGroup:
-    """The kit writes a non-unate arc as a positive_unate and a negative_unate group (mux4_2 S0,
-    fa_2 to SUM), one for each input edge. Our table of an output edge is the slowest over both
-    input edges, each point with its own transition, so it is compared with the kit's slower group
-    at each point: that group's delay and its transition at the same point. A tie takes the
-    positive_unate group."""
-    by_sense = {group.timing_sense: group for group in groups}
-    if sorted(by_sense) != sorted(SPLIT_SENSES) or len(groups) != 2:
-        senses = ", ".join(str(group.timing_sense) for group in groups)
-        raise ProofError(f"{where}: the kit writes this arc as {len(groups)} timing groups ({senses}); "
-                         "only a positive_unate and negative_unate pair can be merged")
-    ordered = [by_sense[sense] for sense in SPLIT_SENSES]
+def pointwise_max(groups: list[dict], where: str) -> dict:
+    """Our groups of one related pin, output, timing_type and sense as one arc: each table the
+    largest value over the groups at each point, as OpenSTA takes the worst delay and the worst slew
+    over groups with when when no case is set. A single group is returned as it is."""
+    if not groups:
+        raise ProofError(f"{where}: no group to compare")
+    if len(groups) == 1:
+        return groups[0]
+    first = groups[0]
+    for group in groups[1:]:
+        if (group["index_1"], group["index_2"]) != (first["index_1"], first["index_2"]):
+            raise ProofError(f"{where}: our groups have different axes")
+        if set(group["tables"]) != set(first["tables"]):
+            raise ProofError(f"{where}: our groups hold different tables ({sorted(group['tables'])} against "
+                             f"{sorted(first['tables'])})")
     tables = {}
-    for delay_name, transition_name in PAIRS.values():
-        found = []
-        for group in ordered:
-            for name in (delay_name, transition_name):
-                if name not in group.tables:
-                    raise ProofError(f"{where}: the kit's {group.timing_sense} group (line {group.line}) has no {name}")
-            found.append((group.tables[delay_name], group.tables[transition_name]))
-        axes = {(table.index_1, table.index_2) for pair in found for table in pair}
-        if len(axes) != 1:
-            raise ProofError(f"{where}: the kit's {delay_name} and {transition_name} tables of the two senses "
-                             "have different axes")
-        index_1, index_2 = axes.pop()
-        delay_values, transition_values = [], []
-        for i in range(len(index_1)):
-            delay_row, transition_row = [], []
-            for j in range(len(index_2)):
-                slower = found[0]
-                if found[1][0].values[i][j] > found[0][0].values[i][j]:
-                    slower = found[1]
-                delay_row.append(slower[0].values[i][j])
-                transition_row.append(slower[1].values[i][j])
-            delay_values.append(delay_row)
-            transition_values.append(transition_row)
-        first = found[0][0]
-        tables[delay_name] = Table(delay_name, first.template, index_1, index_2, delay_values, first.line)
-        tables[transition_name] = Table(transition_name, first.template, index_1, index_2, transition_values,
-                                        found[0][1].line)
-    first = ordered[0]
-    return TimingGroup(first.pin, first.related_pin, first.timing_type, "non_unate", None, tables,
-                       min(group.line for group in ordered))
+    for name in first["tables"]:
+        stacked = [group["tables"][name] for group in groups]
+        tables[name] = [[max(values[i][j] for values in stacked) for j in range(len(stacked[0][i]))]
+                        for i in range(len(stacked[0]))]
+    merged = {key: value for key, value in first.items() if key not in ("when", "sdf_cond", "state")}
+    merged["tables"] = tables
+    merged["groups"] = len(groups)
+    return merged
 
 
 def kit_group(groups, cell: str, arc: dict):
-    where = f"{kit.short_name(cell)} {arc_name(arc)}"
+    """The kit's timing group of the same related pin, output, timing_type and sense. The kit writes
+    a non-unate combinational arc as a positive_unate and a negative_unate group, and so do we."""
+    where = f"{kit.short_name(cell)} {arc_name(arc)} {arc.get('timing_sense')}"
     found = [group for group in groups if group.pin == arc["output"] and group.related_pin == arc["related_pin"]
              and group.timing_type == arc["timing_type"]]
     if not found:
         raise ProofError(f"{where}: the kit has no {arc['timing_type']} timing group for this arc")
-    if arc.get("timing_sense") == "non_unate":
-        if len(found) == 1:
-            if found[0].timing_sense != "non_unate":
-                raise ProofError(f"{where}: our arc is non_unate, the kit's one group is {found[0].timing_sense}")
-            return found[0]
-        return slower_of(found, where)
-    if len(found) > 1:
+    same = [group for group in found if group.timing_sense == arc.get("timing_sense")]
+    if len(same) != 1:
         senses = ", ".join(str(group.timing_sense) for group in found)
         raise ProofError(f"{where}: the kit writes this arc as {len(found)} timing groups ({senses}), "
-                         f"and our arc is {arc.get('timing_sense')}")
-    return found[0]
+                         f"{len(same)} of them {arc.get('timing_sense')}")
+    return same[0]
 
 
 def arc_errors(cell: str, arc: dict, group) -> tuple[list[dict], list[dict]]:
@@ -169,7 +143,8 @@ def arc_errors(cell: str, arc: dict, group) -> tuple[list[dict], list[dict]]:
                     raise ProofError(f"{where} {table} at {slew:g} ns, {load:g} pF: our value is {value!r}")
                 row = {
                     "cell": cell, "related_pin": arc["related_pin"], "output": arc["output"],
-                    "timing_type": arc["timing_type"], "table": table,
+                    "timing_type": arc["timing_type"], "timing_sense": arc.get("timing_sense"),
+                    "groups": arc.get("groups", 1), "table": table,
                     "kind": KINDS[table], "slew_index": kit_i, "load_index": kit_j, "slew_ns": slew, "load_pf": load,
                     "ours_ns": value, "kit_ns": theirs,
                 }
@@ -217,19 +192,31 @@ def cell_errors(result: dict, kit_path: Path) -> tuple[list[dict], list[dict], l
     if not result["arcs"]:
         raise ProofError(f"{kit.short_name(cell)}: the result holds no arcs")
 
-    keys = [(arc["related_pin"], arc.get("output") or arc.get("constrained"), arc["timing_type"]) for arc in result["arcs"]]
-    if len(set(keys)) != len(keys):
-        raise ProofError(f"{kit.short_name(cell)}: an arc is given twice")
+    named = [(arc["related_pin"], arc.get("output") or arc.get("constrained"), arc["timing_type"],
+              arc.get("timing_sense"), arc.get("when")) for arc in result["arcs"]]
+    if len(set(named)) != len(named):
+        raise ProofError(f"{kit.short_name(cell)}: a timing group is given twice")
+    keys = {key[:3] for key in named}
+    senses = {key[:4] for key in named}
     for group in groups:
-        if group.timing_type == "combinational" and (group.related_pin, group.pin, "combinational") not in keys:
+        if group.timing_type != "combinational":
+            continue
+        if (group.related_pin, group.pin, "combinational") not in keys:
             raise ProofError(f"{kit.short_name(cell)}: the kit's arc {group.related_pin} to {group.pin} "
                              "is missing from our result")
+        if (group.related_pin, group.pin, "combinational", group.timing_sense) not in senses:
+            raise ProofError(f"{kit.short_name(cell)}: the kit's {group.timing_sense} group of {group.related_pin} "
+                             f"to {group.pin} has no group of ours")
 
     rows, skipped, constraints = [], [], []
+    bundles: dict[tuple, list[dict]] = {}
     for arc in result["arcs"]:
         if arc.get("output") is None:
             constraints += constraint_rows(cell, arc, groups)
             continue
+        bundles.setdefault((arc["related_pin"], arc["output"], arc["timing_type"], arc.get("timing_sense")), []).append(arc)
+    for members in bundles.values():
+        arc = pointwise_max(members, f"{kit.short_name(cell)} {arc_name(members[0])}")
         found, left = arc_errors(cell, arc, kit_group(groups, cell, arc))
         rows += found
         skipped += left

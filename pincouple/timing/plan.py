@@ -32,9 +32,10 @@ def netlist_elements(path: Path) -> tuple[int, int]:
     return devices, parasitics
 
 
-def first_pass(bench, arc, index_1, index_2) -> list[benches.Point]:
-    """Ranking, grid and centres on the shipped axes, with every candidate counted on the grid;
-    points added later and windows run again are not in it."""
+def first_pass(bench, arc, index_1, index_2, per_state: bool = False) -> list[benches.Point]:
+    """Ranking, grid and centres on the shipped axes. Each sense of the arc is counted with one state
+    per output edge, or with per_state, with every sensitising state of a sense that has more than
+    one (the price of a group for each state). Points added later and windows run again are not in it."""
     by_edge = characterise.candidates(bench.cell, arc.related_pin, arc.output, arc.timing_type)
     points = []
     for members in by_edge.values():
@@ -43,12 +44,15 @@ def first_pass(bench, arc, index_1, index_2) -> list[benches.Point]:
                 points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, index_1[i], index_2[j],
                                          arc.timing_type)
                            for member in members]
-        chosen = members[:1]
-        centres = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
-                   for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
-        grid = [(slew, load) for slew in index_1 for load in index_2]
-        points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, slew, load, arc.timing_type)
-                   for member in chosen for slew, load in grid + centres]
+    centres = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
+               for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+    grid = [(slew, load) for slew in index_1 for load in index_2]
+    for unit in characterise.sense_units(arc, by_edge).values():
+        for members in unit.values():
+            chosen = members if per_state and arc.timing_type == "combinational" else members[:1]
+            points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, slew, load,
+                                     arc.timing_type)
+                       for member in chosen for slew, load in grid + centres]
     return list(dict.fromkeys(points))
 
 
@@ -73,24 +77,32 @@ def main(argv) -> int:
     parser.add_argument("--netlists", type=Path, default=Path("build/netlists"))
     parser.add_argument("--models", type=Path, required=True)
     options = parser.parse_args(argv)
-    print("Run list of the arcs (first pass on the shipped axes; added points and longer windows come on top)")
-    print(f"{'cell':<12} {'column':<10} {'arcs':>4} {'decks':>6} {'instances':>9} {'instance-steps':>14} {'CPU s':>8}")
-    total = 0.0
+    print("Run list of the arcs (first pass on the shipped axes, with one state per sense or with a group for every "
+          "sensitising state; added points and longer windows come on top)")
+    print(f"{'cell':<12} {'column':<10} {'arcs':>4} {'decks':>6} {'instances':>9} {'instance-steps':>14} {'CPU s':>8} "
+          f"{'per-state decks':>15} {'instances':>9} {'CPU s':>8}")
+    totals = [0.0, 0.0]
     try:
         for column in options.columns:
             for name in options.cells:
                 bench = benches.bench_for(name, column, options.corner, options.netlists, options.models)
-                points = []
                 arcs = [arc for arc in arc_rules.derive_arcs(bench.cell) if arc.timing_type in characterise.BUILT]
-                for arc in arcs:
-                    index_1, index_2 = characterise.axes_of(bench.cell, arc, options.corner)
-                    points += first_pass(bench, arc, index_1, index_2)
-                figures = predict(bench, points)
-                total += figures["cpu_s"]
-                print(f"{kit.short_name(bench.cell.name):<12} {column:<10} {len(arcs):>4} {figures['decks']:>6} "
-                      f"{figures['instances']:>9} {figures['instance_steps']:>14} {figures['cpu_s']:>8.0f}")
+                figures = []
+                for per_state in (False, True):
+                    points = []
+                    for arc in arcs:
+                        index_1, index_2 = characterise.axes_of(bench.cell, arc, options.corner)
+                        points += first_pass(bench, arc, index_1, index_2, per_state)
+                    figures.append(predict(bench, points))
+                totals[0] += figures[0]["cpu_s"]
+                totals[1] += figures[1]["cpu_s"]
+                one, every = figures
+                print(f"{kit.short_name(bench.cell.name):<12} {column:<10} {len(arcs):>4} {one['decks']:>6} "
+                      f"{one['instances']:>9} {one['instance_steps']:>14} {one['cpu_s']:>8.0f} "
+                      f"{every['decks']:>15} {every['instances']:>9} {every['cpu_s']:>8.0f}")
     except (MeasurementError, runner.SimulationError, kit.KitError, KeyError, ValueError) as error:
         print(f"arcplan: {error}", file=sys.stderr)
         return 1
-    print(f"predicted CPU for the first pass: {total:.0f} s")
+    print(f"predicted CPU for the first pass: {totals[0]:.0f} s with one state per sense, {totals[1]:.0f} s with "
+          "a group for every sensitising state")
     return 0

@@ -25,11 +25,22 @@ def short(cell: str) -> str:
 
 
 def arc_text(arc: dict) -> str:
+    """An arc, with the sense where the arc has two and the when of a per-state group."""
     if arc.get("output") is None:
         return f"{arc['related_pin']} to {arc['constrained']} {arc['timing_type']}"
-    if arc["timing_type"] == "combinational":
-        return f"{arc['related_pin']} to {arc['output']}"
-    return f"{arc['related_pin']} to {arc['output']} {arc['timing_type']}"
+    text = f"{arc['related_pin']} to {arc['output']}"
+    if arc["timing_type"] != "combinational":
+        text += f" {arc['timing_type']}"
+    if arc.get("arc_sense") == "non_unate" and arc["timing_sense"] != "non_unate":
+        text += f" {arc['timing_sense']}"
+    if arc.get("when"):
+        text += f" when {arc['when']}"
+    return text
+
+
+def unit_text(arc: dict) -> str:
+    """The arc and sense that a group belongs to, without its when."""
+    return arc_text({key: value for key, value in arc.items() if key != "when"})
 
 
 def state_of(candidate: str) -> str:
@@ -205,32 +216,43 @@ def departure_section(columns, proofs) -> list[str]:
 
 
 def state_section(keyed) -> list[str]:
-    out = ["## Side states", "",
+    out = ["## Side states and timing groups", "",
            "Every side state that lets the input move the output is ranked at the four corners and the centre of "
-           "the shipped grid. Each state that is slowest at one of those points is run over the whole grid, and "
-           "every point of the written table takes the slowest of them. An arc with one such state is not ranked. "
-           "The ranking tables give delays in ps with the slowest in bold.",
+           "the shipped grid, separately for each sense, because the kit writes a non-unate arc as a positive_unate "
+           "and a negative_unate group. Where one state is slowest at all five points for both output edges, the "
+           "sense is one group without `when`, whose tables all come from that state. Where the slowest state "
+           "changes, one table would jump between states, so every sensitising state of the sense is run over the "
+           "whole grid and written as a group of its own, with `when` and `sdf_cond` naming the side pins. With no "
+           "case set, OpenSTA takes the worst delay and the worst slew over such groups. A three-state or clocked "
+           "arc is one group, each point taking the slowest of the states that won a ranking point. The ranking "
+           "tables give delays in ps with the slowest in bold.",
            "",
-           "| Cell | Arc | Column | Output | Candidates | Chosen |",
-           "|---|---|---|---|---|---|"]
-    ranked = []
+           "| Cell | Arc | Column | States | Grouping | Group | Rise from | Fall from | Slowest at grid points |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    units = {}
     for (cell, column, name), arc in keyed.items():
-        edges = [edge for edge in ("rise", "fall") if edge in arc["candidates"]]
-        for edge in edges:
-            candidates = arc["candidates"][edge]
-            chosen = ", ".join(state_of(text) for text in arc["chosen"][edge])
-            out.append(f"| {short(cell)} | {name} | {column} | {edge} | {len(candidates)} | {chosen} |")
-        if any(arc["ranking"].get(edge) for edge in edges):
-            ranked.append((cell, column, name, arc))
+        units.setdefault((cell, column, unit_text(arc)), []).append(arc)
+    for (cell, column, unit), groups in units.items():
+        first = groups[0]
+        states = len({state_of(text) for texts in first["candidates"].values() for text in texts})
+        for group in groups:
+            label = f"when {group['when']}" if group.get("when") else "no when"
+            chosen = {edge: ", ".join(state_of(text) for text in group["chosen"].get(edge, [])) for edge in ("rise", "fall")}
+            slowest = str(group["slowest_points"]) if "slowest_points" in group else ""
+            out.append(f"| {short(cell)} | {unit} | {column} | {states} | {group.get('grouping', 'one group')} | "
+                       f"{label} | {chosen['rise']} | {chosen['fall']} | {slowest} |")
 
-    for cell, column, name, arc in ranked:
-        states = list(dict.fromkeys(state_of(text) for edge in ("rise", "fall") for row in arc["ranking"].get(edge, [])
+    for (cell, column, unit), groups in units.items():
+        ranking = groups[0]["ranking"]
+        if not any(ranking.get(edge) for edge in ("rise", "fall")):
+            continue
+        states = list(dict.fromkeys(state_of(text) for edge in ("rise", "fall") for row in ranking.get(edge, [])
                                     for text in row["delays_ns"]))
-        out += ["", f"### {short(cell)} {name}, {column}", "",
+        out += ["", f"### {short(cell)} {unit}, {column}", "",
                 "| Output | Slew (ns) | Load (pF) | " + " | ".join(states) + " |",
                 "|---|---|---|" + "---|" * len(states)]
         for edge in ("rise", "fall"):
-            for row in arc["ranking"].get(edge, []):
+            for row in ranking.get(edge, []):
                 delays = {state_of(text): value for text, value in row["delays_ns"].items()}
                 slowest = state_of(row["slowest"])
                 entries = []
@@ -456,7 +478,7 @@ def render(results: list[dict], proofs: dict, signoffs: dict) -> str:
         f"column pairs ({decks} decks, {runs} ngspice runs, {seconds:.1f} s), the timing kit proofs "
         f"build/proof/COLUMN/{corner}/timing.json and signoff's report.json of each column. Do not edit.",
         "",
-        "Every combinational arc has cell_rise, cell_fall, rise_transition and fall_transition tables. index_1 is "
+        "Every combinational timing group has cell_rise, cell_fall, rise_transition and fall_transition tables. index_1 is "
         "the input transition in ns and index_2 the total output load in pF, and the tables are written in ns. "
         f"Delays run from the input's {thresholds['input']} crossing to the output's {thresholds['output']} "
         f"crossing, and transitions between the {thresholds['lower']} and {thresholds['upper']} points of the "
