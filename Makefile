@@ -22,10 +22,13 @@ export PYTHONPATH := $(CURDIR)
 full = $(addprefix $(LIBRARY)__,$(1))
 SOURCES := $(wildcard pincouple/*.py pincouple/*/*.py) $(wildcard decks/*.sp)
 NETLIST_SOURCES := pincouple/netlists.py tcl/extract.tcl
-# cells that a signoff accuracy check fails, which merge leaves out
+# the kit's Magic technology file, and our copy without diffusion resistance that extraction reads
+KIT_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+TECH := build/magic/sky130A.tech
+# cells and timing groups that a signoff accuracy check fails, which the merged library leaves out
 LEFT_OUT := signoff/left-out
 
-.PHONY: all venv netlists models lib samples ci-sample ci-lib ci-readback report lvs readback test pytest signoff clean
+.PHONY: all venv tech netlists models lib samples ci-sample ci-lib ci-readback report lvs readback test pytest signoff clean
 .DELETE_ON_ERROR:
 # measurements and arcs are kept, though only the cell groups name them
 .SECONDARY:
@@ -39,14 +42,20 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
+# Magic technology copy
+$(TECH): $(KIT_TECH) pincouple/magictech.py | $(STAMP)
+	$(PY) -m pincouple techfile --out $@
+
+tech: $(TECH)
+
 # netlists
-build/netlists/extracted/%.spice build/netlists/connectivity/%.spice &: $(NETLIST_SOURCES) | $(STAMP)
-	$(PY) -m pincouple extract $* --out build/netlists
+build/netlists/extracted/%.spice build/netlists/connectivity/%.spice build/netlists/conly/%.spice &: $(NETLIST_SOURCES) $(TECH) | $(STAMP)
+	$(PY) -m pincouple extract $* --out build/netlists --tech $(TECH)
 
 build/netlists/plain/%.spice: $(NETLIST_SOURCES) | $(STAMP)
 	$(PY) -m pincouple plain $* --out build/netlists
 
-netlists: $(foreach column,$(COLUMNS) connectivity,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS))))
+netlists: $(foreach column,$(COLUMNS) connectivity conly,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS))))
 
 # device-model subset of the kit library
 MODELS := build/models/$(CORNER)/sky130_subset.lib.spice
@@ -81,8 +90,13 @@ build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCE
 build/arcs/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice build/meas/$(1)/$(CORNER)/%.json $(MODELS) $(SOURCES) | $(STAMP) build/arcs/plan.txt
 	$(PY) -m pincouple arcs $$* --column $(1) --corner $(CORNER) --models $(MODELS) --measurement build/meas/$(1)/$(CORNER)/$$*.json --out $$@
 
+# cells/ holds each cell group whole, and written/ the group as merged, without the timing groups that
+# the left-out list names. The written group needs the whole one only so that make lib keeps it built.
 build/lib/$(1)/$(CORNER)/cells/%.lib: build/meas/$(1)/$(CORNER)/%.json build/arcs/$(1)/$(CORNER)/%.json $(SOURCES)
 	$(PY) -m pincouple cellgroup $$< --arcs build/arcs/$(1)/$(CORNER)/$$*.json --out $$@
+
+build/lib/$(1)/$(CORNER)/written/%.lib: build/meas/$(1)/$(CORNER)/%.json build/arcs/$(1)/$(CORNER)/%.json build/lib/$(1)/$(CORNER)/cells/%.lib $(SOURCES) $(LEFT_OUT)
+	$(PY) -m pincouple cellgroup $$< --arcs build/arcs/$(1)/$(CORNER)/$$*.json --left-out $(LEFT_OUT) --column $(1) --out $$@
 
 build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) $(CELL_LIST)
 	$(PY) -m pincouple timingproof $$(filter %.json,$$^) --column $(1) --out $$@
@@ -90,7 +104,7 @@ build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%
 build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) $(CELL_LIST)
 	$(PY) -m pincouple kitproof $$(filter %.json,$$^) --column $(1) --out $$@
 
-build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json $(CELL_LIST) $(LEFT_OUT)
+build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/written/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json $(CELL_LIST) $(LEFT_OUT)
 	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json --timing-proof build/proof/$(1)/$(CORNER)/timing.json \
 		--arcs $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) --column $(1) --corner $(CORNER) --out $$@
 endef

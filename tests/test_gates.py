@@ -66,8 +66,9 @@ def test_left_out_cells_stand_on_the_pending_list(column):
     medians = {cell: f"{capacitance['cell_median_pct'][cell]:.1f}%" for cell in capacitance["left_out"]}
     for cell in timing["left_out"]:
         medians.setdefault(cell, f"{timing['cells'][cell]['both_median_pct']:.1f}%")
-    # a cell that a signoff accuracy check fails is left out by the left-out list, and its row gives signoff's figures
-    by_signoff = read_left_out(ROOT / "signoff" / "left-out", column)
+    # a cell that a signoff accuracy check fails is left out by the left-out list, and its row gives
+    # signoff's figures; a group row leaves its cell in the library
+    by_signoff = read_left_out(ROOT / "signoff" / "left-out", column).cells
     for cell in by_signoff:
         medians.setdefault(cell, "signoff's")
     for cell, median in medians.items():
@@ -85,6 +86,34 @@ def test_left_out_cells_stand_on_the_pending_list(column):
             assert match.group(1) in CELLS_OF_SPEC, f"{key} names a cell outside the specification"
     _, written = library_pins(library(column))
     assert sorted(written) == sorted(set(capacitance["written"]) & set(timing["written"]) - set(by_signoff))
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_left_out_groups_stand_on_the_pending_list(column):
+    rows = {row.key: row for row in read_pending(ROOT / "signoff" / "pending")}
+    listed = read_left_out(ROOT / "signoff" / "left-out", column)
+    for name in listed.rows:
+        if "/" in name:
+            cell = name.split("/")[0]
+            keys = [key for key, row in rows.items() if row.name == "project" and row.item == cell]
+            assert keys, f"{name} is left out of the {column} library but no project:CHECK:{cell} row stands"
+            assert all(rows[key].reason.startswith("tool:") for key in keys), keys
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_left_out_groups_are_absent_from_the_written_library(column):
+    listed = read_left_out(ROOT / "signoff" / "left-out", column)
+    path = library(column)
+    _, written = library_pins(path)
+    timing = liberty_timing(path)
+    for name in listed.rows:
+        cell = name.split("/")[0]
+        if "/" in name and cell in proof(column)["written"] and cell in timing_proof(column)["written"]:
+            assert cell in written, f"{name} is a group row, but {cell} is not in {path}"
+    for cell, groups in timing.items():
+        for related, pin, kind in groups:
+            row = listed.group_row(cell, pin, related)
+            assert row is None, f"{path}: {cell} {related} to {pin} {kind} is written, but {row} is left out"
 
 
 # Yosys maps each cell's own function with each written library. ABC refuses a library of

@@ -185,37 +185,97 @@ def test_opensta_reads_the_flop_and_the_three_state_buffer(tmp_path):
     assert "CLK -> Q" in output and "setup" in output and "tristate enable" in output and "tristate disable" in output
 
 
-# cells left out by a signoff accuracy check
+# cells and timing groups left out by a signoff accuracy check
+
+EBUFN = "sky130_fd_sc_hd__ebufn_4"
+FLOP = "sky130_fd_sc_hd__sdfrtp_1"
+
 
 def test_left_out_list_is_read_by_column(tmp_path):
     path = tmp_path / "left-out"
-    path.write_text("# comment\n\nextracted sky130_fd_sc_hd__ebufn_4 signoff's arcs check fails\n"
-                    "plain sky130_fd_sc_hd__sdfrtp_1 another reason\n")
-    assert writer.read_left_out(path, "extracted") == {"sky130_fd_sc_hd__ebufn_4": "signoff's arcs check fails"}
-    assert list(writer.read_left_out(path, "plain")) == ["sky130_fd_sc_hd__sdfrtp_1"]
+    path.write_text(f"# comment\n\nextracted {EBUFN}/Z signoff's arcs check fails\n"
+                    f"plain {FLOP} another reason\nplain {EBUFN}/Z/TE_B a third reason\n")
+    assert writer.read_left_out(path, "extracted").rows == {f"{EBUFN}/Z": "signoff's arcs check fails"}
+    plain = writer.read_left_out(path, "plain")
+    assert list(plain.rows) == [FLOP, f"{EBUFN}/Z/TE_B"]
+    assert plain.cells == {FLOP: "another reason"}
+    assert plain.group_rows(EBUFN) == {f"{EBUFN}/Z/TE_B": "a third reason"}
+    assert writer.read_left_out(path, "extracted").cells == {}
 
 
 @pytest.mark.parametrize("line, message", [
-    ("extracted sky130_fd_sc_hd__ebufn_4", "expected COLUMN CELL REASON"),
-    ("nokit sky130_fd_sc_hd__ebufn_4 reason", "expected COLUMN CELL REASON"),
-    ("extracted ebufn_4 reason", "expected COLUMN CELL REASON"),
-    ("extracted sky130_fd_sc_hd__ebufn_4 one\nextracted sky130_fd_sc_hd__ebufn_4 two", "listed twice"),
+    (f"extracted {EBUFN}", "expected COLUMN NAME REASON"),
+    (f"nokit {EBUFN} reason", "expected COLUMN NAME REASON"),
+    ("extracted ebufn_4 reason", "expected a cell, CELL/PIN or CELL/PIN/RELATED"),
+    (f"extracted {EBUFN}/Z/TE_B/A reason", "expected a cell, CELL/PIN or CELL/PIN/RELATED"),
+    (f"extracted {EBUFN}//TE_B reason", "expected a cell, CELL/PIN or CELL/PIN/RELATED"),
+    ("extracted sky130_fd_sc_hd__nand2_1/Y reason", "sky130_fd_sc_hd__nand2_1 has no cell description"),
+    (f"extracted {EBUFN}/Y reason", f"Y is not a pin of {EBUFN}"),
+    (f"extracted {EBUFN}/Z/Z reason", f"Z is not an input of {EBUFN}"),
+    (f"extracted {EBUFN} one\nextracted {EBUFN} two", "listed twice for extracted .first on line 2"),
+    (f"plain {EBUFN}/Z one\nplain {EBUFN}/Z two", "listed twice for plain"),
+    (f"extracted {EBUFN} one\nextracted {EBUFN}/Z two", f"{EBUFN}/Z and {EBUFN} .line 2. overlap"),
+    (f"extracted {EBUFN}/Z/A one\nextracted {EBUFN}/Z two", f"{EBUFN}/Z and {EBUFN}/Z/A .line 2. overlap"),
 ])
-def test_garbled_left_out_list_fails(tmp_path, line, message):
+def test_garbled_left_out_list_fails_with_its_line(tmp_path, line, message):
     path = tmp_path / "left-out"
-    path.write_text(line + "\n")
-    with pytest.raises(ValueError, match=message):
+    path.write_text("# comment\n" + line + "\n")
+    last = 1 + line.count("\n") + 1
+    with pytest.raises(ValueError, match=message) as caught:
         writer.read_left_out(path, "extracted")
-    with pytest.raises(ValueError, match="cannot read"):
+    assert str(caught.value).startswith(f"{path}:{last}: ")
+
+
+def test_missing_left_out_list_or_unknown_column_fails(tmp_path):
+    with pytest.raises(ValueError, match=f"cannot read {tmp_path / 'missing'}"):
         writer.read_left_out(tmp_path / "missing", "extracted")
+    path = tmp_path / "left-out"
+    path.write_text(f"plain {EBUFN} reason\n")
+    with pytest.raises(ValueError, match=f"{path}: no column named nokit"):
+        writer.read_left_out(path, "nokit")
+
+
+def test_same_name_in_both_columns_reads(tmp_path):
+    path = tmp_path / "left-out"
+    path.write_text(f"extracted {EBUFN}/Z one\nplain {EBUFN} two\n")
+    assert writer.read_left_out(path, "extracted").rows == {f"{EBUFN}/Z": "one"}
+    assert writer.read_left_out(path, "plain").rows == {EBUFN: "two"}
+
+
+def test_cell_left_out_whole():
+    listed = writer.LeftOut({EBUFN: "whole", f"{FLOP}/Q": "groups"})
+    assert listed.cell_left_out(EBUFN)
+    assert not listed.cell_left_out(FLOP)
+    assert not writer.LeftOut({f"{EBUFN}/Z": "groups", FLOP: "whole"}).cell_left_out(EBUFN)
+    assert writer.LeftOut({f"{EBUFN}/Z": "groups", FLOP: "whole"}).cell_left_out(FLOP)
+
+
+@pytest.mark.parametrize("rows, pin, related, row", [
+    ({f"{EBUFN}/Z": ""}, "Z", "A", f"{EBUFN}/Z"),
+    ({f"{EBUFN}/Z": ""}, "Z", "TE_B", f"{EBUFN}/Z"),
+    ({f"{EBUFN}/Z/TE_B": ""}, "Z", "TE_B", f"{EBUFN}/Z/TE_B"),
+    ({f"{EBUFN}/Z/TE_B": ""}, "Z", "A", None),
+    ({f"{EBUFN}/Z/A": ""}, "Z", "TE_B", None),
+    ({f"{EBUFN}/Z/A": ""}, "Z", "A", f"{EBUFN}/Z/A"),
+    ({EBUFN: ""}, "Z", "A", EBUFN),
+    ({f"{FLOP}/Q": ""}, "Z", "A", None),
+    ({f"{EBUFN}/A": ""}, "Z", "A", None),
+])
+def test_timing_group_left_out(rows, pin, related, row):
+    listed = writer.LeftOut(rows)
+    assert listed.group_row(EBUFN, pin, related) == row
+    assert listed.group_left_out(EBUFN, pin, related) == (row is not None)
 
 
 def test_the_committed_left_out_list_reads():
     from pathlib import Path
-    listed = writer.read_left_out(Path(__file__).parents[1] / "signoff" / "left-out", "extracted")
-    assert all(reason for reason in listed.values())
+    for column in writer.COLUMNS:
+        listed = writer.read_left_out(Path(__file__).parents[1] / "signoff" / "left-out", column)
+        assert all(reason for reason in listed.rows.values())
 
 
-def test_readback_leaves_out_the_listed_cells():
+def test_readback_leaves_out_the_cells_listed_whole():
     proofs = {"left_out": []}, {"left_out": []}
-    assert readback.left_out_cells(*proofs, [], {"sky130_fd_sc_hd__ebufn_4": "reason"}) == ["sky130_fd_sc_hd__ebufn_4"]
+    assert readback.left_out_cells(*proofs, [], writer.LeftOut({EBUFN: "reason"})) == [EBUFN]
+    assert readback.left_out_cells(*proofs, [], writer.LeftOut({f"{EBUFN}/Z": "reason"})) == []
+    assert readback.left_out_cells(*proofs, [], writer.LeftOut({f"{EBUFN}/Z": "reason", FLOP: "reason"})) == [FLOP]

@@ -122,7 +122,8 @@ def test_timing_readback_of_a_missing_arc_or_cell(tmp_path):
     path = written_library(tmp_path)
     extra = arcs()
     extra["arcs"].append(dict(arc(), related_pin="B"))
-    assert "arcs in Liberty" in readback.compare_timing(path, [extra], [])[0]
+    assert readback.compare_timing(path, [extra], []) == [
+        "sky130_fd_sc_hd__clkinv_8 B to Y combinational negative_unate: measured but not in the library"]
     other = dict(arcs(), cell="sky130_fd_sc_hd__a2bb2oi_1")
     assert "is not in" in readback.compare_timing(path, [other], [])[0]
     assert readback.compare_timing(path, [other], ["sky130_fd_sc_hd__a2bb2oi_1"]) == []

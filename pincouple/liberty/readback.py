@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from pincouple import kit
-from pincouple.liberty.writer import arcs_missing, read_left_out
+from pincouple.liberty.writer import LeftOut, arc_pin, arcs_missing, read_left_out
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import index_records, lookup
 
@@ -134,7 +134,7 @@ def numbers_of(text: str, where: str) -> list[float]:
 
 
 def library_timing(path: Path) -> dict:
-    """cell -> (related pin, pin, timing_type) -> sense and each table's axes and values, as written.
+    """cell -> (related pin, pin, timing_type, sense, when) -> sense, sdf_cond and each table's axes and values, as written.
     Delay arcs sit in output pins, constraints in the constrained input's pin."""
     library = kit.read_liberty(path)
     found = {}
@@ -150,10 +150,14 @@ def library_timing(path: Path) -> dict:
                 if "related_pin" not in timing.attributes:
                     raise ReadbackError(f"{where}: a timing group has no related_pin")
                 kind = timing.attributes.get("timing_type", ("combinational",))[0]
-                key = (timing.attributes["related_pin"][0], pin.args[0], kind)
+                sense = timing.attributes.get("timing_sense", (None,))[0]
+                when = timing.attributes.get("when", (None,))[0]
+                key = (timing.attributes["related_pin"][0], pin.args[0], kind, sense, when)
                 if key in arcs:
-                    raise ReadbackError(f"{where}: two {kind} groups from {key[0]}")
-                entry = {"timing_sense": timing.attributes.get("timing_sense", (None,))[0], "tables": {}}
+                    raise ReadbackError(f"{where}: two {kind} {sense} groups from {key[0]}"
+                                        + (f" when {when}" if when else ""))
+                entry = {"timing_sense": sense, "sdf_cond": timing.attributes.get("sdf_cond", (None,))[0],
+                         "tables": {}}
                 for table in timing.groups:
                     complex_ = {name: args for name, args, _ in table.complex}
                     # only a pulse-width table has one axis
@@ -170,13 +174,48 @@ def library_timing(path: Path) -> dict:
     return found
 
 
-def arc_key(arc: dict) -> tuple[str, str, str]:
-    pin = arc["output"] if arc.get("output") is not None else arc["constrained"]
-    return (arc["related_pin"], pin, arc["timing_type"])
+def arc_key(arc: dict) -> tuple:
+    """A timing group is named by its related pin, pin, timing_type, sense and when."""
+    return (arc["related_pin"], arc_pin(arc), arc["timing_type"], arc["timing_sense"], arc.get("when"))
 
 
-def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> list[str]:
-    """Every table of every written cell equals the arc result it stands for to the printed precision."""
+def group_name(key: tuple) -> str:
+    related, pin, kind, sense, when = key
+    return f"{related} to {pin} {kind} {sense}" + (f" when {when}" if when else "")
+
+
+def matched_groups(expected: dict, written: dict) -> tuple[dict, dict]:
+    """Pairs of measured and written groups, and the groups found on one side only. Groups are
+    matched by related pin, pin, timing_type and when; where each side has one such group, its
+    sense is compared rather than matched, so that a sense written wrong is named as such."""
+    def by_base(groups):
+        found = {}
+        for key in groups:
+            found.setdefault((key[0], key[1], key[2], key[4]), []).append(key)
+        return found
+
+    ours, theirs = by_base(expected), by_base(written)
+    pairs, unmatched = {}, {}
+    for base in sorted(set(ours) | set(theirs), key=str):
+        measured, printed = ours.get(base, []), theirs.get(base, [])
+        if len(measured) == 1 and len(printed) == 1:
+            pairs[measured[0]] = (expected[measured[0]], written[printed[0]])
+            continue
+        for key in measured:
+            if key in printed:
+                pairs[key] = (expected[key], written[key])
+            else:
+                unmatched[key] = "measured but not in the library"
+        for key in printed:
+            if key not in measured:
+                unmatched[key] = "in the library but not measured"
+    return pairs, unmatched
+
+
+def compare_timing(library: Path, results: list[dict], left_out: list[str], listed: LeftOut | None = None) -> list[str]:
+    """Every table of every written cell equals the arc result it stands for to the printed precision.
+    The timing groups that listed names must be absent, and every other measured group present."""
+    listed = listed or LeftOut({})
     written = library_timing(library)
     value_tolerance = 0.5 * 10 ** -PRINTED_DECIMALS * (1 + 1e-9)
     axis_tolerance = 0.5 * 10 ** -AXIS_DECIMALS * (1 + 1e-9)
@@ -188,15 +227,32 @@ def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> l
         if cell not in written:
             problems.append(f"{cell} has arc results but is not in {library}")
             continue
-        expected = {arc_key(arc): arc for arc in result["arcs"]}
-        if set(expected) != set(written[cell]):
-            problems.append(f"{cell}: arcs in Liberty {sorted(written[cell])}, measured {sorted(expected)}")
-            continue
-        for key, arc in expected.items():
-            ours = written[cell][key]
-            name = f"{cell} {key[0]} to {key[1]} {key[2]}"
+        keys = [arc_key(arc) for arc in result["arcs"]]
+        if len(set(keys)) != len(keys):
+            problems.append(f"{cell}: two arc results name the same timing group")
+
+        # groups on the left-out list
+        expected = {key: arc for key, arc in zip(keys, result["arcs"]) if not listed.group_left_out(cell, key[1], key[0])}
+        groups = {}
+        for key, group in written[cell].items():
+            row = listed.group_row(cell, key[1], key[0])
+            if row is None:
+                groups[key] = group
+            else:
+                problems.append(f"{cell} {group_name(key)}: written, but the left-out list leaves out {row}")
+        for name in listed.group_rows(cell):
+            if all(listed.group_row(cell, key[1], key[0]) != name for key in keys):
+                problems.append(f"{name} is on the left-out list but names no measured timing group")
+
+        pairs, unmatched = matched_groups(expected, groups)
+        for key in unmatched:
+            problems.append(f"{cell} {group_name(key)}: {unmatched[key]}")
+        for key, (arc, ours) in pairs.items():
+            name = f"{cell} {group_name(key)}"
             if ours["timing_sense"] != arc["timing_sense"]:
-                problems.append(f"{name}: timing_sense {ours['timing_sense']}, derived {arc['timing_sense']}")
+                problems.append(f"{name}: timing_sense {ours['timing_sense']} in Liberty, {arc['timing_sense']} measured")
+            if ours["sdf_cond"] != arc.get("sdf_cond"):
+                problems.append(f"{name}: sdf_cond {ours['sdf_cond']}, measured {arc.get('sdf_cond')}")
             if set(ours["tables"]) != set(arc["tables"]):
                 problems.append(f"{name}: tables {sorted(ours['tables'])}, expected {sorted(arc['tables'])}")
                 continue
@@ -220,10 +276,11 @@ def compare_timing(library: Path, results: list[dict], left_out: list[str]) -> l
     return problems
 
 
-def left_out_cells(proof: dict, timing_proof: dict, results: list[dict], by_signoff=()) -> list[str]:
+def left_out_cells(proof: dict, timing_proof: dict, results: list[dict], listed: LeftOut | None = None) -> list[str]:
     """The cells that merge leaves out: those either kit proof leaves out, those with an arc that
-    misses the check between grid points, and those the left-out list names for the column."""
-    left_out = set(proof["left_out"]) | set(timing_proof["left_out"]) | set(by_signoff)
+    misses the check between grid points, and those the left-out list names whole. A group row
+    leaves its cell in."""
+    left_out = set(proof["left_out"]) | set(timing_proof["left_out"]) | set(listed.cells if listed else ())
     left_out |= {result["cell"] for result in results if arcs_missing(result)}
     return sorted(left_out)
 
@@ -241,10 +298,10 @@ def main(argv) -> int:
         measurements = [json.loads(path.read_text()) for path in options.measurements]
         results = [json.loads(path.read_text()) for path in options.arcs]
         proof = json.loads(options.proof.read_text())
-        left_out = left_out_cells(proof, json.loads(options.timing_proof.read_text()), results,
-                                  read_left_out(options.left_out, proof["column"]))
+        listed = read_left_out(options.left_out, proof["column"])
+        left_out = left_out_cells(proof, json.loads(options.timing_proof.read_text()), results, listed)
         problems = compare(options.library, measurements, left_out)
-        problems += compare_timing(options.library, results, left_out)
+        problems += compare_timing(options.library, results, left_out, listed)
     except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1

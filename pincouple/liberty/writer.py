@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from pincouple import cells, kit
@@ -90,6 +91,8 @@ def timing_lines(arc: dict, indent: str) -> list[str]:
         f'{inner}timing_sense : "{arc["timing_sense"]}";',
         f'{inner}timing_type : "{arc["timing_type"]}";',
     ]
+    if "when" in arc:
+        lines += [f'{inner}when : "{arc["when"]}";', f'{inner}sdf_cond : "{arc["sdf_cond"]}";']
     unknown = set(arc["tables"]) - set(TABLE_ORDER)
     if unknown or not arc["tables"]:
         raise ValueError(f"{arc['related_pin']} to {arc['output']} {arc['timing_type']}: tables "
@@ -187,7 +190,14 @@ def ff_lines(flop: cells.FlipFlop, indent: str) -> list[str]:
     return lines
 
 
-def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = None) -> str:
+def arc_pin(arc: dict) -> str:
+    """The pin whose group holds the arc: the output of a delay arc, the constrained input of a constraint."""
+    return arc["output"] if arc.get("output") is not None else arc["constrained"]
+
+
+def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = None,
+               left_out: "LeftOut | None" = None) -> str:
+    """With left_out, the timing groups it lists are not written (the group as merged)."""
     cell = cells.cell(measurement["cell"])
     width, height = kit.lef_size(cell.name)
     summary = summarize(measurement)
@@ -197,7 +207,9 @@ def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = No
     if arcs is not None and (arcs["cell"], arcs["column"]) != (measurement["cell"], measurement["column"]):
         raise ValueError(f"arcs of {arcs['cell']} ({arcs['column']}) given with the measurement of "
                          f"{measurement['cell']} ({measurement['column']})")
-    measured_arcs = (arcs or {}).get("arcs", [])
+    every_arc = (arcs or {}).get("arcs", [])
+    measured_arcs = [arc for arc in every_arc
+                     if left_out is None or not left_out.group_left_out(cell.name, arc_pin(arc), arc["related_pin"])]
 
     lines = [f'{indent}cell ("{cell.name}") {{', f"{inner}area : {width * height:.6f};"]
     for port in cell.ports:
@@ -218,6 +230,7 @@ def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = No
         lines += pin_group(pin, values, inner, clock=pin == clock, timing=constraints)
     for output in cell.outputs:
         owned = [arc for arc in measured_arcs if arc.get("output") == output]
+        grid = [arc for arc in every_arc if arc.get("output") == output]
         lines += [
             f'{inner}pin ("{output}") {{',
             f'{inner}{INDENT}direction : "output";',
@@ -227,9 +240,10 @@ def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = No
         if output in cell.three_state:
             lines.append(f'{inner}{INDENT}three_state : "{cell.three_state[output]}";')
             lines += capacitance_lines(pin_values(summary["pins"][output], scale), inner + INDENT)
-        if owned:
-            # STA flags a load past the grid instead of extrapolating
-            lines.append(f"{inner}{INDENT}max_capacitance : {number(max(arc['index_2'][-1] for arc in owned))};")
+        # STA flags a load past the grid instead of extrapolating. The limit stays on a pin whose timing
+        # groups are left out, because the loads we characterised still end there.
+        if grid:
+            lines.append(f"{inner}{INDENT}max_capacitance : {number(max(arc['index_2'][-1] for arc in grid))};")
         lines += [
             f'{inner}{INDENT}related_ground_pin : "VGND";',
             f'{inner}{INDENT}related_power_pin : "VPWR";',
@@ -298,8 +312,8 @@ def template_lines(groups_text: str) -> list[str]:
 
 
 def merge(column: str, corner: str, groups: list[Path], written: list[str]) -> str:
-    """Only the cells that the kit proof and the arc checks let through are merged; the others stay
-    on the pending list."""
+    """Only the cells that the kit proof, the arc checks and the left-out list let through are merged;
+    the others stay on the pending list. groups are the cell groups as merged (build/lib/COLUMN/tt/written)."""
     header = kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
     by_cell = {Path(path).stem: Path(path) for path in groups}
     unknown = set(written) - set(by_cell)
@@ -313,25 +327,80 @@ def merge(column: str, corner: str, groups: list[Path], written: list[str]) -> s
 COLUMNS = ("extracted", "plain")
 
 
-def read_left_out(path: Path, column: str) -> dict[str, str]:
-    """Cells that a signoff accuracy check fails in a column, from rows of COLUMN CELL REASON; they are
-    left out of the library, because such a check can never stand on the pending list."""
-    found = {}
+@dataclass(frozen=True)
+class LeftOut:
+    """One column's rows of the left-out list, each named CELL, CELL/PIN or CELL/PIN/RELATED."""
+
+    rows: dict[str, str]
+
+    @property
+    def cells(self) -> dict[str, str]:
+        return {name: reason for name, reason in self.rows.items() if "/" not in name}
+
+    def cell_left_out(self, cell: str) -> bool:
+        return cell in self.rows
+
+    def group_row(self, cell: str, pin: str, related: str) -> str | None:
+        """The row that leaves out the timing group of pin from related, or None."""
+        for name in (cell, f"{cell}/{pin}", f"{cell}/{pin}/{related}"):
+            if name in self.rows:
+                return name
+        return None
+
+    def group_left_out(self, cell: str, pin: str, related: str) -> bool:
+        return self.group_row(cell, pin, related) is not None
+
+    def group_rows(self, cell: str) -> dict[str, str]:
+        return {name: reason for name, reason in self.rows.items() if name.startswith(cell + "/")}
+
+
+def left_out_name_problem(name: str) -> str | None:
+    parts = name.split("/")
+    if len(parts) > 3 or not all(parts) or not parts[0].startswith(f"{kit.LIBRARY}__"):
+        return f"expected a cell, CELL/PIN or CELL/PIN/RELATED, got {name!r}"
+    try:
+        cell = cells.cell(parts[0])
+    except (KeyError, kit.KitError):
+        return f"{parts[0]} has no cell description"
+    if len(parts) > 1 and parts[1] not in (*cell.inputs, *cell.outputs):
+        return f"{parts[1]} is not a pin of {cell.name}"
+    if len(parts) > 2 and parts[2] not in cell.inputs:
+        return f"{parts[2]} is not an input of {cell.name}"
+    return None
+
+
+def read_left_out(path: Path, column: str) -> LeftOut:
+    """Rows of COLUMN NAME REASON. A cell name leaves the cell out of the column's library, CELL/PIN
+    every timing group in that pin's group, and CELL/PIN/RELATED those of the pin from one related pin.
+    They stand for signoff accuracy checks that can never go on the pending list."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error.strerror or error}") from None
+
+    seen = {name: {} for name in COLUMNS}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split(None, 2)
-        if len(fields) < 3 or fields[0] not in COLUMNS or not fields[1].startswith(f"{kit.LIBRARY}__"):
-            raise ValueError(f"{path}:{number}: expected COLUMN CELL REASON, got {line!r}")
-        if fields[0] == column:
-            if fields[1] in found:
-                raise ValueError(f"{path}:{number}: {fields[1]} is listed twice for {column}")
-            found[fields[1]] = fields[2]
-    return found
+        if len(fields) < 3 or fields[0] not in COLUMNS:
+            raise ValueError(f"{path}:{number}: expected COLUMN NAME REASON, got {line!r}")
+        listed, name = seen[fields[0]], fields[1]
+        problem = left_out_name_problem(name)
+        if problem:
+            raise ValueError(f"{path}:{number}: {problem}")
+        if name in listed:
+            raise ValueError(f"{path}:{number}: {name} is listed twice for {fields[0]} (first on line {listed[name][1]})")
+
+        # a row inside another row's cell or pin would leave nothing more out
+        for other, (_, first) in listed.items():
+            if other.startswith(name + "/") or name.startswith(other + "/"):
+                raise ValueError(f"{path}:{number}: {name} and {other} (line {first}) overlap for {fields[0]}")
+        listed[name] = (fields[2], number)
+
+    if column not in seen:
+        raise ValueError(f"{path}: no column named {column}")
+    return LeftOut({name: reason for name, (reason, _) in seen[column].items()})
 
 
 def _write(path: Path, text: str) -> None:
@@ -345,13 +414,22 @@ def main_cellgroup(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple cellgroup")
     parser.add_argument("measurement", type=Path)
     parser.add_argument("--arcs", type=Path, required=True)
+    parser.add_argument("--left-out", type=Path, help="leave out the timing groups this list names for --column")
+    parser.add_argument("--column")
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
+    if (options.left_out is None) != (options.column is None):
+        parser.error("--left-out and --column are given together")
     try:
         measurement = json.loads(options.measurement.read_text())
         arcs = json.loads(options.arcs.read_text())
+        left_out = None
+        if options.left_out is not None:
+            if options.column != measurement["column"]:
+                raise ValueError(f"the measurement is of column {measurement['column']}, not {options.column}")
+            left_out = read_left_out(options.left_out, options.column)
         header = kit.read_header(kit.shipped_liberty(CORNERS[measurement["corner"]]["liberty"]))
-        text = cell_group(measurement, header.cap_unit_farads, arcs)
+        text = cell_group(measurement, header.cap_unit_farads, arcs, left_out)
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"cellgroup: {options.measurement}: {error}", file=sys.stderr)
         return 1
@@ -390,10 +468,13 @@ def main_merge(argv) -> int:
                 written.remove(arcs["cell"])
                 print(f"merge: {arcs['cell']} ({options.column}) is left out, its arcs miss between points: "
                       + "; ".join(missing))
-        for cell, reason in by_signoff.items():
-            if cell in written:
-                written.remove(cell)
-                print(f"merge: {cell} ({options.column}) is left out, {options.left_out} says: {reason}")
+        for cell in [cell for cell in written if by_signoff.cell_left_out(cell)]:
+            written.remove(cell)
+            print(f"merge: {cell} ({options.column}) is left out, {options.left_out} says: {by_signoff.rows[cell]}")
+        for cell in written:
+            for name, reason in by_signoff.group_rows(cell).items():
+                print(f"merge: the timing groups of {name} ({options.column}) are left out, "
+                      f"{options.left_out} says: {reason}")
         text = merge(options.column, options.corner, options.groups, written)
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"merge: {error}", file=sys.stderr)

@@ -31,7 +31,7 @@ Where several side states sensitise an arc, they are ranked at the four corners 
 
 ebufn_4's enable arc starts Z at the rail opposite to the one it is driven to. Its disable arc pulls Z toward the opposite rail through 8.2 kOhm and times it to the moment Z has left its driven level by 10% of the swing; the transitions of that arc are Z's slope through the resistor, which STA needs but which belongs to the bench rather than the cell. Z's tables attach each load less Z's own written capacitance, because OpenSTA adds that capacitance to the net, and kit load points below it give way to one point at the capacitance itself. sdfrtp_1's clock and clear arcs set the stored state by initial conditions on the storage nodes, found in each netlist from the devices around Q, and a short run checks that each state holds. Its setup, hold, recovery, removal and pulse-width tables are found by bisection, with the probes of every open search side by side in one deck per halving.
 
-A cell that one of signoff's accuracy checks fails is listed in signoff/left-out with the figures of that run, and make leaves it out of the column's library, because such a check can't stand on the pending list. The extracted ebufn_4 stands there: signoff's arcs check attaches the whole table load to Z, where our tables attach the load less Z's own capacitance.
+What one of signoff's accuracy checks fails on is listed in signoff/left-out with the figures of that run, because such a check can't stand on the pending list. A row names a column and either a cell, which is then left out of that column's library whole, or a pin of a cell (`sky130_fd_sc_hd__ebufn_4/Z`, or `sky130_fd_sc_hd__ebufn_4/Z/TE_B` for the groups from one related pin), whose timing groups alone are left out while the cell and its pin capacitance stay. The merged library is built from the groups in build/lib/COLUMN/tt/written, which lack the listed timing groups, while build/lib/COLUMN/tt/cells keeps every cell group whole, and `make readback` fails if a listed group is written or an unlisted one is missing. The extracted ebufn_4 has such a row for Z, because signoff's arcs check attaches the whole table load to Z, where our tables (like the kit's) attach the load less Z's own capacitance, and its reason stands on signoff/pending as `project:z-timing:sky130_fd_sc_hd__ebufn_4`.
 
 | Make target | Output |
 |---|---|
