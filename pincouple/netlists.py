@@ -335,7 +335,12 @@ def write_plain(cell: str, out: Path | str = DEFAULT_OUT, cdl: Path | None = Non
 # replaces loses its own area and fringe capacitance (Magic 8.3.629, resis/ResRex.c and
 # extflat/EFflat.c). So every capacitor is taken from the C-only extraction and placed on the R+C
 # network, each net's share at a node following the capacitance that extresist gave that node.
+# Supply and well nets keep their whole share at their own node (the port). Every bench holds them
+# at a rail through that port, and the rail pieces sit a few ohms from it, while spreading their ends
+# over those pieces trebled the capacitor count and doubled the simulation time (a 32-instance
+# mux4_2 deck took 126.6 CPU s with the ends spread and 70.3 s with them at the port).
 
+SUPPLY_NETS = ("VGND", "VNB", "VPB", "VPWR")
 RESISTOR_NODE = re.compile(r"^(?P<net>.+)\.[tn]\d+$")
 RNODE = re.compile(r'^rnode\s+"(?P<name>[^"]+)"\s+(?P<r>\S+)\s+(?P<c>\S+)\s+(?P<x>\S+)\s+(?P<y>\S+)\s+\S+\s*$')
 
@@ -450,8 +455,8 @@ def spread(value: float, first: list[tuple[str, float]], second: list[tuple[str,
 
 def net_sites(subcircuit: Subcircuit, nodes: dict[str, str], rnodes: list[Site], where: str) -> dict[str, list[tuple[str, float]]]:
     """Each net's nodes with their shares, ordered along the cell. A node whose sum is negative
-    (sdfrtp_1's D, -8.4 aF) takes no share. A net that extresist left whole, or whose pieces it gave
-    no capacitance, keeps everything at its own node."""
+    (sdfrtp_1's D, -8.4 aF) takes no share. A supply or well net, a net that extresist left whole, and
+    one whose pieces it gave no capacitance keep everything at their own node."""
     by_net: dict[str, list[Site]] = {}
     for site in rnodes:
         if site.node not in nodes:
@@ -464,7 +469,9 @@ def net_sites(subcircuit: Subcircuit, nodes: dict[str, str], rnodes: list[Site],
     shares = {}
     for net in sorted(set(nodes.values())):
         sites = [site for site in by_net.get(net, []) if site.weight > 0]
-        if sites:
+        if net in SUPPLY_NETS and net in whole:
+            shares[net] = [(whole[net], 1.0)]
+        elif sites:
             sites.sort(key=lambda site: (site.x, site.y, site.node))
             shares[net] = [(site.node, site.weight) for site in sites]
         elif net in whole:

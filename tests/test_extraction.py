@@ -198,3 +198,13 @@ def test_fa_2_input_a_keeps_its_c_only_total(extracted):
     assert wanted == pytest.approx(3.02e-15, rel=0.01), figures
     assert repaired == pytest.approx(wanted, rel=netlists.CAPACITANCE_TOLERANCE), figures
     assert before == pytest.approx(4.64e-15, rel=0.01), figures
+
+
+def test_supply_nets_keep_their_share_at_their_own_node():
+    text, _ = netlists.repair_files(REPAIR / "rail_rc.spice", REPAIR / "rail_conly.spice", REPAIR / "rail.res.ext",
+                                    "case_rail", ["A", "VPWR", "VNB"])
+    placed = {tuple(line.split()[1:3]): float(line.split()[3].rstrip("f")) for line in capacitor_lines(text)}
+
+    # A's end follows its rnodes (100 and 300 aF), VPWR's stays at VPWR although its pieces carry 350 of 400 aF
+    assert placed == pytest.approx({("A", "VNB"): 0.025, ("A", "VPWR"): 0.1, ("A.t0", "VNB"): 0.075,
+                                    ("A.t0", "VPWR"): 0.3, ("VNB", "VPWR"): 0.3})

@@ -15,6 +15,14 @@ Both commands create the virtual environment `.venv` with the pinned packages of
 
 `signoff` is the project's sign-off command and is installed on the machine. `make test` runs it once per column. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints.
 
+## Extracted netlists
+
+Magic extracts each cell from the kit's layout twice: with resistance (`extresist`) and with capacitance alone. Its R+C netlist can't be simulated as it comes. `extresist` moves the couplings of every net it splits to ground on both sides, ext2spice still writes the coupling where both nets are ports or rails, and an internal net that `extresist` replaces loses its own area and fringe capacitance, so on fa_2 the A net carried 4.64 fF against 3.02 fF in the C-only extraction. We therefore keep Magic's devices and resistors and place every capacitor of the C-only extraction on them: each net's ground capacitance and each pair's coupling exactly, couplings as couplings, each net's share at a resistor node in proportion to the capacitance that `extresist` gave that node. A coupling between two split nets is spread over the nodes of both, paired in their order along the cell. The repaired netlist must keep every net's total and every pair's coupling within 0.1% of the C-only netlist, or extraction fails.
+
+The kit's FET models already hold their source and drain resistance, so Magic's diffusion and diffusion-contact resistance (585 ohm a p-diffusion contact) would count it twice. `make tech` writes a copy of the kit's Magic technology file whose extract section gives those types zero resistance and changes nothing else; taps keep theirs. Extraction reads the copy.
+
+Magic orders its output by heap address, so it runs without address randomisation (`setarch -R`) and in an environment of its own, and two extractions of a cell give the same text and the same cache keys.
+
 ## How a value is made
 
 Each input pin is driven by an ideal ramp in every side state of the other inputs, with every output loaded by 5 fF (free) or clamped by a DC source at its level before the edge (held). The written rise or fall capacitance is the charge from the start of the ramp to the pin's 50% crossing, over the voltage change to it, taken at a slew of 0.15 ns in the side state that gives the greatest value. The charge over the whole swing is reported beside it. A run must settle (2 ns after the ramp at least, outputs within 1% of a rail, whole-swing charge moving less than 0.1% over the last fifth of the window), or it is run again with the window doubled, at most three times, and then fails. The range attributes hold the least and greatest value of the written state over slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns.
@@ -27,7 +35,7 @@ Every deck loads a subset of the kit's device models (`make models`): the tt sec
 
 The arcs follow from each cell's function, one for every input that an output depends on, with the timing sense from the function. The input is a straight ramp whose 0 to 100% time is the table's slew over 0.6, the output carries the table's load, and the delay runs from the input's 50% crossing to the output's, the transition from 20% to 80%, as the kit's tt header gives them. The step is a fiftieth of the ramp and at most 5 ps. Every output must end within 1% of its rail, or the point runs again with its window doubled, at most five times, and then fails.
 
-Where several side states sensitise an arc, they are ranked at the four corners and the centre of the table, and the grid is run in every state that was slowest at one of those points, each point taking the largest delay with its own transition. The axes are the shipped table's for the same arc. The centre of every grid interval is then simulated and compared with the table's bilinear interpolation; where it misses 5% or 2 ps, the midpoint is added to the axis that bends more, at most four times. A cell whose arcs still miss is left out of its library and stands on signoff/pending with the worst error. `make lib` prints the run list of the arcs (decks, instances and predicted CPU seconds) before it starts, and reports/timing_tt.md gives the states, the added points and the kit medians.
+Where several side states sensitise an arc, they are ranked at the four corners and the centre of the table, separately for each sense, because the kit writes a non-unate arc as a positive_unate and a negative_unate group and so do we. If one state is slowest at all five points for both output edges, the sense is one timing group without `when`, and every table comes from that state. If the slowest state changes, a single table would jump where it changes, so every sensitising state of that sense is run over the whole grid and written as a group of its own, with `when` and `sdf_cond` naming the side pins (`when : "!A1_N&A2_N&B2"`). With no case set, OpenSTA takes the worst delay and the worst slew over such groups, and the kit comparison takes the pointwise largest value of our groups of one sense. The axes are the shipped table's for the same arc. The centre of every grid interval is then simulated and compared with the table's bilinear interpolation; where it misses 5% or 2 ps, the midpoint is added to the axis that bends more, at most four times. A cell whose arcs still miss is left out of its library and stands on signoff/pending with the worst error. `make lib` prints the run list of the arcs (decks, instances and predicted CPU seconds) before it starts, and reports/timing_tt.md gives the states, the added points and the kit medians.
 
 ebufn_4's enable arc starts Z at the rail opposite to the one it is driven to. Its disable arc pulls Z toward the opposite rail through 8.2 kOhm and times it to the moment Z has left its driven level by 10% of the swing; the transitions of that arc are Z's slope through the resistor, which STA needs but which belongs to the bench rather than the cell. Z's tables attach each load less Z's own written capacitance, because OpenSTA adds that capacitance to the net, and kit load points below it give way to one point at the capacitance itself. sdfrtp_1's clock and clear arcs set the stored state by initial conditions on the storage nodes, found in each netlist from the devices around Q, and a short run checks that each state holds. Its setup, hold, recovery, removal and pulse-width tables are found by bisection, with the probes of every open search side by side in one deck per halving.
 
@@ -35,7 +43,8 @@ What one of signoff's accuracy checks fails on is listed in signoff/left-out wit
 
 | Make target | Output |
 |---|---|
-| `make netlists` | build/netlists/{extracted,connectivity,plain}/CELL.spice |
+| `make tech` | build/magic/sky130A.tech, the kit's technology file without diffusion resistance |
+| `make netlists` | build/netlists/{extracted,conly,connectivity,plain}/CELL.spice |
 | `make models` | build/models/tt/sky130_subset.lib.spice, the device-model subset |
 | `make lib` | build/lib/COLUMN/tt/pincouple_COLUMN__tt_025C_1v80.lib, with build/meas, build/arcs and build/proof |
 | `make lvs` | build/lvs/CELL.txt, netgen and the R+C device comparison |
