@@ -67,6 +67,7 @@ def test_states_whose_delays_cross_give_a_group_each(monkeypatch, tmp_path, dela
         assert group["tables"]["cell_fall"][0][2] == pytest.approx(base + per_pf * LOADS[2] + per_ns * SLEWS[0])
         assert group["tables"]["cell_rise"][2][0] == pytest.approx(base + 0.003 + per_pf * LOADS[0] + per_ns * SLEWS[2])
     assert [group["slowest_points"] > 0 for group in groups] == [True, True, False]
+    assert [group["written"] for group in groups] == [True, True, False]
 
 
 def test_one_state_slowest_everywhere_gives_one_group(monkeypatch, tmp_path):
@@ -212,3 +213,22 @@ def test_run_list_prices_a_group_for_every_state():
     # the five ranking points lie on the grid, so the first state of each edge repeats them
     assert len(one) == ranking + 2 * (9 + 4) - 2 * 5
     assert len(every) == 3 * 2 * (9 + 4)
+
+
+def test_groups_slowest_nowhere_are_kept_apart_in_either_order():
+    plain = {"related_pin": "A", "timing_sense": "negative_unate"}
+    slow = dict(plain, when="B", written=True)
+    idle = dict(plain, when="!B", written=False)
+    for order in ([plain, slow, idle], [idle, slow, plain]):
+        written, unwritten = characterise.split_written(order)
+        assert written == [group for group in order if group is not idle] and unwritten == [idle]
+
+
+def test_report_names_the_states_that_have_no_group(monkeypatch, tmp_path):
+    from pincouple.timing import report
+
+    groups = run_b1(monkeypatch, tmp_path, CROSSING)
+    written, unwritten = characterise.split_written(groups)
+    keyed = {("sky130_fd_sc_hd__a2bb2oi_1", "extracted", report.arc_text(group)): group for group in written}
+    lines = report.state_section(keyed, [("sky130_fd_sc_hd__a2bb2oi_1", "extracted", group) for group in unwritten])
+    assert "| a2bb2oi_1 | B1 to Y | extracted | when A1_N&A2_N&B2 |" in lines

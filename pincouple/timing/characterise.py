@@ -347,7 +347,12 @@ def slowest_counts(run, units: dict, groups: list[Group], index_1, index_2) -> d
 
 def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge=None, run=None) -> list[dict]:
     """One result per timing group. by_edge and run default to the candidates and runs of a
-    combinational or three-state arc; a flop gives its own (pincouple.timing.flop)."""
+    combinational or three-state arc; a flop gives its own (pincouple.timing.flop).
+
+    A per-state group whose state is slowest at no grid point is marked not written. signoff's
+    reference check sets every group of an arc against the kit's one table, so such a state would
+    count as an error there, while OpenSTA with no case set takes the worst over the groups and
+    never reads it."""
     cell = bench.cell
     run = run if run is not None else ArcRun(bench, arc, cache, workers, tally)
     if by_edge is None:
@@ -469,7 +474,8 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edg
         }
         if group.state is not None:
             result.update({"when": when_of(cell, group.state), "sdf_cond": sdf_cond_of(cell, group.state),
-                           "state": dict(group.state), "slowest_points": counts[group]})
+                           "state": dict(group.state), "slowest_points": counts[group],
+                           "written": counts[group] > 0})
         for out_edge, (delay, transition, source) in tables[group].items():
             result["tables"][names[out_edge][0]] = delay.tolist()
             result["tables"][names[out_edge][1]] = transition.tolist()
@@ -551,6 +557,12 @@ def fit_load_axis(index_2: list, own_pf: float) -> tuple[list, list]:
     return [own_pf, *kept], below
 
 
+def split_written(results: list[dict]) -> tuple[list[dict], list[dict]]:
+    """The groups that go into Liberty, and the per-state groups that are slowest nowhere."""
+    return ([result for result in results if result.get("written", True)],
+            [result for result in results if not result.get("written", True)])
+
+
 def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, workers=None,
                       measurement: Path | None = None) -> dict:
     started = clock.time()
@@ -583,6 +595,7 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
                 result["kit_index_2"] = kit_2
                 result["below_own_pf"] = below
                 results.append(result)
+    results, unwritten = split_written(results)
     tally = new_tally()
     for part in tallies.values():
         for key, value in part.items():
@@ -600,6 +613,7 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
         "load_unit": "pf",
         "step_rule": f"a {benches.STEPS_PER_RAMP}th of the input ramp, at most {benches.MAX_STEP_S * 1e12:g} ps",
         "arcs": results,
+        "unwritten": unwritten,
         "tally": dict(tally, seconds=round(clock.time() - started, 1)),
         "tally_by_kind": tallies,
     }

@@ -215,7 +215,8 @@ def departure_section(columns, proofs) -> list[str]:
     return out
 
 
-def state_section(keyed) -> list[str]:
+def state_section(keyed, unwritten=()) -> list[str]:
+    """unwritten holds (cell, column, group) of the per-state groups that are slowest nowhere."""
     out = ["## Side states and timing groups", "",
            "Every side state that lets the input move the output is ranked at the four corners and the centre of "
            "the shipped grid, separately for each sense, because the kit writes a non-unate arc as a positive_unate "
@@ -241,6 +242,15 @@ def state_section(keyed) -> list[str]:
             slowest = str(group["slowest_points"]) if "slowest_points" in group else ""
             out.append(f"| {short(cell)} | {unit} | {column} | {states} | {group.get('grouping', 'one group')} | "
                        f"{label} | {chosen['rise']} | {chosen['fall']} | {slowest} |")
+
+    if unwritten:
+        out += ["", "States that are slowest at no grid point have no group, because signoff's reference check sets "
+                "every group of an arc against the kit's one table and would count such a state as an error, while "
+                "OpenSTA with no case set never reads it. Their tables stay in build/arcs.", "",
+                "| Cell | Arc | Column | Group left unwritten |", "|---|---|---|---|"]
+        out += [f"| {short(cell)} | {unit_text(arc)} | {column} | when {arc['when']} |" for cell, column, arc in unwritten]
+    elif any(group.get("grouping") == "per state" for groups in units.values() for group in groups):
+        out += ["", "Every per-state group is slowest at some grid point, so every sensitising state has its group."]
 
     for (cell, column, unit), groups in units.items():
         ranking = groups[0]["ranking"]
@@ -487,7 +497,9 @@ def render(results: list[dict], proofs: dict, signoffs: dict) -> str:
     ]
     out += kit_section(columns, proofs, results) + [""]
     out += departure_section(columns, proofs) + [""]
-    out += state_section(keyed) + [""]
+    unwritten = [(result["cell"], result["column"], arc) for result in sorted(results, key=lambda result: (result["cell"], result["column"]))
+                 for arc in result.get("unwritten", [])]
+    out += state_section(keyed, unwritten) + [""]
     out += grid_section(keyed) + [""]
     out += check_section(keyed) + [""]
     out += three_state_section(keyed, proofs, columns) + [""]
