@@ -249,3 +249,65 @@ Review of the timing-arc plan
      - Arcs are derived from each cell's function, one for every input that an output depends on.
      - tests/test_arcs.py: for clkinv_8, a2bb2oi_1, mux4_2, fa_2, ebufn_4 and sdfrtp_1 the derived
        (related pin, pin, timing type) set and every timing sense equal the shipped tt file's.
+
+Review of the extraction and mapping change
+-------------------------------------------
+
+The rows of the mapping cells (R17 and R19) stand with the issue that builds those cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - Leaving the whole extracted ebufn_4 out because signoff's arcs check attaches the whole table
+       index to Z would keep Z's driver-off capacitance out of Liberty for good.
+     - high
+     - Only Z's timing groups are left out of the written file: signoff/left-out names
+       ``sky130_fd_sc_hd__ebufn_4/Z``, merge writes the group without them, the readback expects
+       them absent, and the reason stands on signoff/pending as a project row beginning with
+       ``tool:``. build/lib/COLUMN/tt/cells keeps the whole group.
+     - tests/test_left_out_groups.py: the written group keeps its pins, ``three_state`` and Z's
+       capacitance and drops Z's groups, OpenSTA reads it without a warning, and the readback fails
+       when a listed group is written or an unlisted one is missing. tests/test_kit_three_state_load.py
+       reads the kit's ebufn_1 to ebufn_8 and finds every index_2 point of Z's tables equal to the
+       internal_power point plus Z's capacitance to the kit's printed digits. tests/test_gates.py
+       holds the project row. RESULT_R16
+   * - R18
+     - Where the slowest side state changes across the grid, a transition table taken from the
+       slowest delay's state jumps (fa_2 B and CIN to SUM could not close the check between points),
+       and one of the largest transitions would miss signoff's arcs check.
+     - medium
+     - Each sense of an arc is one group when one state is slowest at all five ranking points for
+       both edges; otherwise every sensitising state of the sense runs over the whole grid and is
+       written as a group with ``when`` and ``sdf_cond``. A group whose state is slowest at no grid
+       point is left out, because signoff's reference check sets every group against the kit's one
+       table. The kit proof compares the pointwise largest value of our groups of one sense. make's
+       run list prices a group for every sensitising state.
+     - tests/test_arc_groups.py: states whose delays cross inside the grid give a group each, in both
+       orders, one state slowest everywhere gives one group, a non-unate arc splits by sense, every
+       ``when`` agrees with the cell's function over every input vector, OpenSTA reads the groups
+       without a warning, and the readback compares each group with its own state's tables.
+       tests/test_timing_kitproof.py: the pointwise maximum with unequal values in both orders.
+       A library of the plain fa_2 alone (14 groups, 10 with ``when``) passed signoff's arcs check
+       (112 of 112 items) and its reference check at 18.9% over 2,772 entries, every group set
+       against the kit's table; our kit proof of the same tables gives 17.8%. RESULT_R18
+   * - Taps
+     - The kit's technology file lists tap types on the same lines as diffusion (``contact
+       ndc,nsc 185000``, ``contact pdc,psc 585000`` and the two diffusion ``resist`` lines), so
+       zeroing those lines would zero the tap contacts too.
+     - low
+     - The generator of the technology copy splits such lines, gives the diffusion part zero and keeps
+       the tap's value.
+     - tests/test_magictech.py: every resistance of the copy equals the kit's per variants block and
+       type except those of the diffusion and diffusion-contact types, which are zero, the taps keep
+       their values, make rebuilds the copy and the netlists when the kit's file changes, and the
+       resistance from a2bb2oi_1's VPWR pin to the source of its B1 PMOS falls from 636.6 to 25.0 ohm
+       (the 585 ohm contact and 26.6 ohm of p-diffusion). The changed types are ``*ndiff``,
+       ``*pdiff``, ``*mvndiff``, ``*mvpdiff``, ndc, pdc, ndic, ndilvtc, nndic, pdic, pdilvtc,
+       pdihvtc, mvndc, mvpdc, mvndic and mvpdic.

@@ -6,7 +6,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from pincouple import kit
+from pincouple import kit, magictech
 from pincouple.pincap.measure import CORNERS, EDGES
 from pincouple.pincap.summary import miller_share, summarize
 from pincouple.spice import runner
@@ -23,6 +23,20 @@ def short(cell: str) -> str:
 def figure(value: float | None, form: str = ".3f", scale: float = 1.0, suffix: str = "") -> str:
     """A value, or "none" where there is none (a three-state output has no held run)."""
     return "none" if value is None else f"{scale * value:{form}}{suffix}"
+
+
+def extraction_lines() -> list[str]:
+    """How the extracted column's netlists were made, with the types that the technology copy zeroes,
+    read from the kit's file as make tech reads it."""
+    source = magictech.kit_tech()
+    _, changed = magictech.without_diffusion_resistance(source.read_text(), str(source))
+    return [
+        "The extracted column simulates Magic's devices and resistors with the capacitors of its C-only "
+        "extraction placed on them (every net's total and every pair's coupling kept within 0.1%), extracted "
+        f"with a copy of the kit's {source.name} whose extract section gives these types zero resistance, "
+        f"because the FET models hold their own: {', '.join(changed)}. The plain column is the kit's CDL.",
+        "",
+    ]
 
 
 def render(measurements: list[dict], proofs: dict) -> str:
@@ -56,6 +70,7 @@ def render(measurements: list[dict], proofs: dict) -> str:
         "The written value is the greatest free threshold value over the side states at 0.15 ns. "
         f"{longer} instances had not settled in the first window and were run again with it doubled.",
         "",
+        *extraction_lines(),
         "## Kit comparison",
         "",
         "The limit is the specification's median absolute error for the column. A cell whose own median "
@@ -195,7 +210,7 @@ def main(argv) -> int:
             proof = json.loads(path.read_text())
             proofs[proof["column"]] = proof
         text = render(measurements, proofs)
-    except (OSError, ValueError, KeyError, kit.KitError) as error:
+    except (OSError, ValueError, KeyError, kit.KitError, magictech.TechError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     options.out.parent.mkdir(parents=True, exist_ok=True)
