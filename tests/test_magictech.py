@@ -118,23 +118,27 @@ def test_command_line_writes_the_copy(tmp_path, capsys):
 
 # make
 
-def make(*arguments, folder=PROJECT):
+def make(*arguments, folder=PROJECT, cell_list=None):
+    # The Makefile rewrites its cell list whenever CELLS differs from it, and make test runs pytest
+    # with the CI sample's cells, so a dry run in the project writes its list elsewhere.
+    if cell_list is not None:
+        arguments = (*arguments, f"CELL_LIST={cell_list}")
     run = subprocess.run(["make", *arguments], cwd=folder, capture_output=True, text=True, timeout=600,
                          env=dict(os.environ, PDK_ROOT=str(kit.pdk_root())))
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return run.stdout
 
 
-def test_make_follows_the_kit_file():
-    lines = make("-n", "-W", str(magictech.kit_tech()), TARGET).splitlines()
+def test_make_follows_the_kit_file(tmp_path):
+    lines = make("-n", "-W", str(magictech.kit_tech()), TARGET, cell_list=tmp_path / "cells.txt").splitlines()
     techfile = [index for index, line in enumerate(lines) if TECHFILE_COMMAND in line]
     extract = [index for index, line in enumerate(lines) if EXTRACT_COMMAND in line]
     assert len(techfile) == len(extract) == 1, lines
     assert techfile[0] < extract[0]
 
 
-def test_make_follows_the_copy():
-    assert EXTRACT_COMMAND in make("-n", "-W", "build/magic/sky130A.tech", TARGET)
+def test_make_follows_the_copy(tmp_path):
+    assert EXTRACT_COMMAND in make("-n", "-W", "build/magic/sky130A.tech", TARGET, cell_list=tmp_path / "cells.txt")
 
 
 def test_built_copy_and_netlist_are_up_to_date(tmp_path):
