@@ -93,37 +93,27 @@ def resistances(text: str, source: str) -> list[Resistance]:
     return found
 
 
-def split_line(line: str, keyword: str) -> list[str] | None:
-    """The zeroed and the kept part of a resist or contact line that names a diffusion type, or
-    None when the line names none."""
-    zeroed = ZEROED[keyword]
-    if keyword == "resist":
-        match = RESIST.match(line)
-        if not match:
-            return None
-        indent, types, plane, value, rest = match.groups()
-        names = types.split(",")
-        hit = [name for name in names if name in zeroed]
-        kept = [name for name in names if name not in zeroed]
-        if not hit:
-            return None
-        lines = [f"{indent}resist ({','.join(hit)})/{plane} 0"]
-        if kept:
-            lines.append(f"{indent}resist ({','.join(kept)})/{plane} {value}{rest}")
-        return lines
-    match = CONTACT.match(line)
+def split_line(line: str, keyword: str) -> tuple[list[str], list[str]] | None:
+    """The zeroed and the kept part of a resist or contact line that names a diffusion type, with
+    the types it zeroes, or None when the line names none."""
+    match = (RESIST if keyword == "resist" else CONTACT).match(line)
     if not match:
         return None
-    indent, types, value, rest = match.groups()
+    if keyword == "resist":
+        indent, types, plane, value, rest = match.groups()
+        form = "{indent}resist ({types})/" + plane + " {value}"
+    else:
+        indent, types, value, rest = match.groups()
+        form = "{indent}contact {types} {value}"
     names = types.split(",")
-    hit = [name for name in names if name in zeroed]
-    kept = [name for name in names if name not in zeroed]
+    hit = [name for name in names if name in ZEROED[keyword]]
+    kept = [name for name in names if name not in ZEROED[keyword]]
     if not hit:
         return None
-    lines = [f"{indent}contact {','.join(hit)} 0"]
+    lines = [form.format(indent=indent, types=",".join(hit), value=0)]
     if kept:
-        lines.append(f"{indent}contact {','.join(kept)} {value}{rest}")
-    return lines
+        lines.append(form.format(indent=indent, types=",".join(kept), value=value) + rest)
+    return lines, hit
 
 
 def without_diffusion_resistance(text: str, source: str) -> tuple[str, list[str]]:
@@ -131,18 +121,15 @@ def without_diffusion_resistance(text: str, source: str) -> tuple[str, list[str]
     lines = text.splitlines()
     start, end = extract_section(lines, source)
     resistances(text, source)
-    out = []
-    changed = []
+    out, changed = [], []
     for index, line in enumerate(lines):
         words = line.split()
-        if start < index < end and words and words[0] in ZEROED:
-            parts = split_line(line, words[0])
-            if parts is not None:
-                out += parts
-                changed += [name for name in re.split(r"[(),/\s]+", parts[0].split(None, 1)[1]) if name
-                            and name in ZEROED[words[0]]]
-                continue
-        out.append(line)
+        split = split_line(line, words[0]) if start < index < end and words and words[0] in ZEROED else None
+        if split is None:
+            out.append(line)
+            continue
+        out += split[0]
+        changed += split[1]
     missing = [name for names in ZEROED.values() for name in names if name not in changed]
     if missing:
         raise TechError(f"{source}: no resistance is given for {', '.join(missing)}")
