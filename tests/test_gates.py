@@ -111,7 +111,7 @@ def test_left_out_groups_are_absent_from_the_written_library(column):
         if "/" in name and cell in proof(column)["written"] and cell in timing_proof(column)["written"]:
             assert cell in written, f"{name} is a group row, but {cell} is not in {path}"
     for cell, groups in timing.items():
-        for related, pin, kind in groups:
+        for related, pin, kind, _ in groups:
             row = listed.group_row(cell, pin, related)
             assert row is None, f"{path}: {cell} {related} to {pin} {kind} is written, but {row} is left out"
 
@@ -188,7 +188,9 @@ def axis_points(text: str, scale: float, where: str) -> list[tuple[float, float]
 
 
 def liberty_timing(path) -> dict:
-    """cell -> (related_pin, pin, timing_type) -> table -> (index_1, index_2, values), in ns and pF."""
+    """cell -> (related_pin, pin, timing_type, timing_sense) -> table -> (index_1, index_2, values), in ns
+    and pF. The groups of one such key that differ by when (one per side state) are taken as their
+    pointwise largest value, which is what OpenSTA uses with no case set."""
     library = kit.read_liberty(path)
     match = re.fullmatch(r"\s*1\s*(ps|ns|us)\s*", library.attributes.get("time_unit", ("",))[0])
     assert match, f"{path}: time_unit is missing or not 1ps, 1ns or 1us"
@@ -201,10 +203,13 @@ def liberty_timing(path) -> dict:
     found = {}
     for cell in (group for group in library.groups if group.name == "cell"):
         arcs = found.setdefault(cell.args[0], {})
+        seen = set()
         for pin in (group for group in cell.groups if group.name == "pin"):
             for timing in (group for group in pin.groups if group.name == "timing"):
                 related = timing.attributes.get("related_pin", ("",))[0].split()
                 timing_type = timing.attributes.get("timing_type", ("combinational",))[0]
+                sense = timing.attributes.get("timing_sense", (None,))[0]
+                when = timing.attributes.get("when", (None,))[0]
                 assert related, f"{path}:{timing.line}: timing group without related_pin"
                 for table in (group for group in timing.groups if group.name in DELAY_TABLES):
                     where = f"{path}:{table.line} {table.name}"
@@ -216,10 +221,20 @@ def liberty_timing(path) -> dict:
                               for row in complex_of["values"]]
                     assert [len(row) for row in values] == [len(index_2)] * len(index_1), f"{where}: values do not fit the axes"
                     for name, related_pin in itertools.product(pin.args, related):
-                        tables = arcs.setdefault((related_pin, name, timing_type), {})
-                        assert table.name not in tables, f"{where}: given twice for {related_pin} to {name}"
-                        tables[table.name] = (index_1, index_2, values)
+                        group_key = (related_pin, name, timing_type, sense, when, table.name)
+                        assert group_key not in seen, f"{where}: given twice for {related_pin} to {name}"
+                        seen.add(group_key)
+                        tables = arcs.setdefault((related_pin, name, timing_type, sense), {})
+                        tables[table.name] = larger_of(tables.get(table.name), (index_1, index_2, values), where)
     return found
+
+
+def larger_of(first, second, where):
+    """The pointwise largest of two tables on the same axes; first may be None."""
+    if first is None:
+        return second
+    assert (first[0], first[1]) == (second[0], second[1]), f"{where}: groups of one sense on different axes"
+    return first[0], first[1], [[max(a, b) for a, b in zip(row, other)] for row, other in zip(first[2], second[2])]
 
 
 def on_axis(points, value, where) -> int:
@@ -231,20 +246,22 @@ def on_axis(points, value, where) -> int:
 
 
 def kit_table_errors(cell, arcs, groups, time_scale=1.0, load_scale=1.0) -> list[tuple[str, float]]:
-    """(delay or transition, (ours - kit) / kit) at every point of the kit's combinational tables of the cell."""
+    """(delay or transition, (ours - kit) / kit) at every point of the kit's combinational tables of the
+    cell, each against ours of the same related pin, pin and sense."""
     shipped = {}
     for group in groups:
         if group.timing_type == "combinational":
-            shipped.setdefault((group.related_pin, group.pin, group.timing_type), []).append(group)
-    assert set(arcs) == set(shipped), f"{cell}: our arcs {sorted(arcs)}, the kit's {sorted(shipped)}"
+            shipped.setdefault((group.related_pin, group.pin, group.timing_type, group.timing_sense), []).append(group)
+    ours = {key: tables for key, tables in arcs.items() if key[2] == "combinational"}
+    assert set(ours) == set(shipped), f"{cell}: our arcs {sorted(ours, key=str)}, the kit's {sorted(shipped, key=str)}"
 
     errors = []
     for key, kit_groups in shipped.items():
         assert len(kit_groups) == 1, (f"{cell} {key[0]} to {key[1]}: the kit writes this arc as {len(kit_groups)} "
-                                      "timing groups, and the comparison of a split non-unate arc is not built")
+                                      f"{key[3]} timing groups")
         for name, kind in DELAY_TABLES.items():
-            assert name in arcs[key] and name in kit_groups[0].tables, f"{cell} {key[0]} to {key[1]}: {name} is missing"
-            index_1, index_2, values = arcs[key][name]
+            assert name in ours[key] and name in kit_groups[0].tables, f"{cell} {key[0]} to {key[1]}: {name} is missing"
+            index_1, index_2, values = ours[key][name]
             table = kit_groups[0].tables[name]
             for kit_i, slew in enumerate(table.index_1):
                 i = on_axis(index_1, slew * time_scale, f"{cell} {key[0]} to {key[1]} {name} index_1")
@@ -297,13 +314,23 @@ def test_delay_table_gate_fails_on_a_kit_point_off_our_axis():
         case_errors("ours_missing_point.lib", "case_a21oi")
 
 
-def test_delay_table_gate_fails_on_a_split_kit_arc():
-    arcs = {("A", "X", "combinational"): {}}
-    with pytest.raises(AssertionError, match="writes this arc as 2 timing groups"):
+def test_delay_table_gate_fails_on_one_non_unate_group_against_a_split_kit_arc():
+    arcs = {("A", "X", "combinational", "non_unate"): {}}
+    with pytest.raises(AssertionError, match="our arcs .*non_unate.*, the kit's .*negative_unate"):
         kit_table_errors("case_xor2", arcs, kit_timing("case_xor2", path=TIMING_CASES / "kit.lib"))
 
 
 def test_delay_table_gate_fails_on_a_missing_arc():
     with pytest.raises(AssertionError, match="our arcs .*, the kit's"):
-        kit_table_errors("case_nand2", {("A", "Y", "combinational"): {}},
+        kit_table_errors("case_nand2", {("A", "Y", "combinational", "negative_unate"): {}},
                          kit_timing("case_nand2", path=TIMING_CASES / "kit.lib"))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_groups_of_one_sense_read_as_their_largest_value(order):
+    axes = ([(0.1, 0.0), (0.4, 0.0)], [(0.01, 0.0), (0.04, 0.0)])
+    tables = [(*axes, [[0.10, 0.20], [0.35, 0.60]]), (*axes, [[0.09, 0.25], [0.40, 0.55]])]
+    first, second = (tables[index] for index in order)
+    assert larger_of(larger_of(None, first, "case"), second, "case")[2] == [[0.10, 0.25], [0.40, 0.60]]
+    with pytest.raises(AssertionError, match="different axes"):
+        larger_of(first, (axes[0], [(0.01, 0.0), (0.05, 0.0)], second[2]), "case")
