@@ -241,8 +241,8 @@ Review of the timing-arc plan
        capacitance moves by 61.02 ps with the whole value attached against 62.88 ps by the table's
        slope (extracted; plain 35.49 against 39.65 ps). OpenSTA counts Z's pin capacitance in the
        net's load (report_net), as the fix assumes. signoff's arcs check attaches the whole table
-       load, so it fails the extracted ebufn_4 tables by that capacitance, and the cell stands in
-       signoff/left-out and on signoff/pending with its figures.
+       load, so it fails the extracted ebufn_4 tables by that capacitance; R16 leaves out Z's timing
+       groups alone for that reason.
    * - R15
      - The plan listed fa_2 CIN to COUT but not A and B to COUT.
      - medium
