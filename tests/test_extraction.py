@@ -3,26 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from pincouple import magictech, netlists
+from pincouple import netlists
 from pincouple.netlists import NetlistError
 
 REPAIR = Path(__file__).parent / "cases" / "netlists" / "repair"
 CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1")
 CASE = "case_repair"
 CASE_PORTS = ["A", "Y", "VGND", "VNB"]
-
-
-@pytest.fixture(scope="module")
-def tech(tmp_path_factory):
-    path = tmp_path_factory.mktemp("magic") / "sky130A.tech"
-    magictech.write_copy(path)
-    return path
-
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory, tech):
-    out = tmp_path_factory.mktemp("netlists")
-    return out, {cell: netlists.extract(cell, out, tech) for cell in CELLS}
 
 
 def repair_case(conly="conly.spice", rnodes="cell.res.ext"):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from pincouple import cells, kit, magictech, netlists
+from pincouple import cells, kit, netlists
 from pincouple.netlists import NetlistError
 
 CASES = Path(__file__).parent / "cases" / "netlists"
@@ -29,19 +29,11 @@ VECTORS = {
 
 
 @pytest.fixture(scope="module")
-def tech(tmp_path_factory):
-    path = tmp_path_factory.mktemp("magic") / "sky130A.tech"
-    magictech.write_copy(path)
-    return path
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, tech):
-    out = tmp_path_factory.mktemp("netlists")
-    extractions = {cell: netlists.extract(cell, out, tech) for cell in CELLS}
+def built(extracted):
+    out, extractions = extracted
     for cell in CELLS:
         netlists.write_plain(cell, out)
-    return out, extractions
+    return out, {cell: extractions[cell] for cell in CELLS}
 
 
 def sizes_case(name):
