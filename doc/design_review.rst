@@ -277,7 +277,10 @@ The rows of the mapping cells (R17 and R19) stand with the issue that builds tho
        when a listed group is written or an unlisted one is missing. tests/test_kit_three_state_load.py
        reads the kit's ebufn_1 to ebufn_8 and finds every index_2 point of Z's tables equal to the
        internal_power point plus Z's capacitance to the kit's printed digits. tests/test_gates.py
-       holds the project row. RESULT_R16
+       holds the project row. In the full make lib of 2026-12-20 the extracted ebufn_4 missed its kit
+       medians (pin capacitance 16.1%, tables 17.2%, signoff/pending), so it was left out whole and
+       the written file shows no run of this rule on the kit's layout; the CI sample does not build
+       ebufn_4.
    * - R18
      - Where the slowest side state changes across the grid, a transition table taken from the
        slowest delay's state jumps (fa_2 B and CIN to SUM could not close the check between points),
@@ -296,7 +299,12 @@ The rows of the mapping cells (R17 and R19) stand with the issue that builds tho
        tests/test_timing_kitproof.py: the pointwise maximum with unequal values in both orders.
        A library of the plain fa_2 alone (14 groups, 10 with ``when``) passed signoff's arcs check
        (112 of 112 items) and its reference check at 18.9% over 2,772 entries, every group set
-       against the kit's table; our kit proof of the same tables gives 17.8%. RESULT_R18
+       against the kit's table; our kit proof of the same tables gives 17.8%. In the full make lib of
+       2026-12-20 every arc of fa_2 closed the check between points in both columns, mux4_2 extracted
+       wrote 26 groups and left 17 out as slowest at no grid point, and signoff's arcs check passed
+       413 of 413 items on that extracted library (clkinv_8, a2bb2oi_1, mux4_2, fa_2, sdfrtp_1) and
+       its reference check passed. make's run list priced the plain mux4_2 arcs at 2,523 CPU seconds
+       against 8,895 measured, so its prices run about three times low.
    * - Taps
      - The kit's technology file lists tap types on the same lines as diffusion (``contact
        ndc,nsc 185000``, ``contact pdc,psc 585000`` and the two diffusion ``resist`` lines), so
