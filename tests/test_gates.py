@@ -13,6 +13,7 @@ from pincouple import cells, kit
 from pincouple.liberty.writer import read_left_out
 from pincouple.liberty.readback import library_pins
 from pincouple.pending import read_pending
+from pincouple.sample import read_sample
 from pincouple.timing.kittables import kit_timing
 from pincouple.pincap.kitproof import limit_pct
 
@@ -53,6 +54,10 @@ def test_kit_median_of_the_written_library(column):
     assert median <= limit_pct(column), f"{column} median error {median:.1f}% misses {limit_pct(column)}%"
 
 
+def ci_sample_cells():
+    return {kit.full_name(cell) for cell in read_sample(ROOT / ".ci" / "sample").cells}
+
+
 def timing_proof(column):
     path = ROOT / "build" / "proof" / column / CORNER / "timing.json"
     assert path.is_file(), f"{path} is missing; make lib builds it"
@@ -76,11 +81,16 @@ def test_left_out_cells_stand_on_the_pending_list(column):
         assert key in rows, f"{cell} is left out of the {column} library but has no pending row {key}"
         assert median in rows[key].reason, f"{key} does not give the measured {median}"
     # A cell outside this build (make test builds the CI sample) keeps the row that the full make
-    # lib's figures wrote; a measured cell's row must match this build's verdict.
+    # lib's figures wrote; a measured cell's row must match this build's verdict. In a full make lib
+    # a cell that the CI sample leaves out is written and still keeps its row, which CI needs and
+    # which must say so.
     measured = set(capacitance["cell_median_pct"]) | set(timing["cells"])
+    sampled = ci_sample_cells()
     for key in rows:
         match = re.fullmatch(rf"pincouple-{column}:liberty:(\S+)/{CORNER}/present", key)
-        if match and match.group(1) in measured:
+        if match and match.group(1) in measured and match.group(1) not in medians and match.group(1) not in sampled:
+            assert "the CI sample does not build" in rows[key].reason, f"{key} stands for a cell that is written"
+        elif match and match.group(1) in measured:
             assert match.group(1) in medians, f"{key} stands for a cell that is written"
         elif match:
             assert match.group(1) in CELLS_OF_SPEC, f"{key} names a cell outside the specification"
@@ -147,7 +157,10 @@ def test_yosys_maps_a_small_design(tmp_path):
     for column in COLUMNS:
         path = library(column)
         _, written = library_pins(path)
-        for name in written:
+        # ABC maps combinational cells alone and skips three-state and sequential ones, so only a
+        # combinational cell's function makes a small design (architecture, Cells for mapping).
+        combinational = [name for name in written if cells.cell(name).ff is None and not cells.cell(name).three_state]
+        for name in combinational:
             process = map_with_yosys(name, path, tmp_path)
             output = process.stdout + process.stderr
             if process.returncode != 0:
