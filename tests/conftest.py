@@ -1,6 +1,9 @@
 """Fixtures that several test modules share: the Magic technology copy and one extraction of each
 cell, made once per test session."""
 
+import shutil
+import subprocess
+
 import pytest
 
 from pincouple import magictech, netlists
@@ -21,3 +24,22 @@ def extracted(tmp_path_factory, tech):
     cell's Extraction. Tests read it and write their own files elsewhere."""
     out = tmp_path_factory.mktemp("netlists")
     return out, {cell: netlists.extract(cell, out, tech) for cell in EXTRACTED_CELLS}
+
+
+def _read_with_opensta(folder, library, cells=()):
+    """Reads a Liberty file with OpenSTA, reports the timing of the given cells and returns the
+    output; the read must end cleanly with no warning and no error."""
+    assert shutil.which("sta"), "sta is not on PATH"
+    script = folder / "read.tcl"
+    lines = [f"read_liberty {library}", *(f"report_lib_cell timing/{cell}" for cell in cells), 'puts "read done"', "exit"]
+    script.write_text("\n".join(lines) + "\n")
+    process = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    output = process.stdout + process.stderr
+    assert process.returncode == 0 and "read done" in output, output
+    assert "Warning" not in output and "Error" not in output, output
+    return output
+
+
+@pytest.fixture
+def opensta():
+    return _read_with_opensta

@@ -1,6 +1,4 @@
 import itertools
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -177,15 +175,9 @@ def test_per_state_groups_are_written_read_back_and_compared_with_their_own_stat
     assert problems and all("when !A1_N&A2_N&B2" in problem or "when A1_N&!A2_N&B2" in problem for problem in problems)
 
 
-def test_opensta_reads_per_state_groups_without_a_warning(monkeypatch, tmp_path):
-    assert shutil.which("sta"), "sta is not on PATH"
+def test_opensta_reads_per_state_groups_without_a_warning(monkeypatch, tmp_path, opensta):
     path = library_of(run_b1(monkeypatch, tmp_path, CROSSING), tmp_path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"read done\"\n")
-    process = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
-    output = process.stdout + process.stderr
-    assert process.returncode == 0 and "read done" in output, output
-    assert "Warning" not in output and "Error" not in output, output
+    opensta(tmp_path, path)
 
 
 def test_report_lists_every_group_with_its_state_and_slowest_points(monkeypatch, tmp_path):

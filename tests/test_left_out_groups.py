@@ -1,6 +1,4 @@
 import json
-import shutil
-import subprocess
 
 import pytest
 
@@ -50,15 +48,9 @@ def test_written_group_of_an_unlisted_cell_is_whole():
         writer.cell_group(buffer_measurement(), 1e-12, buffer_arcs())
 
 
-def test_opensta_reads_a_three_state_output_without_timing(tmp_path):
-    assert shutil.which("sta"), "sta is not on PATH"
+def test_opensta_reads_a_three_state_output_without_timing(tmp_path, opensta):
     path = buffer_library(tmp_path, Z_ROW)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell timing/{EBUFN}\nexit\n")
-    process = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
-    output = process.stdout + process.stderr
-    assert process.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
+    output = opensta(tmp_path, path, (EBUFN,))
     assert "Z tristate enable=!TE_B function=A" in output, output
     assert "-> Z" not in output, output
 

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 
 import pytest
 
@@ -172,16 +170,9 @@ def test_unresolved_constraint_is_named():
     assert writer.arcs_missing(unresolved) == ["D setup_rising has 3 unresolved searches"]
 
 
-def test_opensta_reads_the_flop_and_the_three_state_buffer(tmp_path):
-    assert shutil.which("sta"), "sta is not on PATH"
+def test_opensta_reads_the_flop_and_the_three_state_buffer(tmp_path, opensta):
     path = both_libraries(tmp_path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell timing/sky130_fd_sc_hd__sdfrtp_1\n"
-                      f"report_lib_cell timing/sky130_fd_sc_hd__ebufn_4\nexit\n")
-    process = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
-    output = process.stdout + process.stderr
-    assert process.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
+    output = opensta(tmp_path, path, ("sky130_fd_sc_hd__sdfrtp_1", "sky130_fd_sc_hd__ebufn_4"))
     assert "CLK -> Q" in output and "setup" in output and "tristate enable" in output and "tristate disable" in output
 
 

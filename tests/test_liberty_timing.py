@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -73,15 +71,9 @@ def test_missed_arc_is_named_with_its_error():
     assert missing == ["A to Y cell_fall -6.50 ps (-5.40%) at 0.05 ns, 0.1 pF"]
 
 
-def test_opensta_reads_the_timing_group(tmp_path):
-    assert shutil.which("sta"), "sta is not on PATH"
+def test_opensta_reads_the_timing_group(tmp_path, opensta):
     path = library(tmp_path, [writer.cell_group(measurement(), 1e-12, arcs())])
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell timing/sky130_fd_sc_hd__clkinv_8\nexit\n")
-    process = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
-    output = process.stdout + process.stderr
-    assert process.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
+    output = opensta(tmp_path, path, ("sky130_fd_sc_hd__clkinv_8",))
     assert "A -> Y" in output and "combinational" in output
 
 
