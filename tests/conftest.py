@@ -31,7 +31,7 @@ def _read_with_opensta(folder, library, cells=()):
     output; the read must end cleanly with no warning and no error."""
     assert shutil.which("sta"), "sta is not on PATH"
     script = folder / "read.tcl"
-    lines = [f"read_liberty {library}", *(f"report_lib_cell timing/{cell}" for cell in cells), 'puts "read done"', "exit"]
+    lines = [f"read_liberty {library}", *(f"report_lib_cell timing/{cell}" for cell in cells), 'puts "read done"']
     script.write_text("\n".join(lines) + "\n")
     process = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     output = process.stdout + process.stderr

@@ -88,12 +88,14 @@ def test_left_out_cells_stand_on_the_pending_list(column):
     sampled = ci_sample_cells()
     for key in rows:
         match = re.fullmatch(rf"pincouple-{column}:liberty:(\S+)/{CORNER}/present", key)
-        if match and match.group(1) in measured and match.group(1) not in medians and match.group(1) not in sampled:
-            assert "the CI sample does not build" in rows[key].reason, f"{key} stands for a cell that is written"
-        elif match and match.group(1) in measured:
-            assert match.group(1) in medians, f"{key} stands for a cell that is written"
-        elif match:
-            assert match.group(1) in CELLS_OF_SPEC, f"{key} names a cell outside the specification"
+        if not match:
+            continue
+        cell = match.group(1)
+        if cell not in measured:
+            assert cell in CELLS_OF_SPEC, f"{key} names a cell outside the specification"
+        elif cell not in medians:
+            assert cell not in sampled and "the CI sample does not build" in rows[key].reason, (
+                f"{key} stands for a cell that is written")
     _, written = library_pins(library(column))
     assert sorted(written) == sorted(set(capacitance["written"]) & set(timing["written"]) - set(by_signoff))
 

@@ -1,4 +1,3 @@
-
 import pytest
 
 from pincouple import kit

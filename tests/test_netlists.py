@@ -29,9 +29,16 @@ VECTORS = {
 
 
 @pytest.fixture(scope="module")
-def built(extracted):
-    out, extractions = extracted
+def built(tmp_path_factory, extracted):
+    """This module's netlist folder: the session's extracted, C-only and connectivity netlists of
+    its cells, copied, and the plain netlists beside them."""
+    shared, extractions = extracted
+    out = tmp_path_factory.mktemp("netlists")
     for cell in CELLS:
+        for column in ("extracted", "conly", "connectivity"):
+            target = netlists.netlist_path(column, cell, out)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(netlists.netlist_path(column, cell, shared), target)
         netlists.write_plain(cell, out)
     return out, {cell: extractions[cell] for cell in CELLS}
 
@@ -51,8 +58,8 @@ def with_doubled_length(source, target, instance):
 
 # extraction
 
-def test_extraction_of_clkinv_8(built):
-    out, extractions = built
+def test_extraction_of_clkinv_8(extracted):
+    out, extractions = extracted
     result = extractions["clkinv_8"]
     rc = netlists.read_netlist(result.extracted, "clkinv_8", "R+C")
     connectivity = netlists.read_netlist(result.connectivity, "clkinv_8", "connectivity")
