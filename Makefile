@@ -28,7 +28,7 @@ TECH := build/magic/sky130A.tech
 # cells and timing groups that a signoff accuracy check fails, which the merged library leaves out
 LEFT_OUT := signoff/left-out
 
-.PHONY: all venv tech netlists models lib samples ci-sample ci-lib ci-readback report lvs readback test pytest signoff clean
+.PHONY: all venv tech netlists models lib samples ci-sample ci-lib ci-readback report plots lvs readback test pytest signoff clean
 .DELETE_ON_ERROR:
 # measurements and arcs are kept, though only the cell groups name them
 .SECONDARY:
@@ -145,8 +145,17 @@ $(SIGNOFF_REPORTS):
 	@echo "$@ is missing: make signoff writes it" >&2; false
 
 PROOFS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/kit.json)
-reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(SOURCES)
-	$(PY) -m pincouple report $(MEASUREMENTS) $(addprefix --proof ,$(PROOFS)) --out $@
+
+# kit error histograms per pin class, and the same counts as a section of the report
+HISTOGRAM_SECTION := build/plots/kit_error_$(CORNER).md
+PLOTS := $(foreach column,$(COLUMNS),build/plots/kit_error_$(column)_$(CORNER).png) $(HISTOGRAM_SECTION)
+$(PLOTS) &: $(PROOFS) $(SOURCES) | $(STAMP)
+	$(PY) -m pincouple histograms $(PROOFS) --plots build/plots --out $(HISTOGRAM_SECTION)
+
+plots: $(PLOTS)
+
+reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(PLOTS) $(SOURCES)
+	$(PY) -m pincouple report $(MEASUREMENTS) $(addprefix --proof ,$(PROOFS)) --histograms $(HISTOGRAM_SECTION) --out $@
 
 # checks
 lvs: netlists
@@ -164,12 +173,13 @@ signoff: lib
 	signoff run signoff/pincouple.toml -D column=extracted
 	signoff run signoff/pincouple.toml -D column=plain
 
-# the tests build the CI sample's cells whole; make lib builds every cell. ci-lib and ci-readback
+# the tests build the CI sample's cells whole, and draw the kit error histograms of them; make lib
+# builds every cell. ci-lib and ci-readback
 # are the sample's build and readback alone, which signoff's fault copies run.
 test ci-lib ci-readback:
 	test -n "$(SAMPLE_CELLS)" || { echo "$(SAMPLE) lists no cell" >&2; false; }
 	$(MAKE) CELLS="$(SAMPLE_CELLS)" $(TEST_GOALS_$@)
-TEST_GOALS_test := lib lvs readback pytest signoff
+TEST_GOALS_test := lib lvs readback plots pytest signoff
 TEST_GOALS_ci-lib := lib
 TEST_GOALS_ci-readback := readback
 

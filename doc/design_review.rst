@@ -40,8 +40,12 @@ First review of the plan
        the whole-swing value is reported beside it. signoff's rough comparison is declared
        ``differs`` with the measured numbers.
      - tests/test_pincap_reference.py: a linear 10 fF capacitor measures 10 fF within 0.1% by both
-       definitions through the real bench. The direct-run proof on clkinv_8 with inv_1 and inv_4:
-       not built yet (plan:R1:direct-run-proof).
+       definitions through the real bench. The direct-run proof on clkinv_8 with inv_1 and inv_4
+       is not on main (plan:R1:direct-run-proof). The proof of branch direct-run-proof (commit
+       92905bd), run on the full make lib of 2026-12-20, gives C_eq of clkinv_8 A (extracted)
+       22.395 and 20.448 fF rising and 15.586 and 14.929 fF falling with inv_1 and inv_4, against
+       written values of 21.527 and 15.794 fF, so inv_4 misses by +5.28% and +5.79%, and the plain
+       A rise misses by +6.50% with inv_4.
    * - R3
      - With whole-swing values the direct-run proof misses the receiver's Miller charge, so the clean
        library fails and the held-value fault passes.
@@ -50,7 +54,10 @@ First review of the plan
        Miller share (clkinv_8 A fall, 19.6% of the whole-swing charge and -0.7% of the threshold
        value in the runs of reports/pincap_tt.md).
      - signoff fault liberty_held_as_free, caught by the Liberty readback (make readback). Its catch
-       by the direct-run proof: not built yet.
+       by the direct-run proof is not on main. In the run of branch direct-run-proof named under R2
+       the clean clkinv_8 already misses with inv_4, and the held value moves A fall's written
+       value by 0.7% of the threshold value (reports/pincap_tt.md), well inside the 5% margin, so
+       the catch by the limit is out of reach and stays a listed miss.
    * - R4
      - Single-input cells and fa_2 had no held value, so the Miller report had holes.
      - medium
@@ -77,7 +84,10 @@ First review of the plan
      - One deck per cell and column with a bracket of lumped loads, interpolation and one confirming
        deck. Every budget counts decks.
      - The build prints decks and ngspice runs per cell (make lib); the issue's closing note gives
-       the CI time. The direct-run decks: not built yet.
+       the CI time. The direct-run decks are not on main; on branch direct-run-proof the full
+       make lib of 2026-12-20 ran them as 31 decks and 1,219.3 ngspice CPU s (extracted) and 27
+       decks and 436.9 s (plain), with the first bracket and the confirmation run beside the
+       real receivers.
    * - R7
      - A Co and Cm swap in the SPEF writer moves the middle line of a met1 bundle by 0.5%, far
        inside the 10% path gate.

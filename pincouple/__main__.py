@@ -9,6 +9,7 @@ STEPS = {
     "lvs": ("pincouple.netlists", "main_lvs"),
     "models": ("pincouple.spice.models", "main"),
     "measure": ("pincouple.pincap.measure", "main"),
+    "histograms": ("pincouple.pincap.histograms", "main"),
     "cellgroup": ("pincouple.liberty.writer", "main_cellgroup"),
     "merge": ("pincouple.liberty.writer", "main_merge"),
     "readback": ("pincouple.liberty.readback", "main"),

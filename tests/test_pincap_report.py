@@ -29,3 +29,16 @@ def test_report_lists_left_out_states_runs_with_a_tail_and_pins_without_a_held_v
     # the Miller fault pin is chosen among pins that have a held value
     fault_row = next(line for line in text.splitlines() if line.startswith("| extracted | ebufn_4"))
     assert " Z " not in fault_row.split("|")[2]
+
+
+def test_report_takes_the_histogram_section_and_refuses_an_empty_one():
+    import pytest
+
+    measurement = buffer_with_notes()
+    section = ["## Kit error by pin class", "", "| counts |"]
+    text = report.render([measurement], {"extracted": proof_of(measurement)}, section)
+    assert "## Kit error by pin class\n\n| counts |" in text
+    assert text.index("## Kit error by pin class") < text.index("## Written values and range over slew")
+    for broken in ([], ["| counts |"]):
+        with pytest.raises(ValueError, match="histogram section"):
+            report.render([measurement], {"extracted": proof_of(measurement)}, broken)

@@ -39,8 +39,9 @@ def extraction_lines() -> list[str]:
     ]
 
 
-def render(measurements: list[dict], proofs: dict) -> str:
-    """proofs are the kit-proof files that make lib wrote and merged by, one per column."""
+def render(measurements: list[dict], proofs: dict, histograms: list[str] | None = None) -> str:
+    """proofs are the kit-proof files that make lib wrote and merged by, one per column, and
+    histograms the section that make plots wrote from them."""
     corner = {measurement["corner"] for measurement in measurements}
     if len(corner) != 1:
         raise ValueError(f"measurements of several corners: {sorted(corner)}")
@@ -98,6 +99,11 @@ def render(measurements: list[dict], proofs: dict) -> str:
                     for column in columns
                 )
                 out.append(f"| {short(cell)} | {pin} | {edge} | {first['kit_ff']:.3f} | {cells_text} |")
+
+    if histograms is not None:
+        if not histograms or not histograms[0].startswith("## "):
+            raise ValueError("the histogram section is empty or has no heading")
+        out += ["", *histograms]
 
     out += ["", "## Written values and range over slew", "",
             "| Cell | Column | Pin | Edge | Written state | Value | Range over 0.01 to 1.5 ns | Held | Miller share |",
@@ -201,6 +207,7 @@ def main(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple report")
     parser.add_argument("measurements", type=Path, nargs="+")
     parser.add_argument("--proof", type=Path, action="append", required=True)
+    parser.add_argument("--histograms", type=Path, required=True, help="the section that make plots writes")
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
@@ -209,7 +216,7 @@ def main(argv) -> int:
         for path in options.proof:
             proof = json.loads(path.read_text())
             proofs[proof["column"]] = proof
-        text = render(measurements, proofs)
+        text = render(measurements, proofs, options.histograms.read_text().rstrip("\n").split("\n"))
     except (OSError, ValueError, KeyError, kit.KitError, magictech.TechError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

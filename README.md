@@ -6,7 +6,7 @@ pincouple gives EDA developers reference data on receiver pin capacitance in sky
 
 ```
 make lib     # netlists, measurements and the Liberty library of each column at tt, every cell
-make test    # the CI sample's cells: lib, LVS, the Liberty readback, pytest and signoff on both columns
+make test    # the CI sample's cells: lib, LVS, the Liberty readback, the histograms, pytest and signoff on both columns
 ```
 
 `make test` is what CI runs (.ci/run). It builds the cells of the CI sample (.ci/sample) whole, with every side state, slew and arc, because the full build takes longer than CI's budget on two cores. The sample also lists the side state that the full `make lib` chose for each written pin and edge, and `make lib` fails when a sampled cell chooses another one (`make ci-sample` renews the list after a full build). Netlists, the model subset and LVS always cover every cell.
@@ -49,6 +49,7 @@ What one of signoff's accuracy checks fails on is listed in signoff/left-out wit
 | `make lib` | build/lib/COLUMN/tt/pincouple_COLUMN__tt_025C_1v80.lib, with build/meas, build/arcs and build/proof |
 | `make lvs` | build/lvs/CELL.txt, netgen and the R+C device comparison |
 | `make readback` | every written capacitance and timing table against the measurement it stands for |
+| `make plots` | build/plots/kit_error_COLUMN_tt.png, the kit error of pin capacitance per pin class, and the same counts as a section of reports/pincap_tt.md |
 | `make report` | reports/pincap_tt.md and reports/timing_tt.md |
 | `make samples` | liberty/*.lib, the committed samples that signoff compares with the rebuild |
 
