@@ -200,7 +200,9 @@ Review of the timing-arc plan
      - high
      - Decks load a device-model subset made from the kit, so a deck costs its simulation. make
        prints the run list of the arcs with decks, instances and predicted CPU seconds before it
-       starts (build/arcs/plan.txt). Constraint searches run side by side, up to 32 probes a deck.
+       starts (build/arcs/plan.txt). While a cell's arcs run, a line every 50 decks gives the decks
+       done against the run list's first pass, the points and the ngspice CPU seconds so far.
+       Constraint searches run side by side, up to 32 probes a deck.
      - make lib prints the run list; each run's tally (decks, ngspice runs, instances,
        instance-steps, seconds) stands in build/arcs and reports/timing_tt.md, and the closing note
        compares prediction with measurement. tests/test_models.py shows the subset gives the whole

@@ -94,7 +94,7 @@ class Extraction:
     resistors: int
     capacitors: int
     reordered: bool
-    work: Path
+    work: Path | None   # the run folder, where it is kept
 
 
 @dataclass
@@ -600,7 +600,9 @@ def work_folder(cell: str, out: Path | str = DEFAULT_OUT) -> Path:
     return Path(tempfile.mkdtemp(prefix=f"run-{os.getpid()}-", dir=parent))
 
 
-def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magictech.DEFAULT_COPY) -> Extraction:
+def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magictech.DEFAULT_COPY,
+            keep: bool = False) -> Extraction:
+    """The run folder is removed after a clean extraction unless keep is set, and kept after a failure."""
     cell = kit.full_name(cell)
     out = Path(out)
     targets = {column: netlist_path(column, cell, out) for column in ("extracted", "connectivity", "conly")}
@@ -678,8 +680,10 @@ def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magicte
         finished = work / f"{column}_in_cdl_order.spice"
         finished.write_text(texts[column])
         os.replace(finished, path)
+    if not keep:
+        shutil.rmtree(work)
     return Extraction(cell, targets["extracted"], targets["connectivity"], targets["conly"], seconds,
-                      rc.count("R"), rc.count("C"), reordered, work)
+                      rc.count("R"), rc.count("C"), reordered, work if keep else None)
 
 
 # device comparisons
@@ -863,12 +867,13 @@ def netgen_findings(report: Path, cell: str) -> list[str]:
     return findings
 
 
-def run_netgen(cell: str, connectivity: Path, plain: Path, work: Path) -> tuple[bool, str, list[str]]:
+def run_netgen(cell: str, connectivity: Path, plain: Path, parent: Path) -> tuple[bool, str, list[str]]:
+    """netgen in a new folder under parent, so that two runs of one cell never meet; the folder is
+    removed after a match and kept, and named, after a mismatch."""
     setup = require_file(kit.netgen_setup(), "kit netgen setup")
     netgen = require_tool("netgen")
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    parent.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"run-{os.getpid()}-", dir=parent))
 
     # netgen splits its file arguments on spaces, so it reads copies under fixed names.
     shutil.copyfile(connectivity, work / "connectivity.spice")
@@ -889,6 +894,9 @@ def run_netgen(cell: str, connectivity: Path, plain: Path, work: Path) -> tuple[
     if not matched:
         tail = " | ".join(line.strip() for line in transcript.strip().splitlines()[-3:])
         findings.insert(0, f"netgen: {verdict}" if verdict else f"netgen gave no final result ({tail})")
+        findings.append(f"netgen's files are kept in {work}")
+    else:
+        shutil.rmtree(work)
     return matched, verdict, findings
 
 

@@ -23,7 +23,7 @@ def extracted(tmp_path_factory, tech):
     """The folder of the extracted, C-only and connectivity netlists of every cell, and each
     cell's Extraction. Tests read it and write their own files elsewhere."""
     out = tmp_path_factory.mktemp("netlists")
-    return out, {cell: netlists.extract(cell, out, tech) for cell in EXTRACTED_CELLS}
+    return out, {cell: netlists.extract(cell, out, tech, keep=True) for cell in EXTRACTED_CELLS}
 
 
 def _read_with_opensta(folder, library, cells=()):

@@ -5,7 +5,7 @@ import pytest
 
 from pincouple import cells, kit
 from pincouple.liberty import readback, writer
-from pincouple.timing import arcs, characterise
+from pincouple.timing import arcrun, arcs, characterise
 from pincouple.timing import bench as benches
 
 SLEWS = (0.01, 0.1, 1.0)
@@ -48,7 +48,7 @@ def run_b1(monkeypatch, tmp_path, delays):
     run_points, _ = fake_runner(delays)
     monkeypatch.setattr(benches, "run_points", run_points)
     arc = arcs.Arc("B1", "Y", "negative_unate", "combinational")
-    return characterise.characterise_arc(bench_of("a2bb2oi_1"), arc, SLEWS, LOADS, tmp_path, 1, {})
+    return arcrun.characterise_arc(bench_of("a2bb2oi_1"), arc, SLEWS, LOADS, tmp_path, 1, {})
 
 
 @pytest.mark.parametrize("delays", [CROSSING, SWAPPED])
@@ -80,7 +80,7 @@ def run_sum(monkeypatch, tmp_path, delays):
     run_points, _ = fake_runner(delays)
     monkeypatch.setattr(benches, "run_points", run_points)
     arc = arcs.Arc("A", "SUM", "non_unate", "combinational")
-    return characterise.characterise_arc(bench_of("fa_2"), arc, SLEWS, LOADS, tmp_path, 1, {})
+    return arcrun.characterise_arc(bench_of("fa_2"), arc, SLEWS, LOADS, tmp_path, 1, {})
 
 
 def test_non_unate_arc_is_a_positive_and_a_negative_group(monkeypatch, tmp_path):
@@ -113,7 +113,7 @@ def test_every_when_agrees_with_the_function(monkeypatch, tmp_path, name, pin, o
     monkeypatch.setattr(benches, "run_points", run_points)
     cell = cells.cell(name)
     arc = next(arc for arc in arcs.derive_arcs(cell) if (arc.related_pin, arc.output) == (pin, output))
-    groups = characterise.characterise_arc(bench_of(name), arc, SLEWS, LOADS, tmp_path, 1, {})
+    groups = arcrun.characterise_arc(bench_of(name), arc, SLEWS, LOADS, tmp_path, 1, {})
     assert all("when" in group for group in groups)
     for group in groups:
         holds = [vector for vector in every_vector(cell)
@@ -130,8 +130,8 @@ def test_every_when_agrees_with_the_function(monkeypatch, tmp_path, name, pin, o
 def test_when_names_the_side_pins_in_port_order():
     cell = cells.cell("a2bb2oi_1")
     state = (("A1_N", 1), ("A2_N", 0), ("B2", 1))
-    assert characterise.when_of(cell, state) == "A1_N&!A2_N&B2"
-    assert characterise.sdf_cond_of(cell, state) == "A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1"
+    assert arcrun.when_of(cell, state) == "A1_N&!A2_N&B2"
+    assert arcrun.sdf_cond_of(cell, state) == "A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1"
 
 
 # Liberty of the per-state groups

@@ -6,7 +6,7 @@ import pytest
 from pincouple import kit
 from pincouple.pincap.method import EDGES
 from pincouple.spice import models
-from pincouple.timing import arcs, characterise
+from pincouple.timing import arcrun, arcs
 from pincouple.timing import bench as benches
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,7 +39,7 @@ def test_half_step_moves_delay_and_transition_less_than_half_a_percent(cell, sub
     pin, state = ARCS[cell]
     bench = benches.bench_for(cell, "extracted", "tt", NETLISTS, subset)
     (arc,) = [arc for arc in arcs.derive_arcs(bench.cell) if arc.related_pin == pin]
-    slews, loads = characterise.axes_of(bench.cell, arc, "tt")
+    slews, loads = arcrun.axes_of(bench.cell, arc, "tt")
     points = [benches.Point(pin, arc.output, edge, state, slew, load)
               for edge in EDGES for slew, load in ((slews[0], loads[0]), (slews[-1], loads[-1]))]
 

@@ -95,7 +95,7 @@ def test_every_run_gets_its_own_work_folder(tmp_path):
 def test_extractions_of_one_cell_at_the_same_time(built, tech, tmp_path):
     reference, _ = built
     with ThreadPoolExecutor(max_workers=3) as pool:
-        results = list(pool.map(lambda _: netlists.extract("clkinv_8", tmp_path, tech), range(3)))
+        results = list(pool.map(lambda _: netlists.extract("clkinv_8", tmp_path, tech, keep=True), range(3)))
     assert len({result.work for result in results}) == 3
     for result in results:
         assert (result.work / "magic.txt").is_file()

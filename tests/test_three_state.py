@@ -9,10 +9,10 @@ import pytest
 from pincouple import cells, kit
 from pincouple.pincap.method import EDGES
 from pincouple.spice import models, runner
-from pincouple.timing import arcs, characterise, plan
+from pincouple.timing import arcrun, arcs, characterise, plan
 from pincouple.timing import bench as benches
+from pincouple.timing.arcrun import Candidate, CharacterisationError
 from pincouple.timing.bench import ArcError, NotSettled, Point
-from pincouple.timing.characterise import Candidate, CharacterisationError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "three_state"
@@ -199,18 +199,18 @@ def test_enabled_z_must_start_at_the_opposite_rail(start, passes):
 def test_candidates_of_ebufn_4():
     cell = cells.cell("ebufn_4")
     high, low = (("A", 1),), (("A", 0),)
-    assert characterise.candidates(cell, "TE_B", "Z", ENABLE) == {
+    assert arcrun.candidates(cell, "TE_B", "Z", ENABLE) == {
         "rise": [Candidate(high, "fall")], "fall": [Candidate(low, "fall")]}
-    assert characterise.candidates(cell, "TE_B", "Z", DISABLE) == {
+    assert arcrun.candidates(cell, "TE_B", "Z", DISABLE) == {
         "rise": [Candidate(low, "rise")], "fall": [Candidate(high, "rise")]}
-    assert characterise.candidates(cell, "A", "Z") == {
+    assert arcrun.candidates(cell, "A", "Z") == {
         "rise": [Candidate((("TE_B", 0),), "rise")], "fall": [Candidate((("TE_B", 0),), "fall")]}
 
 
 def test_disable_axes_come_from_the_delays():
     cell = cells.cell("ebufn_4")
     (arc,) = [arc for arc in arcs.derive_arcs(cell) if arc.timing_type == DISABLE]
-    index_1, index_2 = characterise.axes_of(cell, arc, "tt")
+    index_1, index_2 = arcrun.axes_of(cell, arc, "tt")
     assert len(index_1) == len(index_2) == 7
     assert index_2[0] == pytest.approx(0.0057039)
 
@@ -219,7 +219,7 @@ def test_run_list_counts_the_three_state_arcs():
     bench = ebufn()
     found = {}
     for arc in arcs.derive_arcs(bench.cell):
-        index_1, index_2 = characterise.axes_of(bench.cell, arc, "tt")
+        index_1, index_2 = arcrun.axes_of(bench.cell, arc, "tt")
         points = plan.first_pass(bench, arc, index_1, index_2)
         found[arc.timing_type] = {point.kind for point in points}, len(points)
     # one candidate per output edge: 7 x 7 grid and 6 x 6 centres for each
@@ -309,16 +309,16 @@ def test_axis_points_below_the_own_capacitance_give_way_to_it():
 
 @pytest.mark.parametrize("difference_ps, passes", [
     (26.0, True),
-    (30.0 * (1 - characterise.OFFSET_CHECK_SHARE) - 0.01, False),
-    (30.0 * (1 - characterise.OFFSET_CHECK_SHARE) + 0.01, True),
-    (30.0 * (1 + characterise.OFFSET_CHECK_SHARE) + 0.01, False),
+    (30.0 * (1 - arcrun.OFFSET_CHECK_SHARE) - 0.01, False),
+    (30.0 * (1 - arcrun.OFFSET_CHECK_SHARE) + 0.01, True),
+    (30.0 * (1 + arcrun.OFFSET_CHECK_SHARE) + 0.01, False),
     (0.0, False),
     (60.0, False),
     (-30.0, False),
 ])
 def test_load_offset_check(difference_ps, passes):
     slope = 30.0e-3 / 0.005       # 30 ps over Z's 5 fF
-    check = characterise.load_offset_check(0.062, 0.062 + difference_ps * 1e-3, slope, 0.005)
+    check = arcrun.load_offset_check(0.062, 0.062 + difference_ps * 1e-3, slope, 0.005)
     assert check["predicted_ns"] == pytest.approx(0.030)
     assert check["difference_ns"] == pytest.approx(difference_ps * 1e-3)
     assert check["passes"] is passes
@@ -327,7 +327,7 @@ def test_load_offset_check(difference_ps, passes):
 @pytest.mark.parametrize("slope, own", [(0.0, 0.005), (-6.0, 0.005), (6.0, 0.0)])
 def test_load_offset_check_without_a_predicted_change_fails(slope, own):
     with pytest.raises(CharacterisationError, match="predict no change"):
-        characterise.load_offset_check(0.062, 0.09, slope, own)
+        arcrun.load_offset_check(0.062, 0.09, slope, own)
 
 
 # the whole arc with ngspice replaced
@@ -385,7 +385,7 @@ def test_disable_arc_with_added_points(monkeypatch, tmp_path):
     monkeypatch.setattr(runner, "run_all", fake)
     arc = arcs.Arc("TE_B", "Z", "positive_unate", DISABLE)
 
-    [result] = characterise.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
+    [result] = arcrun.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
     assert set(result["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert {entry["table"] for entry in result["between_points"]} == set(result["tables"])
     assert result["passes"]
@@ -410,7 +410,7 @@ def test_enable_arc_writes_four_tables(monkeypatch, tmp_path):
     monkeypatch.setattr(runner, "run_all", FakeThreeStateRunner(bench))
     arc = arcs.Arc("TE_B", "Z", "negative_unate", ENABLE)
 
-    [result] = characterise.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
+    [result] = arcrun.characterise_arc(bench, arc, SLEWS, LOADS, tmp_path, 1, {})
     assert set(result["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert result["passes"] and result["load_offset_pf"] == OWN_PF
     assert "pull_ohm" not in result
@@ -578,11 +578,11 @@ def test_real_load_offset_matches_the_slope(subset, tmp_path):
     whole = benches.run_points(dataclasses.replace(bench, own_load_pf={}), points[:1], tmp_path, 2, {})
     slope = (found[points[1]].delay_ns - found[points[0]].delay_ns) / (loads[1] - loads[0])
     delay, whole_delay = found[points[0]].delay_ns, whole[points[0]].delay_ns
-    assert characterise.load_offset_check(delay, whole_delay, slope, 0.0052)["passes"]
+    assert arcrun.load_offset_check(delay, whole_delay, slope, 0.0052)["passes"]
 
     # the same figures with the offset left out of the bench, or counted twice
-    assert not characterise.load_offset_check(whole_delay, whole_delay, slope, 0.0052)["passes"]
-    assert not characterise.load_offset_check(delay, whole_delay, slope, 2 * 0.0052)["passes"]
+    assert not arcrun.load_offset_check(whole_delay, whole_delay, slope, 0.0052)["passes"]
+    assert not arcrun.load_offset_check(delay, whole_delay, slope, 2 * 0.0052)["passes"]
 
 
 @pytest.mark.ngspice

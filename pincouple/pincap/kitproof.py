@@ -5,6 +5,7 @@ import json
 import statistics
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from pincouple import kit
@@ -43,26 +44,48 @@ def kit_errors(measurement: dict, kit_caps: dict, cap_unit_farads: float) -> lis
     return rows
 
 
+@dataclass
+class CellSplit:
+    cells: dict
+    written: list
+    left_out: list
+    column: object
+    passes: bool
+
+
+def split_cells(rows: list[dict], figure, meets) -> CellSplit:
+    """Rows grouped by cell in the order met. figure turns a group of rows into a cell's figures and
+    meets says whether figures meet the limit. A cell that misses is left out, and the column's
+    figures are taken over the rows of the cells written (None when there are none)."""
+    by_cell: dict[str, list[dict]] = {}
+    for row in rows:
+        by_cell.setdefault(row["cell"], []).append(row)
+    cells = {cell: figure(members) for cell, members in by_cell.items()}
+    written = sorted(cell for cell, figures in cells.items() if meets(figures))
+    left_out = sorted(cell for cell in cells if cell not in written)
+    kept = [row for cell in written for row in by_cell[cell]]
+    column = figure(kept) if kept else None
+    return CellSplit(cells, written, left_out, column, column is not None and meets(column))
+
+
+def median_error_pct(rows: list[dict]) -> float:
+    return statistics.median([abs(row["error"]) * 100 for row in rows])
+
+
 def verdicts(errors: list[dict], limit: float) -> dict:
     """A cell whose own median misses the limit is left out of the library; the column median is
     then taken over the cells that are written, and it must meet the limit."""
-    cells = {}
-    for row in errors:
-        cells.setdefault(row["cell"], []).append(abs(row["error"]) * 100)
-    if not cells:
+    if not errors:
         raise ProofError("no measured cell to compare with the kit")
-    medians = {cell: statistics.median(values) for cell, values in cells.items()}
-    written = sorted(cell for cell, median in medians.items() if median <= limit)
-    left_out = sorted(cell for cell, median in medians.items() if median > limit)
-    written_errors = [value for cell in written for value in cells[cell]]
+    split = split_cells(errors, median_error_pct, lambda median: median <= limit)
     return {
         "limit_pct": limit,
-        "cell_median_pct": medians,
-        "written": written,
-        "left_out": left_out,
-        "all_median_pct": statistics.median([value for values in cells.values() for value in values]),
-        "median_pct": statistics.median(written_errors) if written_errors else None,
-        "passes": bool(written_errors) and statistics.median(written_errors) <= limit,
+        "cell_median_pct": split.cells,
+        "written": split.written,
+        "left_out": split.left_out,
+        "all_median_pct": median_error_pct(errors),
+        "median_pct": split.column,
+        "passes": split.passes,
     }
 
 

@@ -1,7 +1,5 @@
 """Pin capacitance of every input pin, edge and side state, free and with the outputs clamped."""
 
-import argparse
-import json
 import sys
 import time as clock
 from dataclasses import asdict, dataclass, field
@@ -9,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pincouple import cells, kit
+from pincouple import cells, cli, kit
 from pincouple.pincap.method import (
     EDGES,
     SETTLE_AFTER_RAMP_S,
@@ -481,15 +479,8 @@ def measure_cell(cell_name: str, column: str, corner: str, netlist_dir: Path, ca
 
 
 def main(argv) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pincouple measure")
-    parser.add_argument("cell")
-    parser.add_argument("--column", required=True, choices=("extracted", "plain"))
-    parser.add_argument("--corner", default="tt", choices=tuple(CORNERS))
-    parser.add_argument("--netlists", type=Path, default=Path("build/netlists"))
-    parser.add_argument("--models", type=Path, default=None, help="model library (default: the kit's whole library)")
-    parser.add_argument("--cache", type=Path, default=Path("build/cache"))
-    parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--jobs", type=int, default=None)
+    parser = cli.cell_parser("python -m pincouple measure", CORNERS, models_required=False,
+                             models_help="model library (default: the kit's whole library)")
     options = parser.parse_args(argv)
     try:
         result = measure_cell(
@@ -498,10 +489,7 @@ def main(argv) -> int:
     except (MeasurementError, runner.SimulationError, kit.KitError, KeyError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    options.out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = options.out.with_suffix(".part")
-    temporary.write_text(json.dumps(result, indent=1) + "\n")
-    temporary.rename(options.out)
+    cli.write_json(options.out, result)
     tally = result["tally"]
     print(
         f"{result['cell']} {options.column}: {len(result['records'])} measurements in {tally['decks']} decks, "

@@ -8,6 +8,8 @@ EDGES = ("rise", "fall")
 
 # settling rule
 SETTLE_AFTER_RAMP_S = 2e-9
+# A pin that moves less than this gives a charge over a step of rounding noise, not a capacitance.
+MIN_MOVE_V = 1e-3
 RAIL_FRACTION = 0.01
 CHARGE_DRIFT_FRACTION = 0.001
 TAIL_FRACTION = 0.2
@@ -65,8 +67,11 @@ def pin_charge(time, pin_voltage, source_current, ramp_start_s, threshold_v) -> 
     crossing = first_crossing(time, pin_voltage, threshold_v, ramp_start_s)
     step_to_threshold = threshold_v - start_v
     swing = float(pin_voltage[-1]) - start_v
-    if abs(step_to_threshold) <= 0 or abs(swing) <= 0:
-        raise MeasurementError("the pin does not move")
+    if abs(step_to_threshold) < MIN_MOVE_V or abs(swing) < MIN_MOVE_V:
+        raise MeasurementError(
+            f"the pin does not move: {step_to_threshold:.3g} V to the threshold and {swing:.3g} V in all, "
+            f"where each must be at least {MIN_MOVE_V:g} V"
+        )
     return Charge(
         threshold_f=float(np.interp(crossing, time, charge)) / step_to_threshold,
         swing_f=float(charge[-1]) / swing,

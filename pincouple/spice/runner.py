@@ -1,12 +1,14 @@
 """ngspice runs, one process per deck, behind a cache keyed on everything that sets the result."""
 
 import hashlib
+import multiprocessing
 import os
 import re
 import resource
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -295,13 +297,46 @@ def _run_one(arguments):
     return run(job, cache_dir)
 
 
-def run_all(jobs: list[Job], cache_dir: Path, workers: int | None = None) -> list[Result]:
-    """Run every job in a process pool; the first failure is raised after the pool is shut down."""
+def worker_count(workers: int | None = None) -> int:
+    """The cores this process may use, so a run held by taskset does not start more workers."""
     if workers is None:
-        # the cores this process may use, so a run held by taskset does not start more workers
         workers = int(os.environ.get("PINCOUPLE_JOBS", len(os.sched_getaffinity(0))))
+    return workers
+
+
+# a pool that the threads of one step share while shared_pool is open
+_SHARED: ProcessPoolExecutor | None = None
+
+
+@contextmanager
+def shared_pool(workers: int | None = None):
+    """Let every run_all of this process, from any thread, run its decks in one pool of workers, so
+    that several arcs of a cell keep the cores busy together. The workers are spawned, not forked,
+    because forking a process whose other threads may hold locks can hang the child."""
+    global _SHARED
+    if _SHARED is not None:
+        raise SimulationError("a shared pool is open already")
+    workers = worker_count(workers)
+    if workers <= 1:
+        yield
+        return
+    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool:
+        _SHARED = pool
+        try:
+            yield
+        finally:
+            _SHARED = None
+
+
+def run_all(jobs: list[Job], cache_dir: Path, workers: int | None = None) -> list[Result]:
+    """Run every job in a process pool, the shared one where it is open; the first failure is raised
+    after every job of the call has ended."""
+    if _SHARED is not None:
+        futures = [_SHARED.submit(_run_one, (job, cache_dir)) for job in jobs]
+        wait(futures)
+        return [future.result() for future in futures]
+    workers = worker_count(workers)
     if workers <= 1 or len(jobs) <= 1:
         return [run(job, cache_dir) for job in jobs]
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         return list(pool.map(_run_one, [(job, cache_dir) for job in jobs]))
-

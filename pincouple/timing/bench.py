@@ -1,5 +1,6 @@
 """Delay and transition of one input edge into one output load, run many to a deck."""
 
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -429,6 +430,63 @@ def first_settle(point: Point) -> float:
     return settle
 
 
+# progress
+PROGRESS_DECKS = 50
+
+
+class Tally(dict):
+    """A cell's deck counts, tied to the progress line that they feed."""
+
+    def __init__(self, counts: dict, progress: "Progress"):
+        super().__init__(counts)
+        self.progress = progress
+
+
+@dataclass
+class Progress:
+    """A line on standard output every PROGRESS_DECKS decks of a cell, summed over the tallies it
+    hands out. planned holds the run list's first pass in decks, with one state per sense and with
+    a group for every state, or None where the run list does not cover the cell."""
+
+    label: str
+    planned: tuple[int, int] | None = None
+    tallies: list[Tally] = field(default_factory=list)
+    printed: int = 0
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
+
+    def tally(self, counts: dict) -> Tally:
+        tally = Tally(counts, self)
+        self.tallies.append(tally)
+        return tally
+
+    def total(self, key: str):
+        return sum(tally.get(key, 0) for tally in self.tallies)
+
+    def line(self) -> str:
+        decks = f"{self.total('decks'):,} decks"
+        if self.planned is not None:
+            low, high = self.planned
+            span = f"{low:,}" if low == high else f"{low:,} to {high:,}"
+            decks += f" ({span} planned for the first pass)"
+        return (f"{self.label}: {decks}, {self.total('instances'):,} points, "
+                f"ngspice CPU {self.total('ngspice_cpu_s'):,.1f} s")
+
+    def deck_counted(self) -> None:
+        # the arcs of a cell count from several threads, so a line is owed for every 50 decks
+        # passed since the last one, not for a total that lands on a multiple of 50
+        with self.lock:
+            due = self.total("decks") // PROGRESS_DECKS
+            if due > self.printed:
+                self.printed = due
+                print(self.line(), flush=True)
+
+
+def deck_counted(tally: dict) -> None:
+    """Pass a counted deck on to the cell's progress line; a plain dict tally has none."""
+    if isinstance(tally, Tally):
+        tally.progress.deck_counted()
+
+
 def count_run(tally: dict, result: runner.Result, instances: int) -> None:
     tally["decks"] = tally.get("decks", 0) + 1
     tally["ngspice_runs"] = tally.get("ngspice_runs", 0) + (0 if result.cached else 1)
@@ -436,6 +494,7 @@ def count_run(tally: dict, result: runner.Result, instances: int) -> None:
     tally["instance_steps"] = tally.get("instance_steps", 0) + instances * len(result.vectors["time"])
     tally["largest_raw_bytes"] = max(tally.get("largest_raw_bytes", 0), result.raw_bytes)
     runner.count_cpu(tally, result)
+    deck_counted(tally)
 
 
 def deck_label(bench: Bench, group: list[Point], window: float, index: int) -> str:

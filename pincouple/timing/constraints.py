@@ -553,6 +553,7 @@ def count_deck(tally: dict, counts: dict, group: list[Probe], result: runner.Res
         entry = counts.setdefault(key, {"decks": 0, "processes": 0})
         entry["decks"] += 1
         entry["processes"] += 0 if result.cached else 1
+    benches.deck_counted(tally)
 
 
 def run_probes(bench: benches.Bench, probes: list[Probe], cache: Path, workers, tally: dict, counts: dict,

@@ -13,9 +13,8 @@ from pincouple.pincap.method import EDGES
 from pincouple.spice import deck, runner
 from pincouple.timing import arcs as arc_rules
 from pincouple.timing import bench as benches
-from pincouple.timing import characterise
+from pincouple.timing.arcrun import TABLES, ArcRun, Candidate, CharacterisationError, characterise_arc
 from pincouple.timing.bench import ArcError, Bench, NotSettled, Point, Timing
-from pincouple.timing.characterise import Candidate
 from pincouple.timing.kittables import kit_axes
 
 
@@ -438,7 +437,7 @@ def check_state_setting(bench: Bench, cache: Path, workers, tally: dict) -> str:
 
 # arcs
 
-class FlopRun(characterise.ArcRun):
+class FlopRun(ArcRun):
     """The combinational arc run with flop decks behind it."""
 
     def point(self, candidate: Candidate, slew: float, load: float) -> Point:
@@ -475,8 +474,8 @@ def axes_of(cell: cells.Cell, arc, tables: list[str], corner: str) -> tuple[list
                              corner=benches.CORNERS[corner]["liberty"])
              for table in tables}
     if len(set(found.values())) != 1:
-        raise characterise.CharacterisationError(f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: "
-                                                 f"the shipped {', '.join(tables)} tables have different axes")
+        raise CharacterisationError(f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: "
+                                    f"the shipped {', '.join(tables)} tables have different axes")
     index_1, index_2 = next(iter(found.values()))
     return list(index_1), list(index_2)
 
@@ -492,10 +491,10 @@ def characterise_flop(bench: Bench, cache: Path, workers, tally: dict) -> list[d
         if arc.timing_type not in ("rising_edge", "falling_edge", "clear"):
             continue
         by_edge = arc_candidates(cell, arc)
-        tables = [table for edge in by_edge for table in characterise.TABLES[edge]]
+        tables = [table for edge in by_edge for table in TABLES[edge]]
         index_1, index_2 = axes_of(cell, arc, tables, bench.corner)
         run = FlopRun(bench, arc, cache, workers, tally)
-        for result in characterise.characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge, run):
+        for result in characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edge, run):
             result["state_setting"] = setting
             results.append(result)
     return results

@@ -7,8 +7,8 @@ import statistics
 import sys
 from pathlib import Path
 
-from pincouple import kit
-from pincouple.pincap.kitproof import LIMITS_FILE, ProofError, limit_pct
+from pincouple import cli, kit
+from pincouple.pincap.kitproof import LIMITS_FILE, ProofError, limit_pct, split_cells
 from pincouple.timing.bench import CORNERS
 from pincouple.timing.kittables import kit_timing
 
@@ -27,14 +27,7 @@ def within_limit(median_pct: float, limit: float) -> bool:
 def read_results(paths) -> list[dict]:
     results = []
     for path in paths:
-        try:
-            result = json.loads(Path(path).read_text())
-        except OSError as error:
-            raise ProofError(f"cannot read {path}: {error.strerror or error}") from None
-        except ValueError as error:
-            raise ProofError(f"{path} is not JSON: {error}") from None
-        if not isinstance(result, dict):
-            raise ProofError(f"{path} holds no arcs result")
+        result = cli.read_json(path, ProofError, "arcs result")
         missing = [key for key in ("cell", "column", "corner", "time_unit", "load_unit", "arcs") if key not in result]
         if missing:
             raise ProofError(f"{path} lacks {', '.join(missing)}")
@@ -258,22 +251,15 @@ def verdicts(rows: list[dict], limit: float) -> dict:
     are then taken over the cells that are written, and the column median must meet the limit."""
     if not rows:
         raise ProofError("no table value to compare with the kit")
-    cells = {}
-    for cell in dict.fromkeys(row["cell"] for row in rows):
-        figures = medians([row for row in rows if row["cell"] == cell])
-        cells[cell] = dict(figures, passes=within_limit(figures["both_median_pct"], limit))
-    written = [cell for cell, figures in cells.items() if figures["passes"]]
-    kept = [row for row in rows if row["cell"] in written]
-    column = medians(kept) if kept else {}
-    everything = medians(rows)
+    split = split_cells(rows, medians, lambda figures: within_limit(figures["both_median_pct"], limit))
     return {
         "limit_pct": limit,
-        "cells": cells,
-        "written": sorted(written),
-        "left_out": sorted(cell for cell in cells if cell not in written),
-        "all_cells_both_median_pct": everything["both_median_pct"],
-        **column,
-        "passes": bool(kept) and within_limit(column["both_median_pct"], limit),
+        "cells": {cell: dict(figures, passes=cell in split.written) for cell, figures in split.cells.items()},
+        "written": split.written,
+        "left_out": split.left_out,
+        "all_cells_both_median_pct": medians(rows)["both_median_pct"],
+        **(split.column or {}),
+        "passes": split.passes,
         # where each column departs from the kit is reported over every measured cell
         "slew_rows": departures(rows, "slew_index", "slew_ns"),
         "load_columns": departures(rows, "load_index", "load_pf"),

@@ -9,7 +9,7 @@ from pincouple.pincap.method import MeasurementError
 from pincouple.spice import runner
 from pincouple.timing import arcs as arc_rules
 from pincouple.timing import bench as benches
-from pincouple.timing import characterise
+from pincouple.timing import arcrun
 
 # CPU cost of one instance for one time point, per transistor and per parasitic R or C, and of
 # one deck's start with the model subset; fitted to the first cold runs of clkinv_8 in both columns.
@@ -36,18 +36,18 @@ def first_pass(bench, arc, index_1, index_2, per_state: bool = False) -> list[be
     """Ranking, grid and centres on the shipped axes. Each sense of the arc is counted with one state
     per output edge, or with per_state, with every sensitising state of a sense that has more than
     one (the price of a group for each state). Points added later and windows run again are not in it."""
-    by_edge = characterise.candidates(bench.cell, arc.related_pin, arc.output, arc.timing_type)
+    by_edge = arcrun.candidates(bench.cell, arc.related_pin, arc.output, arc.timing_type)
     points = []
     for members in by_edge.values():
         if len(members) > 1:
-            for i, j in characterise.five_points(index_1, index_2):
+            for i, j in arcrun.five_points(index_1, index_2):
                 points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, index_1[i], index_2[j],
                                          arc.timing_type)
                            for member in members]
     centres = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
                for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
     grid = [(slew, load) for slew in index_1 for load in index_2]
-    for unit in characterise.sense_units(arc, by_edge).values():
+    for unit in arcrun.sense_units(arc, by_edge).values():
         for members in unit.values():
             chosen = members if per_state and arc.timing_type == "combinational" else members[:1]
             points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, slew, load,
@@ -69,6 +69,20 @@ def predict(bench, points: list[benches.Point]) -> dict:
     return {"decks": len(decks), "instances": len(points), "instance_steps": steps, "cpu_s": seconds}
 
 
+def run_list(bench, corner: str) -> tuple[list, dict, dict]:
+    """The cell's arcs that the run list covers, and its first pass predicted with one state per
+    sense and with a group for every sensitising state."""
+    arcs = [arc for arc in arc_rules.derive_arcs(bench.cell) if arc.timing_type in arcrun.BUILT]
+    figures = []
+    for per_state in (False, True):
+        points = []
+        for arc in arcs:
+            index_1, index_2 = arcrun.axes_of(bench.cell, arc, corner)
+            points += first_pass(bench, arc, index_1, index_2, per_state)
+        figures.append(predict(bench, points))
+    return arcs, *figures
+
+
 def main(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple arcplan")
     parser.add_argument("cells", nargs="+")
@@ -86,17 +100,9 @@ def main(argv) -> int:
         for column in options.columns:
             for name in options.cells:
                 bench = benches.bench_for(name, column, options.corner, options.netlists, options.models)
-                arcs = [arc for arc in arc_rules.derive_arcs(bench.cell) if arc.timing_type in characterise.BUILT]
-                figures = []
-                for per_state in (False, True):
-                    points = []
-                    for arc in arcs:
-                        index_1, index_2 = characterise.axes_of(bench.cell, arc, options.corner)
-                        points += first_pass(bench, arc, index_1, index_2, per_state)
-                    figures.append(predict(bench, points))
-                totals[0] += figures[0]["cpu_s"]
-                totals[1] += figures[1]["cpu_s"]
-                one, every = figures
+                arcs, one, every = run_list(bench, options.corner)
+                totals[0] += one["cpu_s"]
+                totals[1] += every["cpu_s"]
                 print(f"{kit.short_name(bench.cell.name):<12} {column:<10} {len(arcs):>4} {one['decks']:>6} "
                       f"{one['instances']:>9} {one['instance_steps']:>14} {one['cpu_s']:>8.0f} "
                       f"{every['decks']:>15} {every['instances']:>9} {every['cpu_s']:>8.0f}")

@@ -8,7 +8,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from pincouple import kit
-from pincouple.timing.characterise import ERROR_PCT, ERROR_PS
+from pincouple.timing.arcrun import ERROR_PCT, ERROR_PS
 
 TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "Instances"),
          ("instance_steps", "Instance-steps"), ("seconds", "Seconds"),
