@@ -1,7 +1,7 @@
 import pytest
 
 from pincouple import cells
-from pincouple.timing.characterise import (
+from pincouple.timing.arcrun import (
     Candidate,
     CharacterisationError,
     candidates,

@@ -8,7 +8,7 @@ from pincouple import cells
 from pincouple.kit import KitError
 from pincouple.pincap.method import EDGES
 from pincouple.spice import models, runner
-from pincouple.timing import arcs, characterise, flop
+from pincouple.timing import arcrun, arcs, characterise, flop
 from pincouple.timing import bench as benches
 from pincouple.timing.bench import ArcError, NotSettled, Point, Timing
 from pincouple.timing.flop import StateError
@@ -285,16 +285,16 @@ def check(error_ps, simulated_ns):
 
 def test_worst_check_in_either_order():
     near, far = check(1.5, 0.02), check(4.0, 0.1)     # 75% and 80% of their bounds
-    assert characterise.worst_check([near, far]) is far
-    assert characterise.worst_check([far, near]) is far
+    assert arcrun.worst_check([near, far]) is far
+    assert arcrun.worst_check([far, near]) is far
 
 
 def test_worst_check_tie_keeps_the_first_and_nothing_fails():
     first, second = check(-1.0, 0.01), check(1.0, 0.02)
-    assert characterise.worst_check([first, second]) is first
-    assert characterise.worst_check([second, first]) is second
+    assert arcrun.worst_check([first, second]) is first
+    assert arcrun.worst_check([second, first]) is second
     with pytest.raises(characterise.CharacterisationError):
-        characterise.worst_check([])
+        arcrun.worst_check([])
 
 
 def test_clear_axes_are_the_kits_and_it_has_no_rise_tables():
@@ -402,7 +402,7 @@ def test_half_step_moves_delay_and_transition_less_than_half_a_percent(subset, t
     for pin, edge, state in (("CLK", "rise", CAPTURES_ONE), ("CLK", "rise", captures_zero),
                              ("RESET_B", "fall", CLEARS_ONE)):
         (arc,) = [arc for arc in arcs.derive_arcs(bench.cell) if (arc.related_pin, arc.output) == (pin, "Q")]
-        written = ["cell_fall", "fall_transition"] if arc.timing_type == "clear" else list(characterise.TABLES["rise"])
+        written = ["cell_fall", "fall_transition"] if arc.timing_type == "clear" else list(arcrun.TABLES["rise"])
         slews, loads = flop.axes_of(bench.cell, arc, written, "tt")
         points += [Point(pin, "Q", edge, state, slew, load) for slew, load in ((slews[0], loads[0]), (slews[-1], loads[-1]))]
 

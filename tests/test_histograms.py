@@ -87,7 +87,7 @@ def test_missing_key_fails(tmp_path, capsys):
 def test_garbled_json_fails(tmp_path, capsys):
     name = write(tmp_path / "kit.json", '{"column": "extracted", ')
     status, message = run(tmp_path, capsys, name)
-    assert status == 1 and name in message and "garbled JSON" in message
+    assert status == 1 and name in message and "is not JSON" in message
 
 
 @pytest.mark.parametrize("second, words", [

@@ -12,7 +12,8 @@ from pincouple.timing import bench as benches
 from pincouple.timing import flop
 from pincouple.timing import kitproof as timing_kitproof
 from pincouple.spice import runner
-from pincouple.timing.characterise import ArcRun, merged_tally, midpoint_error
+from pincouple.timing.arcrun import ArcRun, midpoint_error
+from pincouple.timing.characterise import merged_tally
 from pincouple.timing.kittables import Table
 
 FLOP = "sky130_fd_sc_hd__sdfrtp_1"

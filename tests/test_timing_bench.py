@@ -8,7 +8,7 @@ import pytest
 from pincouple import cells
 from pincouple.pincap.method import EDGES
 from pincouple.spice import runner
-from pincouple.timing import arcs, characterise
+from pincouple.timing import arcrun, arcs, characterise
 from pincouple.timing import bench as benches
 from pincouple.timing.bench import ArcError, NotSettled, Point
 from pincouple.timing.kittables import kit_arc_senses
@@ -60,7 +60,7 @@ def test_inverter_delay_and_transition(edge):
     vectors = vectors_for(bench, point, picoseconds(1000), [90e-12, 140e-12], swing(point))
 
     timing = benches.evaluate(bench, point, "u00", vectors)
-    assert timing.output_edge == characterise.flip(edge)
+    assert timing.output_edge == arcrun.flip(edge)
     assert timing.delay_ns == pytest.approx(0.045, rel=1e-9)
     assert timing.transition_ns == pytest.approx(0.030, rel=1e-9)
     assert timing.settle_s == pytest.approx(20e-12, abs=1e-15)
@@ -193,7 +193,7 @@ def test_point_that_settles_on_the_second_window_passes(monkeypatch, tmp_path):
 def test_failed_point_leaves_no_value(monkeypatch, tmp_path):
     bench = bench_of("clkinv_8")
     monkeypatch.setattr(runner, "run_all", FakeRunner(bench, {0.01: 0.45e-9, 0.02: None}))
-    run = characterise.ArcRun(bench, arcs.Arc("A", "Y", "negative_unate", "combinational"), tmp_path, 1, {})
+    run = arcrun.ArcRun(bench, arcs.Arc("A", "Y", "negative_unate", "combinational"), tmp_path, 1, {})
     points = [Point("A", "Y", "rise", (), SLEW_NS, load) for load in (0.01, 0.02)]
 
     with pytest.raises(NotSettled):

@@ -144,7 +144,7 @@ def test_signoff_column_from_the_folder_name(tmp_path):
 
 
 @pytest.mark.parametrize("folder, message", [
-    ("absent", r"signoff report .*absent/report.json cannot be read"),
+    ("absent", r"cannot read signoff report .*absent/report.json"),
     ("no_arcs", r"signoff report .*no_arcs/report.json has no arcs section"),
     ("empty_arcs", r"the arcs section of signoff report .*empty_arcs/report.json is empty"),
     ("garbled_item", r"the arcs section of signoff report .*garbled_item/report.json has a garbled item"),

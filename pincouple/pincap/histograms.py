@@ -2,7 +2,6 @@
 
 import argparse
 import bisect
-import json
 import math
 import statistics
 import sys
@@ -15,6 +14,7 @@ from matplotlib.patches import Patch
 from matplotlib.ticker import MaxNLocator
 
 from pincouple import cells, kit
+from pincouple.cli import read_json
 from pincouple.pincap.method import EDGES
 
 # The real errors run from about -48% (plain) to +121% (extracted, ebufn_4 Z), so these edges
@@ -267,12 +267,7 @@ def read_proofs(paths: list[Path]) -> list[dict]:
     groups = {}
     sources = {}
     for path in paths:
-        try:
-            proof = json.loads(path.read_text())
-        except OSError as error:
-            raise HistogramError(f"{path}: cannot read it ({error.strerror or error})") from None
-        except ValueError as error:
-            raise HistogramError(f"{path}: garbled JSON ({error})") from None
+        proof = read_json(path, HistogramError, "kit proof")
         try:
             grouped = group(proof)
         except HistogramError as error:

@@ -17,22 +17,6 @@ from pincouple.timing import bench as benches
 from pincouple.timing import constraints, flop, plan
 from pincouple.timing.arcrun import BUILT, CORNERS, CharacterisationError, axes_of, characterise_arc
 
-# arc-level names that tests still import from this module
-from pincouple.timing.arcrun import (
-    TABLES,
-    ArcRun,
-    Candidate,
-    candidates,
-    error_figures,
-    five_points,
-    flip,
-    interpolate,
-    midpoint_error,
-    slowest,
-    within,
-    worst_check,
-)
-
 
 def own_capacitance_pf(measurement: dict, pin: str) -> float:
     """The pin's written capacitance from its pin-capacitance measurement."""

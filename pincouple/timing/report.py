@@ -8,6 +8,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from pincouple import kit
+from pincouple.cli import read_json
 from pincouple.timing.arcrun import ERROR_PCT, ERROR_PS
 
 TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "Instances"),
@@ -101,12 +102,7 @@ def signoff_column(report, path: Path) -> str:
 def read_signoff(path: Path) -> tuple[str, dict]:
     """The column and the arcs and reference checks of one signoff report."""
     path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise ReportError(f"signoff report {path} cannot be read: {error.strerror or error}") from None
-    except ValueError as error:
-        raise ReportError(f"signoff report {path} is not JSON: {error}") from None
+    report = read_report_input(path, "signoff report")
     found = {check: check_items(report, check, path) for check in ("arcs", "reference")}
     return signoff_column(report, path), found
 
@@ -511,13 +507,8 @@ def render(results: list[dict], proofs: dict, signoffs: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def read_json(path: Path, what: str):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ReportError(f"{what} {path} cannot be read: {error.strerror or error}") from None
-    except ValueError as error:
-        raise ReportError(f"{what} {path} is not JSON: {error}") from None
+def read_report_input(path: Path, what: str) -> dict:
+    return read_json(path, ReportError, what, f"{what} {path}")
 
 
 def main(argv) -> int:
@@ -528,10 +519,10 @@ def main(argv) -> int:
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
-        results = [read_json(path, "arc result") for path in options.results]
+        results = [read_report_input(path, "arc result") for path in options.results]
         proofs, signoffs = {}, {}
         for path in options.proof:
-            proof = read_json(path, "timing kit proof")
+            proof = read_report_input(path, "timing kit proof")
             if proof.get("column") in proofs:
                 raise ReportError(f"two timing kit proofs of column {proof['column']}")
             proofs[proof.get("column")] = proof
