@@ -233,9 +233,9 @@ def test_progress_owes_a_line_when_threads_pass_fifty_together(capsys):
     assert len(capsys.readouterr().out.splitlines()) == 1
 
 
-def rc_job(resistance):
+def rc_job(resistance, stop="5n"):
     text = (f"* shared pool test\nv1 in 0 pwl(0 0 1n 1)\nr1 in out {resistance}\nc1 out 0 1p\n"
-            ".control\nset num_threads=1\nsave v(out)\ntran 10p 5n\nwrite out.raw\n.endc\n.end\n")
+            f".control\nset num_threads=1\nsave v(out)\ntran 10p {stop} 0 10p\nwrite out.raw\n.endc\n.end\n")
     return runner.Job(deck=text, vectors=("v(out)",), label=f"rc {resistance}")
 
 
@@ -255,8 +255,10 @@ def test_a_shared_pool_opens_once_and_raises_a_failure_after_its_call(tmp_path):
         with pytest.raises(runner.SimulationError, match="already"):
             with runner.shared_pool(2):
                 pass
+        # the job after the broken one runs far longer than the broken one takes to fail
         broken = runner.Job(deck="* broken\nr1 a\n.end\n", vectors=("v(out)",), label="broken")
+        slow = rc_job("2k", stop="2u")
         with pytest.raises(runner.SimulationError):
-            runner.run_all([rc_job("1k"), broken, rc_job("2k")], tmp_path)
-    # the job after the broken one had finished, so it is in the cache
-    assert runner.run_all([rc_job("2k")], tmp_path)[0].cached
+            runner.run_all([rc_job("1k"), broken, slow], tmp_path)
+        # it had finished when the failure came, so it is in the cache
+        assert runner.run_all([slow], tmp_path)[0].cached
