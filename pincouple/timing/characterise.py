@@ -2,8 +2,8 @@
 
 import dataclasses
 import sys
-from concurrent.futures import ThreadPoolExecutor
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -141,7 +141,7 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
 
         # Each arc's steps run in turn, and a step often holds fewer decks than there are cores,
         # so the arcs run side by side in threads that share one process pool.
-        with runner.shared_pool(workers), ThreadPoolExecutor(max_workers=len(arcs)) as threads:
+        with runner.shared_pool(workers), ThreadPoolExecutor(max_workers=max(1, len(arcs))) as threads:
             for found in list(threads.map(one_arc, arcs, arc_tallies)):
                 results += found
         tallies["delay"] = merged_tally([tallies["delay"], *arc_tallies], new_tally())

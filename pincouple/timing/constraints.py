@@ -543,17 +543,11 @@ def plan_decks(probes: list[Probe]) -> list[list[Probe]]:
 
 
 def count_deck(tally: dict, counts: dict, group: list[Probe], result: runner.Result) -> None:
-    tally["decks"] = tally.get("decks", 0) + 1
-    tally["ngspice_runs"] = tally.get("ngspice_runs", 0) + (0 if result.cached else 1)
-    tally["instances"] = tally.get("instances", 0) + len(group)
-    tally["instance_steps"] = tally.get("instance_steps", 0) + len(group) * len(result.vectors["time"])
-    tally["largest_raw_bytes"] = max(tally.get("largest_raw_bytes", 0), result.raw_bytes)
-    runner.count_cpu(tally, result)
     for key in {table_key(probe.search) for probe in group}:
         entry = counts.setdefault(key, {"decks": 0, "processes": 0})
         entry["decks"] += 1
         entry["processes"] += 0 if result.cached else 1
-    benches.deck_counted(tally)
+    benches.count_run(tally, result, len(group))
 
 
 def run_probes(bench: benches.Bench, probes: list[Probe], cache: Path, workers, tally: dict, counts: dict,
