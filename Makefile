@@ -28,7 +28,7 @@ TECH := build/magic/sky130A.tech
 # cells and timing groups that a signoff accuracy check fails, which the merged library leaves out
 LEFT_OUT := signoff/left-out
 
-.PHONY: all venv tech netlists models lib samples ci-sample ci-lib ci-readback report plots lvs readback test pytest signoff clean
+.PHONY: FORCE all venv tech netlists models lib samples ci-sample ci-lib ci-readback report plots lvs readback test pytest signoff clean
 .DELETE_ON_ERROR:
 # measurements and arcs are kept, though only the cell groups name them
 .SECONDARY:
@@ -81,6 +81,18 @@ build/arcs/plan.txt: $(MODEL_NETLISTS) $(MODELS) $(SOURCES) $(CELL_LIST) | $(STA
 	mv $@.part $@
 	cat $@
 
+# ARC_CELLS=kept (make test) characterises no arc of a cell that its pin capacitance already leaves
+# out of the column; make lib characterises every cell, and so remakes the results that make test skipped.
+ARC_CELLS := all
+ARC_OPTIONS_all :=
+ARC_OPTIONS_kept := --skip-left-out
+$(if $(filter-out 1,$(words $(filter all kept,$(ARC_CELLS)))),$(error ARC_CELLS is '$(ARC_CELLS)', not all or kept))
+ifeq ($(ARC_CELLS),all)
+SKIPPED_ARCS := $(shell grep -l -s '"characterised": false' $(wildcard build/arcs/*/$(CORNER)/*.json) </dev/null)
+$(SKIPPED_ARCS): FORCE
+endif
+FORCE:
+
 # measurements, arcs, cell groups and merged libraries
 define column_rules
 build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCES) | $(STAMP)
@@ -88,7 +100,7 @@ build/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(MODELS) $(SOURCE
 
 # the arcs read the pin capacitance of an output that has its own (ebufn_4 Z), so they follow the measurement
 build/arcs/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice build/meas/$(1)/$(CORNER)/%.json $(MODELS) $(SOURCES) | $(STAMP) build/arcs/plan.txt
-	$(PY) -m pincouple arcs $$* --column $(1) --corner $(CORNER) --models $(MODELS) --measurement build/meas/$(1)/$(CORNER)/$$*.json --out $$@
+	$(PY) -m pincouple arcs $$* --column $(1) --corner $(CORNER) --models $(MODELS) --measurement build/meas/$(1)/$(CORNER)/$$*.json $(ARC_OPTIONS_$(ARC_CELLS)) --out $$@
 
 # cells/ holds each cell group whole, and written/ the group as merged, without the timing groups that
 # the left-out list names. The written group needs the whole one only so that make lib keeps it built.
@@ -178,7 +190,7 @@ signoff: lib
 # are the sample's build and readback alone, which signoff's fault copies run.
 test ci-lib ci-readback:
 	test -n "$(SAMPLE_CELLS)" || { echo "$(SAMPLE) lists no cell" >&2; false; }
-	$(MAKE) CELLS="$(SAMPLE_CELLS)" $(TEST_GOALS_$@)
+	$(MAKE) CELLS="$(SAMPLE_CELLS)" ARC_CELLS=kept $(TEST_GOALS_$@)
 TEST_GOALS_test := lib lvs readback plots pytest signoff
 TEST_GOALS_ci-lib := lib
 TEST_GOALS_ci-readback := readback

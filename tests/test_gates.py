@@ -100,6 +100,28 @@ def test_left_out_cells_stand_on_the_pending_list(column):
     assert sorted(written) == sorted(set(capacitance["written"]) & set(timing["written"]) - set(by_signoff))
 
 
+SKIPPED_TABLES = "table median: not characterised in CI; the full make lib gives"
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_skipped_arcs_stand_on_the_pending_list_with_the_full_build_figure(column):
+    # make test runs no arc of a cell that its pin capacitance leaves out, so the row of a sampled
+    # cell gives the full make lib's table median and says so. A build that characterised the cell
+    # must give the row's figure.
+    rows = {row.key: row for row in read_pending(ROOT / "signoff" / "pending")}
+    capacitance, timing = proof(column), timing_proof(column)
+    skipped = timing["not_characterised"]
+    assert set(skipped) <= set(capacitance["left_out"]), f"{sorted(skipped)} are skipped but written"
+    for cell in set(capacitance["left_out"]) & ci_sample_cells():
+        reason = rows[f"pincouple-{column}:liberty:{cell}/{CORNER}/present"].reason
+        assert SKIPPED_TABLES in reason, f"{cell} ({column}): the row does not say '{SKIPPED_TABLES}'"
+        if cell in skipped:
+            assert skipped[cell]["median_pct"] == pytest.approx(capacitance["cell_median_pct"][cell])
+        else:
+            figure = f"{SKIPPED_TABLES} {timing['cells'][cell]['both_median_pct']:.1f}%"
+            assert figure in reason, f"{cell} ({column}): the row does not give '{figure}'"
+
+
 @pytest.mark.parametrize("column", COLUMNS)
 def test_left_out_groups_stand_on_the_pending_list(column):
     rows = {row.key: row for row in read_pending(ROOT / "signoff" / "pending")}

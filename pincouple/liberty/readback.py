@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from pincouple import kit
-from pincouple.liberty.writer import LeftOut, arc_pin, arcs_missing, read_left_out
+from pincouple.liberty.writer import LeftOut, arc_pin, arcs_missing, characterised, read_left_out
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import index_records, lookup
 
@@ -223,6 +223,9 @@ def compare_timing(library: Path, results: list[dict], left_out: list[str], list
     for result in results:
         cell = result["cell"]
         if cell in left_out:
+            continue
+        if not characterised(result):
+            problems.append(f"{cell} is not left out, but its arcs were not characterised")
             continue
         if cell not in written:
             problems.append(f"{cell} has arc results but is not in {library}")

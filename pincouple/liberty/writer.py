@@ -148,6 +148,17 @@ def constraint_lines(arc: dict, indent: str) -> list[str]:
     return lines
 
 
+def characterised(arcs: dict) -> bool:
+    """False for the result of a cell whose arcs make test skipped, because its pin capacitance
+    already leaves it out of the column. A result without the key is a whole characterisation."""
+    found = arcs.get("characterised", True)
+    if not isinstance(found, bool):
+        raise ValueError(f"arcs of {arcs.get('cell')}: characterised is {found!r}, not true or false")
+    if not found and arcs["arcs"]:
+        raise ValueError(f"arcs of {arcs.get('cell')}: not characterised, but {len(arcs['arcs'])} arcs are given")
+    return found
+
+
 def arcs_missing(arcs: dict) -> list[str]:
     """Arcs whose check between points failed, each with its worst error, and constraint tables
     with a search that did not resolve."""
@@ -212,6 +223,10 @@ def cell_group(measurement: dict, cap_unit_farads: float, arcs: dict | None = No
                      if left_out is None or not left_out.group_left_out(cell.name, arc_pin(arc), arc["related_pin"])]
 
     lines = [f'{indent}cell ("{cell.name}") {{', f"{inner}area : {width * height:.6f};"]
+    if arcs is not None and not characterised(arcs):
+        reason = arcs["left_out_by"]
+        lines.append(f"{inner}/* no timing: not characterised, the {reason['check']} misses "
+                     f"({reason['median_pct']:.1f}% against {reason['limit_pct']:g}%) */")
     for port in cell.ports:
         if port in cell.power:
             lines += [
@@ -463,6 +478,9 @@ def main_merge(argv) -> int:
             arcs = json.loads(path.read_text())
             if arcs["column"] != options.column:
                 raise KeyError(f"{path} holds arcs of column {arcs['column']}")
+            if not characterised(arcs) and arcs["cell"] in written:
+                raise ValueError(f"{path}: {arcs['cell']} is written by the kit proofs, but its arcs were not "
+                                 "characterised")
             missing = arcs_missing(arcs)
             if missing and arcs["cell"] in written:
                 written.remove(arcs["cell"])

@@ -105,6 +105,15 @@ def proof(measurements: list[dict], column: str) -> dict:
     return result
 
 
+def cell_verdict(measurement: dict, column: str) -> dict:
+    """The column proof's verdict on one cell, from that cell's measurement alone. A cell is left
+    out by its own median, so the proof of the cell by itself gives the same verdict."""
+    result = proof([measurement], column)
+    cell = measurement["cell"]
+    return {"cell": cell, "median_pct": result["cell_median_pct"][cell], "limit_pct": result["limit_pct"],
+            "passes": cell in result["written"]}
+
+
 def main(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple kitproof")
     parser.add_argument("measurements", type=Path, nargs="+")

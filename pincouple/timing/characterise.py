@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pincouple import cells, cli, kit
+from pincouple.pincap import kitproof
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import summarize
 from pincouple.spice import runner
@@ -149,6 +150,7 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
     tally = merged_tally(tallies.values(), new_tally())
     return {
         "generator": "python -m pincouple arcs",
+        "characterised": True,
         "cell": bench.cell.name,
         "column": column,
         "corner": corner,
@@ -166,12 +168,58 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
     }
 
 
+def skipped_cell(cell_name: str, column: str, corner: str, measurement: Path) -> dict | None:
+    """The result of a cell whose pin capacitance already leaves it out of the column, with no
+    arc characterised, or None when the cell is written and needs its arcs."""
+    cell = cells.cell(cell_name)
+    found = read_measurement(measurement, cell, column)
+    if found.get("corner") != corner:
+        raise CharacterisationError(f"the measurement {measurement} is at {found.get('corner')}, not at {corner}")
+    try:
+        verdict = kitproof.cell_verdict(found, column)
+    except kitproof.ProofError as error:
+        raise CharacterisationError(f"{measurement}: {error}") from None
+    if verdict["passes"]:
+        return None
+    header = kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
+    return {
+        "generator": "python -m pincouple arcs --skip-left-out",
+        "characterised": False,
+        "cell": cell.name,
+        "column": column,
+        "corner": corner,
+        "left_out_by": {"check": "kit median of pin capacitance", "median_pct": verdict["median_pct"],
+                        "limit_pct": verdict["limit_pct"]},
+        "time_unit": header.time_unit,
+        "load_unit": "pf",
+        "arcs": [],
+        "unwritten": [],
+        "tally": {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0,
+                  "ngspice_cpu_s": 0.0, "decks_without_cpu": 0, "seconds": 0.0},
+    }
+
+
 def main(argv) -> int:
     parser = cli.cell_parser("python -m pincouple arcs", CORNERS, models_required=True, extra={
         "--measurement": {"type": Path, "default": None,
-                          "help": "the cell's pin-capacitance measurement, needed for a three-state output"}})
+                          "help": "the cell's pin-capacitance measurement, needed for a three-state output"},
+        "--skip-left-out": {"action": "store_true",
+                            "help": "characterise no arc of a cell whose pin capacitance misses the column's kit "
+                                    "median (needs --measurement)"}})
     options = parser.parse_args(argv)
+    if options.skip_left_out and options.measurement is None:
+        parser.error("--skip-left-out needs --measurement")
     try:
+        skipped = None
+        if options.skip_left_out:
+            skipped = skipped_cell(options.cell, options.column, options.corner, options.measurement)
+        if skipped is not None:
+            cli.write_json(options.out, skipped)
+            reason = skipped["left_out_by"]
+            print(f"arcs: {kit.short_name(skipped['cell'])} {options.column} is not characterised, its pin "
+                  f"capacitance misses the kit median ({reason['median_pct']:.1f}% against {reason['limit_pct']:g}%), "
+                  "so it is left out of the library; make lib characterises it")
+            return 0
         result = characterise_cell(options.cell, options.column, options.corner, options.netlists, options.models,
                                    options.cache, options.jobs, options.measurement)
     except (MeasurementError, runner.SimulationError, kit.KitError, KeyError, ValueError) as error:

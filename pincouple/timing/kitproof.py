@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from pincouple import cli, kit
+from pincouple.liberty.writer import characterised
 from pincouple.pincap.kitproof import LIMITS_FILE, ProofError, limit_pct, split_cells
 from pincouple.timing.bench import CORNERS
 from pincouple.timing.kittables import kit_timing
@@ -290,6 +291,12 @@ def proof(results: list[dict], column: str, kit_path: Path | None = None, limits
             raise ProofError(f"{kit.short_name(result['cell'])}: our tables are in {result['time_unit']} and "
                              f"{result['load_unit']}, the comparison needs 1ns and pf")
 
+    # make test characterises no arc of a cell that its pin capacitance leaves out
+    not_characterised = {result["cell"]: result["left_out_by"] for result in results if not characterised(result)}
+    results = [result for result in results if result["cell"] not in not_characterised]
+    if not results:
+        raise ProofError(f"no cell of the {column} column has characterised arcs")
+
     errors, skipped, constraints = [], [], []
     for result in results:
         found, left, constraint = cell_errors(result, kit_path)
@@ -298,7 +305,8 @@ def proof(results: list[dict], column: str, kit_path: Path | None = None, limits
         constraints += constraint
     verdict = verdicts(errors, limit_pct(column, limits_file))
     return {"generator": "python -m pincouple timingproof", "column": column, "corner": corner, **verdict,
-            "errors": errors, "not_positive_in_kit": skipped, "constraints": constraints}
+            "not_characterised": not_characterised, "errors": errors, "not_positive_in_kit": skipped,
+            "constraints": constraints}
 
 
 def main(argv) -> int:
@@ -312,7 +320,7 @@ def main(argv) -> int:
     except (KeyError, TypeError, IndexError) as error:
         print(f"timingproof: garbled arc result, {type(error).__name__} {error}", file=sys.stderr)
         return 1
-    except (kit.KitError, ProofError) as error:
+    except (kit.KitError, ProofError, ValueError) as error:
         print(f"timingproof: {error}", file=sys.stderr)
         return 1
     options.out.parent.mkdir(parents=True, exist_ok=True)
@@ -324,6 +332,8 @@ def main(argv) -> int:
     for cell in result["left_out"]:
         print(f"timingproof: {cell} ({options.column}) is left out of the library, its median error "
               f"{result['cells'][cell]['both_median_pct']:.1f}% misses {result['limit_pct']:g}%")
+    for cell in result["not_characterised"]:
+        print(f"timingproof: {cell} ({options.column}) has no characterised arcs, its pin capacitance leaves it out")
     median = result.get("both_median_pct")
     print(f"timingproof: {options.column} median error of written cells "
           f"{'none' if median is None else f'{median:.1f}%'} against {result['limit_pct']:g}%, "

@@ -520,6 +520,10 @@ def main(argv) -> int:
     options = parser.parse_args(argv)
     try:
         results = [read_report_input(path, "arc result") for path in options.results]
+        for path, result in zip(options.results, results):
+            if result.get("characterised", True) is not True:
+                raise ReportError(f"{path}: the report needs every cell characterised, and make test skipped "
+                                  "this one (make lib characterises it)")
         proofs, signoffs = {}, {}
         for path in options.proof:
             proof = read_report_input(path, "timing kit proof")
