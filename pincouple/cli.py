@@ -29,8 +29,12 @@ def write_json(path: Path, data) -> None:
     """Write through a .part file renamed into place, so that make never sees half a result."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".part")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
+    temporary = path.with_name(path.name + ".part")
+    try:
+        temporary.write_text(json.dumps(data, indent=1) + "\n")
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
     temporary.rename(path)
 
 

@@ -8,13 +8,13 @@ are written by `python -m pincouple sample write` from the measurements of a ful
 """
 
 import argparse
-import json
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from pincouple import cells, kit
+from pincouple.cli import read_json
 from pincouple.pincap.method import EDGES
 
 PROGRAM = "python -m pincouple sample"
@@ -156,13 +156,7 @@ def render(sample_cells: list[str], measurements: list[dict], command: str) -> s
 
 
 def read_measurements(paths: list[Path]) -> list[dict]:
-    found = []
-    for path in paths:
-        try:
-            found.append(json.loads(Path(path).read_text()))
-        except (OSError, ValueError) as error:
-            raise SampleError(f"cannot read measurement {path}: {error}") from None
-    return found
+    return [read_json(path, SampleError, "measurement") for path in paths]
 
 
 def main(argv) -> int:

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -65,6 +66,17 @@ def test_garbled_sample_fails(text, message, tmp_path):
 def test_missing_sample_fails(tmp_path):
     with pytest.raises(sample.SampleError, match="missing"):
         sample.read_sample(tmp_path / "nothing.txt")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.json", "cannot read {path}: "),
+    ("garbled.json", "{path} is not JSON: "),
+    ("list.json", "{path} holds no measurement"),
+])
+def test_bad_measurement_file_fails_with_its_name(name, message):
+    path = CASES / name
+    with pytest.raises(sample.SampleError, match=re.escape(message.format(path=path))):
+        sample.read_measurements([path])
 
 
 def full_sample():

@@ -3,7 +3,6 @@
 import argparse
 import bisect
 import math
-import statistics
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from matplotlib.ticker import MaxNLocator
 
 from pincouple import cells, kit
 from pincouple.cli import read_json
+from pincouple.pincap.kitproof import median_error_pct, meets_limit
 from pincouple.pincap.method import EDGES
 
 # The real errors run from about -48% (plain) to +121% (extracted, ebufn_4 Z), so these edges
@@ -37,7 +37,8 @@ class HistogramError(RuntimeError):
 
 def percent(error: float) -> float:
     # Round off float noise, so that an error of exactly -0.55 lands on the -55% edge
-    # and not just below it (-0.55 * 100 is -55.00000000000001).
+    # and not just below it (-0.55 * 100 is -55.00000000000001). Only the bins and the printed
+    # figures use it. The limit count and the median follow the kit proof, which is unrounded.
     return round(100 * error, 9)
 
 
@@ -116,17 +117,14 @@ def group(proof: dict) -> dict:
     classes = {}
     for name, members in records.items():
         counts = {edge: [0] * BIN_COUNT for edge in EDGES}
-        magnitudes = []
         for record in members:
-            value = percent(record["error"])
-            counts[record["edge"]][bin_index(value)] += 1
-            magnitudes.append(abs(value))
+            counts[record["edge"]][bin_index(percent(record["error"]))] += 1
         classes[name] = {
             "records": members,
             "counts": counts,
             "pin_edges": len(members),
-            "within": sum(magnitude <= limit for magnitude in magnitudes),
-            "median_pct": statistics.median(magnitudes) if magnitudes else None,
+            "within": sum(meets_limit(abs(record["error"]) * 100, limit) for record in members),
+            "median_pct": median_error_pct(members) if members else None,
             "worst": max(members, key=lambda record: abs(record["error"])) if members else None,
         }
     return {"column": proof["column"], "corner": proof["corner"], "limit_pct": limit,
@@ -135,9 +133,9 @@ def group(proof: dict) -> dict:
 
 # figure
 
-def draw(grouped: dict, folder: Path) -> tuple[Path, dict[str, list[str]]]:
-    """One PNG of the column with a panel per pin class, rise stacked under fall. Returns its path
-    and the texts of every panel (title first)."""
+def column_figure(grouped: dict) -> tuple[Figure, dict[str, list[str]]]:
+    """The column's figure with a panel per pin class, rise stacked under fall, and the texts of
+    every panel (title first)."""
     figure = Figure(figsize=(11, 11), layout="constrained")
     FigureCanvasAgg(figure)
     grid = figure.subplots(4, 2, sharex=True)
@@ -181,7 +179,12 @@ def draw(grouped: dict, folder: Path) -> tuple[Path, dict[str, list[str]]]:
         Line2D([], [], color="tab:red", linestyle="--", label=f"limit ±{limit:g}%"),
     ]
     figure.legend(handles=handles, loc="outside lower center", ncols=len(handles))
+    return figure, panels
 
+
+def draw(grouped: dict, folder: Path) -> tuple[Path, dict[str, list[str]]]:
+    """One PNG of the column. Returns its path and the texts of every panel (title first)."""
+    figure, panels = column_figure(grouped)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / plot_name(grouped["column"], grouped["corner"])
     partial = path.with_name(path.name + ".part")

@@ -1,14 +1,13 @@
 """Kit proof: our written pin capacitance against the shipped tt Liberty file, per column."""
 
 import argparse
-import json
 import statistics
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from pincouple import kit
+from pincouple import cli, kit
 from pincouple.pincap.measure import CORNERS, EDGES
 from pincouple.pincap.summary import summarize
 
@@ -72,12 +71,17 @@ def median_error_pct(rows: list[dict]) -> float:
     return statistics.median([abs(row["error"]) * 100 for row in rows])
 
 
+def meets_limit(error_pct: float, limit: float) -> bool:
+    """Whether an absolute error in percent meets the limit, unrounded and with no slack."""
+    return error_pct <= limit
+
+
 def verdicts(errors: list[dict], limit: float) -> dict:
     """A cell whose own median misses the limit is left out of the library; the column median is
     then taken over the cells that are written, and it must meet the limit."""
     if not errors:
         raise ProofError("no measured cell to compare with the kit")
-    split = split_cells(errors, median_error_pct, lambda median: median <= limit)
+    split = split_cells(errors, median_error_pct, lambda median: meets_limit(median, limit))
     return {
         "limit_pct": limit,
         "cell_median_pct": split.cells,
@@ -121,12 +125,11 @@ def main(argv) -> int:
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args(argv)
     try:
-        result = proof([json.loads(path.read_text()) for path in options.measurements], options.column)
+        result = proof([cli.read_json(path, ProofError, "measurement") for path in options.measurements], options.column)
+        cli.write_json(options.out, result)
     except (OSError, ValueError, KeyError, kit.KitError, ProofError) as error:
         print(f"kitproof: {error}", file=sys.stderr)
         return 1
-    options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(json.dumps(result, indent=1) + "\n")
     for cell in result["left_out"]:
         print(f"kitproof: {cell} ({options.column}) is left out of the library, its median error "
               f"{result['cell_median_pct'][cell]:.1f}% misses {result['limit_pct']:g}%")

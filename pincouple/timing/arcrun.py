@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from pincouple import cells, kit
+from pincouple.pincap.measure import CORNERS
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.timing import arcs as arc_rules
 from pincouple.timing import bench as benches
@@ -15,7 +16,6 @@ TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_
 ERROR_PCT = 5.0
 ERROR_PS = 2.0
 REFINE_ROUNDS = 4
-CORNERS = benches.CORNERS
 BUILT = ("combinational", "three_state_enable", "three_state_disable")
 DISABLE_TRANSITIONS = ("the disabled output's slope through the pull resistor and the load, between the slew "
                        "thresholds of the swing from its driven level to the far rail; it is the bench's, not the "

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pincouple import cells, kit
+from pincouple.pincap.measure import CORNERS
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.spice import deck, runner
 
@@ -22,8 +23,6 @@ FIRST_SETTLE_S = 0.25e-9
 FIRST_SETTLE_S_PER_PF = 2e-9
 SETTLE_MARGIN = 1.3
 SETTLE_FLOOR_S = 40e-12
-
-CORNERS = {"tt": {"liberty": "tt_025C_1v80", "models": "tt"}}
 
 KINDS = ("combinational", "three_state_enable", "three_state_disable")
 

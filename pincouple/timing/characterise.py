@@ -10,13 +10,14 @@ import numpy as np
 
 from pincouple import cells, cli, kit
 from pincouple.pincap import kitproof
+from pincouple.pincap.measure import CORNERS
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import summarize
 from pincouple.spice import runner
 from pincouple.timing import arcs as arc_rules
 from pincouple.timing import bench as benches
 from pincouple.timing import constraints, flop, plan
-from pincouple.timing.arcrun import BUILT, CORNERS, CharacterisationError, axes_of, characterise_arc
+from pincouple.timing.arcrun import BUILT, CharacterisationError, axes_of, characterise_arc
 
 
 def own_capacitance_pf(measurement: dict, pin: str) -> float:

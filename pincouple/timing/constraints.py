@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pincouple import cells, kit
+from pincouple.pincap.measure import CORNERS
 from pincouple.pincap.method import MeasurementError
 from pincouple.spice import deck, runner
 from pincouple.timing import arcs as arc_rules
@@ -666,7 +667,7 @@ def rule_text(cell: cells.Cell, timing_type: str, constrained: str) -> str:
 def arc_axes(cell: cells.Cell, arc, tables: list[str], corner: str) -> tuple[list, list | None]:
     """The kit's axes; every table of the arc must share them."""
     found = {kit_axes(cell.name, arc.related_pin, arc.constrained, table, timing_type=arc.timing_type,
-                      corner=benches.CORNERS[corner]["liberty"]) for table in tables}
+                      corner=CORNERS[corner]["liberty"]) for table in tables}
     if len(found) != 1:
         raise ConstraintError(f"{kit.short_name(cell.name)} {arc.constrained} {arc.timing_type}: the kit's tables "
                               "of this arc have different axes")
@@ -761,7 +762,7 @@ def characterise_constraints(bench: benches.Bench, cache: Path, workers, tally: 
 
     # Q carries the smallest load of the kit's clock-to-Q tables
     load_pf = kit_axes(cell.name, clock, cell.outputs[0], "cell_rise", timing_type="rising_edge",
-                       corner=benches.CORNERS[bench.corner]["liberty"])[1][0]
+                       corner=CORNERS[bench.corner]["liberty"])[1][0]
 
     plan = []
     for arc in constraint_arcs(cell):

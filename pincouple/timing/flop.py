@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pincouple import cells, kit, netlists
+from pincouple.pincap.measure import CORNERS
 from pincouple.pincap.method import EDGES
 from pincouple.spice import deck, runner
 from pincouple.timing import arcs as arc_rules
@@ -471,7 +472,7 @@ def arc_candidates(cell: cells.Cell, arc) -> dict[str, list[Candidate]]:
 def axes_of(cell: cells.Cell, arc, tables: list[str], corner: str) -> tuple[list, list]:
     """The shipped axes of the tables we write for the arc; they must agree."""
     found = {table: kit_axes(cell.name, arc.related_pin, arc.output, table, timing_type=arc.timing_type,
-                             corner=benches.CORNERS[corner]["liberty"])
+                             corner=CORNERS[corner]["liberty"])
              for table in tables}
     if len(set(found.values())) != 1:
         raise CharacterisationError(f"{kit.short_name(cell.name)} {arc.related_pin} to {arc.output}: "

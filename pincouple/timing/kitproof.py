@@ -1,7 +1,6 @@
 """Kit proof of the delay and transition tables: our values against the shipped tt tables, per column."""
 
 import argparse
-import json
 import math
 import statistics
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 from pincouple import cli, kit
 from pincouple.liberty.writer import characterised
 from pincouple.pincap.kitproof import LIMITS_FILE, ProofError, limit_pct, split_cells
-from pincouple.timing.bench import CORNERS
+from pincouple.pincap.measure import CORNERS
 from pincouple.timing.kittables import kit_timing
 
 KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
@@ -317,14 +316,13 @@ def main(argv) -> int:
     options = parser.parse_args(argv)
     try:
         result = proof(read_results(options.results), options.column)
+        cli.write_json(options.out, result)
     except (KeyError, TypeError, IndexError) as error:
         print(f"timingproof: garbled arc result, {type(error).__name__} {error}", file=sys.stderr)
         return 1
-    except (kit.KitError, ProofError, ValueError) as error:
+    except (kit.KitError, ProofError, ValueError, OSError) as error:
         print(f"timingproof: {error}", file=sys.stderr)
         return 1
-    options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(json.dumps(result, indent=1) + "\n")
     for cell, figures in result["cells"].items():
         print(f"timingproof: {kit.short_name(cell)} {options.column} median error of delays "
               f"{figures['delay_median_pct']:.1f}%, transitions {figures['transition_median_pct']:.1f}%, "

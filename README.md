@@ -9,7 +9,7 @@ make lib     # netlists, measurements and the Liberty library of each column at 
 make test    # the CI sample's cells: lib, LVS, the Liberty readback, the histograms, pytest and signoff on both columns
 ```
 
-`make test` is what CI runs (.ci/run). It builds the cells of the CI sample (.ci/sample) whole, with every side state, slew and arc, because the full build takes longer than CI's budget on two cores. The sample also lists the side state that the full `make lib` chose for each written pin and edge, and `make lib` fails when a sampled cell chooses another one (`make ci-sample` renews the list after a full build). Netlists, the model subset and LVS always cover every cell.
+`make test` is what CI runs (.ci/run). It builds the cells of the CI sample (.ci/sample) whole, with every side state, slew and arc, because the full build takes longer than CI's budget on two cores. The one exception is a cell whose pin capacitance already misses the kit median of its column: it is left out of that library before its arcs could matter, so `make test` runs none of its arcs and prints one line with its median and limit (`make ... ARC_CELLS=kept`). Its row on signoff/pending then gives the table median of the last full `make lib`, which characterises every cell and remakes any result that `make test` skipped. The sample also lists the side state that the full `make lib` chose for each written pin and edge, and `make lib` fails when a sampled cell chooses another one (`make ci-sample` renews the list after a full build). Netlists, the model subset and LVS always cover every cell.
 
 One cell can be built alone, with both columns, its netlists, measurements, arcs and a library that holds it:
 
