@@ -178,12 +178,25 @@ readback: lib
 		$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --proof build/proof/$(column)/$(CORNER)/kit.json --timing-proof build/proof/$(column)/$(CORNER)/timing.json \
 		--arcs $(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) &&) true
 
-pytest: lib
-	$(PY) -m pytest -q
+# pytest runs one worker per core that this make may use (taskset limits count); each worker's
+# ngspice runs stay one thread each
+CORES := $(shell nproc)
 
+pytest: lib
+	@start=$$(date +%s); $(PY) -m pytest -q -n $(CORES); status=$$?; \
+	echo "== pytest took $$(( $$(date +%s) - start )) s on $(CORES) workers"; exit $$status
+
+# The columns' signoff runs go side by side, each with a transcript of its own that is printed
+# whole when both have ended, and either one's failure fails the target.
 signoff: lib
-	signoff run signoff/pincouple.toml -D column=extracted
-	signoff run signoff/pincouple.toml -D column=plain
+	@mkdir -p build/signoff; start=$$(date +%s); pids=""; \
+	for column in $(COLUMNS); do \
+		( signoff run signoff/pincouple.toml -D column=$$column > build/signoff/$$column.txt 2>&1; status=$$?; \
+		  echo "== signoff run of the $$column column took $$(( $$(date +%s) - start )) s, exit $$status" >> build/signoff/$$column.txt; \
+		  exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for column in $(COLUMNS); do cat build/signoff/$$column.txt; done; exit $$status
 
 # the tests build the CI sample's cells whole, and draw the kit error histograms of them; make lib
 # builds every cell. ci-lib and ci-readback

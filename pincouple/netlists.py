@@ -1,6 +1,8 @@
 """Netlists of a library cell: Magic extraction (R+C and connectivity), the plain CDL column, LVS."""
 
 import argparse
+import contextlib
+import fcntl
 import json
 import os
 import re
@@ -22,6 +24,8 @@ EXTRACT_SCRIPT = Path(__file__).resolve().parent.parent / "tcl" / "extract.tcl"
 TECH_NAME = "sky130A.tech"
 
 MAGIC_LIMIT_S = 120
+# Every Magic run works in this one folder, taken in turn under the lock file beside it; see extract.
+MAGIC_FOLDER = Path("/tmp/pincouple-magic")
 NETGEN_LIMIT_S = 300
 
 # Relative limit on W and L between the plain and connectivity netlists.
@@ -600,6 +604,22 @@ def work_folder(cell: str, out: Path | str = DEFAULT_OUT) -> Path:
     return Path(tempfile.mkdtemp(prefix=f"run-{os.getpid()}-", dir=parent))
 
 
+@contextlib.contextmanager
+def magic_folder(folder: Path | None = None):
+    """MAGIC_FOLDER, emptied, for one Magic run at a time on this machine: the lock file beside it is
+    held until the caller has moved every file out."""
+    folder = Path(folder or MAGIC_FOLDER)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    with open(folder.with_name(folder.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir()
+            yield folder
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magictech.DEFAULT_COPY,
             keep: bool = False) -> Extraction:
     """The run folder is removed after a clean extraction unless keep is set, and kept after a failure."""
@@ -622,11 +642,10 @@ def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magicte
 
     # Magic's hash tables follow heap addresses, so with address randomisation its capacitors come
     # out in another order and with other last digits on every run, and the heap also moves with
-    # the environment that Tcl copies. Magic therefore runs without randomisation, in an environment
-    # of its own whose values are the same in every clone, and reads the technology copy by a
-    # relative name, as it does the script.
-    shutil.copyfile(tech, work / TECH_NAME)
-    shutil.copyfile(script, work / script.name)
+    # the environment that Tcl copies, which holds the working folder (PWD). Magic therefore runs
+    # without randomisation, in an environment of its own whose values are the same in every clone,
+    # in one fixed folder (a run folder's path changed fa_2's values), and reads the technology copy
+    # by a relative name, as it does the script.
     environment = {
         "PATH": f"{Path(magic).parent}:/usr/bin:/bin",
         # Magic stops with a segmentation fault when HOME is unset; it finds no .magicrc here
@@ -640,16 +659,22 @@ def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magicte
         "PINCOUPLE_CONLY_NETLIST": "conly.spice",
         "PINCOUPLE_CONNECTIVITY_NETLIST": "connectivity.spice",
     }
-    started = time.monotonic()
-    try:
-        run = subprocess.run(
-            [setarch, os.uname().machine, "-R", magic, "-dnull", "-noconsole", "-rcfile", str(rcfile)],
-            input=f"source {script.name}\nquit -noprompt\n",
-            cwd=work, env=environment, capture_output=True, text=True, timeout=MAGIC_LIMIT_S,
-        )
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"{cell}: Magic did not finish within {MAGIC_LIMIT_S} s") from None
-    seconds = time.monotonic() - started
+    with magic_folder() as folder:
+        shutil.copyfile(tech, folder / TECH_NAME)
+        shutil.copyfile(script, folder / script.name)
+        started = time.monotonic()
+        try:
+            run = subprocess.run(
+                [setarch, os.uname().machine, "-R", magic, "-dnull", "-noconsole", "-rcfile", str(rcfile)],
+                input=f"source {script.name}\nquit -noprompt\n",
+                cwd=folder, env=environment, capture_output=True, text=True, timeout=MAGIC_LIMIT_S,
+            )
+        except subprocess.TimeoutExpired:
+            raise NetlistError(f"{cell}: Magic did not finish within {MAGIC_LIMIT_S} s") from None
+        finally:
+            for path in folder.iterdir():
+                shutil.move(path, work / path.name)
+        seconds = time.monotonic() - started
 
     transcript = work / "magic.txt"
     transcript.write_text(run.stdout + run.stderr)

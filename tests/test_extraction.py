@@ -1,4 +1,8 @@
+import os
 import re
+import shutil
+import tempfile
+import threading
 from pathlib import Path
 
 import pytest
@@ -168,6 +172,44 @@ def test_extraction_gives_the_same_bytes_every_time(extracted, tech, tmp_path, m
     for column in ("extracted", "conly", "connectivity"):
         again = netlists.netlist_path(column, cell, tmp_path).read_bytes()
         assert again == netlists.netlist_path(column, cell, out).read_bytes(), column
+
+
+def test_extraction_does_not_follow_the_run_folder(tech):
+    # Before Magic ran in one fixed folder, clkinv_8's C-only capacitors came out in another order
+    # with a run folder path of 117 characters than with one of 98 (five-digit process numbers).
+    # pytest's own temporary folders are too long for the shorter path.
+    base = Path(tempfile.mkdtemp(prefix="pincouple-", dir="/tmp"))
+    run_name = len(f"/work/sky130_fd_sc_hd__clkinv_8/run-{os.getpid()}-") + 8
+    texts = []
+    for length in (98, 117):
+        pad = length - run_name - len(str(base)) - 1
+        out = base / ("x" * pad)
+        result = netlists.extract("clkinv_8", out, tech, keep=True)
+        assert len(str(result.work)) == length
+        texts.append([netlists.netlist_path(column, "clkinv_8", out).read_bytes()
+                      for column in ("extracted", "conly", "connectivity")])
+    shutil.rmtree(base)
+    assert texts[0] == texts[1]
+
+
+def test_magic_folder_is_emptied_and_taken_in_turn(tmp_path):
+    folder = tmp_path / "magic"
+    folder.mkdir()
+    (folder / "left.ext").write_text("from an earlier run")
+    order = []
+    with netlists.magic_folder(folder) as found:
+        assert found == folder and list(folder.iterdir()) == []
+        waiting = threading.Thread(target=lambda: order.append(enter_and_leave(folder)))
+        waiting.start()
+        waiting.join(0.5)
+        order.append("first leaves")
+    waiting.join(10)
+    assert order == ["first leaves", "second enters"]
+
+
+def enter_and_leave(folder):
+    with netlists.magic_folder(folder):
+        return "second enters"
 
 
 def test_fa_2_input_a_keeps_its_c_only_total(extracted):

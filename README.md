@@ -29,7 +29,7 @@ Magic extracts each cell from the kit's layout twice: with resistance (`extresis
 
 The kit's FET models already hold their source and drain resistance, so Magic's diffusion and diffusion-contact resistance (585 ohm a p-diffusion contact) would count it twice. `make tech` writes a copy of the kit's Magic technology file whose extract section gives those types zero resistance and changes nothing else; taps keep theirs. Extraction reads the copy.
 
-Magic orders its output by heap address, so it runs without address randomisation (`setarch -R`) and in an environment of its own, and two extractions of a cell give the same text and the same cache keys.
+Magic orders its output by heap address, so it runs without address randomisation (`setarch -R`), in an environment of its own, and in one fixed folder, /tmp/pincouple-magic, taken by one run at a time under a lock file. The heap also moves with the working folder's path, which the environment carries: run folders of 98 and 117 characters gave clkinv_8's C-only capacitors in two orders, and fa_2 other last digits. So two extractions of a cell give the same text and the same cache keys wherever the project lies.
 
 ## How a value is made
 
