@@ -144,7 +144,7 @@ ci-sample: $(MEASUREMENTS)
 # committed Liberty samples: the libraries of the CI sample, which CI rebuilds and signoff compares
 samples:
 	test -n "$(SAMPLE_CELLS)" || { echo "$(SAMPLE) lists no cell" >&2; false; }
-	$(MAKE) CELLS="$(SAMPLE_CELLS)" lib
+	$(MAKE) CELLS="$(SAMPLE_CELLS)" ARC_CELLS=kept lib
 	mkdir -p liberty
 	cp $(LIBS) liberty/
 
