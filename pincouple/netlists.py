@@ -642,10 +642,10 @@ def extract(cell: str, out: Path | str = DEFAULT_OUT, tech: Path | str = magicte
 
     # Magic's hash tables follow heap addresses, so with address randomisation its capacitors come
     # out in another order and with other last digits on every run, and the heap also moves with
-    # the environment that Tcl copies, which holds the working folder (PWD). Magic therefore runs
-    # without randomisation, in an environment of its own whose values are the same in every clone,
-    # in one fixed folder (a run folder's path changed fa_2's values), and reads the technology copy
-    # by a relative name, as it does the script.
+    # the environment that Tcl copies and with the path of the working folder (run folders of 98 and
+    # 117 characters gave clkinv_8's capacitors in two orders). Magic therefore runs without
+    # randomisation, in an environment of its own whose values are the same in every clone, in one
+    # fixed folder, and reads the technology copy by a relative name, as it does the script.
     environment = {
         "PATH": f"{Path(magic).parent}:/usr/bin:/bin",
         # Magic stops with a segmentation fault when HOME is unset; it finds no .magicrc here

@@ -61,4 +61,4 @@ What one of signoff's accuracy checks fails on is listed in signoff/left-out wit
 | `make report` | reports/pincap_tt.md and reports/timing_tt.md |
 | `make samples` | liberty/*.lib, the committed samples that signoff compares with the rebuild |
 
-The Python packages are NumPy, SciPy, SymPy, matplotlib and pytest. The table of the design reviews, with the test that covers each case, is doc/design_review.rst.
+The Python packages are NumPy, SciPy, SymPy, matplotlib, pytest and pytest-xdist. `make test` runs pytest with one worker per core that it may use (`nproc`, so taskset counts) and the two columns' signoff runs side by side, each into build/signoff/COLUMN.txt, which it prints when both have ended. The table of the design reviews, with the test that covers each case, is doc/design_review.rst.
