@@ -25,17 +25,21 @@ def cell_parser(prog: str, corners, models_required: bool, models_help: str | No
     return parser
 
 
-def write_json(path: Path, data) -> None:
+def write_text(path: Path, text: str) -> None:
     """Write through a .part file renamed into place, so that make never sees half a result."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".part")
     try:
-        temporary.write_text(json.dumps(data, indent=1) + "\n")
+        temporary.write_text(text)
     except BaseException:
         temporary.unlink(missing_ok=True)
         raise
     temporary.rename(path)
+
+
+def write_json(path: Path, data) -> None:
+    write_text(path, json.dumps(data, indent=1) + "\n")
 
 
 def read_json(path: Path, error: type[Exception], holds: str, name: str | None = None) -> dict:

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pincouple import cells, kit
-from pincouple.cli import read_json
+from pincouple.cli import read_json, write_text
 from pincouple.pincap.method import EDGES
 
 PROGRAM = "python -m pincouple sample"
@@ -191,7 +191,7 @@ def main(argv) -> int:
             return 0
         command = f"{PROGRAM} write --out {options.out} --cells '{options.cells}'"
         text = render(options.cells.split(), measurements, command)
-        options.out.write_text(text)
+        write_text(options.out, text)
         print(f"sample: wrote {options.out}")
         return 0
     except (SampleError, KeyError, kit.KitError, ValueError) as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 import pincouple
-from pincouple import magictech
+from pincouple import cli, magictech
 from pincouple.pincap import kitproof, measure
 from pincouple.pincap.histograms import BIN_COUNT, BIN_EDGES_PCT, BIN_WIDTH_PCT, column_figure, group
 from pincouple.timing import arcrun, bench, characterise, constraints, flop
@@ -118,6 +118,16 @@ def test_failed_write_leaves_the_old_proof_whole(name, tmp_path, monkeypatch, ca
         status = error
     assert out.read_text() == written
     assert status == 1 and "No space left on device" in capsys.readouterr().err
+
+
+def test_failed_text_write_leaves_the_old_file_and_no_part(tmp_path, monkeypatch):
+    out = tmp_path / "sample"
+    cli.write_text(out, "whole\n")
+    write_half(monkeypatch)
+    with pytest.raises(OSError, match="No space left on device"):
+        cli.write_text(out, "new text that stops halfway\n")
+    assert out.read_text() == "whole\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["sample"]
 
 
 # runner messages

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from pincouple import cells, kit
+from pincouple import cells, cli, kit
 from pincouple.pincap.measure import CORNERS
 from pincouple.pincap.summary import summarize
 
@@ -418,13 +418,6 @@ def read_left_out(path: Path, column: str) -> LeftOut:
     return LeftOut({name: reason for name, (reason, _) in seen[column].items()})
 
 
-def _write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".part")
-    temporary.write_text(text)
-    temporary.rename(path)
-
-
 def main_cellgroup(argv) -> int:
     parser = argparse.ArgumentParser(prog="python -m pincouple cellgroup")
     parser.add_argument("measurement", type=Path)
@@ -448,7 +441,7 @@ def main_cellgroup(argv) -> int:
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"cellgroup: {options.measurement}: {error}", file=sys.stderr)
         return 1
-    _write(options.out, text)
+    cli.write_text(options.out, text)
     return 0
 
 
@@ -497,5 +490,5 @@ def main_merge(argv) -> int:
     except (OSError, ValueError, KeyError, kit.KitError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
-    _write(options.out, text)
+    cli.write_text(options.out, text)
     return 0

@@ -13,7 +13,7 @@ from matplotlib.patches import Patch
 from matplotlib.ticker import MaxNLocator
 
 from pincouple import cells, kit
-from pincouple.cli import read_json
+from pincouple.cli import read_json, write_text
 from pincouple.pincap.kitproof import median_error_pct, meets_limit
 from pincouple.pincap.method import EDGES
 
@@ -298,10 +298,7 @@ def main(argv) -> int:
         groups = read_proofs(options.proofs)
         for grouped in groups:
             draw(grouped, options.plots)
-        options.out.parent.mkdir(parents=True, exist_ok=True)
-        partial = options.out.with_name(options.out.name + ".part")
-        partial.write_text("\n".join(section_lines(groups)))
-        partial.replace(options.out)
+        write_text(options.out, "\n".join(section_lines(groups)))
     except (HistogramError, OSError) as error:
         print(f"histograms: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from pincouple import kit, magictech
+from pincouple.cli import write_text
 from pincouple.pincap.measure import CORNERS, EDGES
 from pincouple.pincap.summary import miller_share, summarize
 from pincouple.spice import runner
@@ -220,6 +221,5 @@ def main(argv) -> int:
     except (OSError, ValueError, KeyError, kit.KitError, magictech.TechError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
-    options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(text)
+    write_text(options.out, text)
     return 0

@@ -16,7 +16,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from pincouple import kit
+from pincouple import cli, kit
 from pincouple.netlists import MODEL_PREFIX
 
 PROGRAM = "python -m pincouple models"
@@ -360,11 +360,7 @@ def subset_text(netlists: list[Path], corner: str = "tt", library: Path | None =
 def write_subset(netlists: list[Path], out: Path, corner: str = "tt", library: Path | None = None) -> Path:
     netlists = [Path(path) for path in netlists]
     out = Path(out)
-    text = subset_text(netlists, corner, library)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".part")
-    temporary.write_text(text)
-    temporary.rename(out)
+    cli.write_text(out, subset_text(netlists, corner, library))
     return out
 
 

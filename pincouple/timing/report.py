@@ -8,7 +8,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from pincouple import kit
-from pincouple.cli import read_json
+from pincouple.cli import read_json, write_text
 from pincouple.timing.arcrun import ERROR_PCT, ERROR_PS
 
 TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "Instances"),
@@ -542,6 +542,5 @@ def main(argv) -> int:
     except (ReportError, kit.KitError) as error:
         print(f"timingreport: {error}", file=sys.stderr)
         return 1
-    options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(text)
+    write_text(options.out, text)
     return 0
