@@ -179,8 +179,8 @@ readback: lib
 		--arcs $(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) &&) true
 
 # pytest runs one worker per core that this make may use (taskset limits count); each worker's
-# ngspice runs stay one thread each
-CORES := $(shell nproc)
+# ngspice runs stay one thread each. nproc would follow OMP_NUM_THREADS, which CI sets to 1.
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 pytest: lib
 	@start=$$(date +%s); $(PY) -m pytest -q -n $(CORES); status=$$?; \

@@ -186,9 +186,17 @@ def test_merge_refuses_a_written_cell_whose_arcs_were_skipped(tmp_path, capsys):
 ARCS = "build/arcs/plain/tt/sky130_fd_sc_hd__clkinv_8.json"
 
 
+def make_environment():
+    # make test runs pytest, and its own variables (ARC_CELLS=kept among them) would reach these
+    # runs through MAKEFLAGS
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    return dict(environment, PDK_ROOT=str(kit.pdk_root()))
+
+
 def make(folder, *arguments):
     run = subprocess.run(["make", *arguments], cwd=folder, capture_output=True, text=True, timeout=600,
-                         env=dict(os.environ, PDK_ROOT=str(kit.pdk_root())))
+                         env=make_environment())
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return run.stdout
 
@@ -250,5 +258,5 @@ def test_make_lib_keeps_a_whole_result(project):
 
 def test_make_refuses_another_arc_mode(project):
     run = subprocess.run(["make", "-n", ARCS, "ARC_CELLS=some"], cwd=project, capture_output=True, text=True,
-                         timeout=600, env=dict(os.environ, PDK_ROOT=str(kit.pdk_root())))
+                         timeout=600, env=make_environment())
     assert run.returncode != 0 and "ARC_CELLS is 'some', not all or kept" in run.stderr
