@@ -100,6 +100,11 @@ def merged_tally(parts, start: dict) -> dict:
     return {key: round(value, 3) if isinstance(value, float) else value for key, value in tally.items()}
 
 
+def new_tally() -> dict:
+    return {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0,
+            "ngspice_cpu_s": 0.0, "decks_without_cpu": 0}
+
+
 def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, workers=None,
                       measurement: Path | None = None) -> dict:
     started = clock.time()
@@ -108,10 +113,6 @@ def characterise_cell(cell_name, column, corner, netlist_dir, models, cache, wor
     if header.time_unit_seconds != 1e-9 or header.cap_unit_farads != 1e-12:
         raise CharacterisationError(f"tables are kept in ns and pF, the header gives {header.time_unit} and "
                                     f"{header.capacitive_load_unit}")
-
-    def new_tally():
-        return {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0,
-                "ngspice_cpu_s": 0.0, "decks_without_cpu": 0}
 
     # The run list covers the first pass of combinational and three-state arcs only, so a flop's
     # progress line gives no planned count.
@@ -195,8 +196,7 @@ def skipped_cell(cell_name: str, column: str, corner: str, measurement: Path) ->
         "load_unit": "pf",
         "arcs": [],
         "unwritten": [],
-        "tally": {"decks": 0, "ngspice_runs": 0, "instances": 0, "instance_steps": 0, "largest_raw_bytes": 0,
-                  "ngspice_cpu_s": 0.0, "decks_without_cpu": 0, "seconds": 0.0},
+        "tally": dict(new_tally(), seconds=0.0),
     }
 
 
