@@ -10,7 +10,7 @@ import pytest
 from pincouple import kit
 from pincouple.liberty import readback, writer
 from pincouple.pincap.kitproof import cell_verdict
-from pincouple.timing import characterise
+from pincouple.timing import characterise, report
 from pincouple.timing.kitproof import ProofError, proof, read_results
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -154,6 +154,16 @@ def test_garbled_characterised_flag_fails(value):
 def test_skipped_result_with_arcs_fails():
     with pytest.raises(ValueError, match="not characterised, but 1 arcs are given"):
         writer.characterised(dict(skipped_result(), arcs=[{}]))
+
+
+@pytest.mark.parametrize("flag, message", [(False, "the report needs every cell characterised"),
+                                           ("no", "characterised is 'no'")])
+def test_timing_report_refuses_a_skipped_or_garbled_result(tmp_path, capsys, flag, message):
+    path = tmp_path / "skipped.json"
+    path.write_text(json.dumps(dict(skipped_result(), characterised=flag)))
+    out = tmp_path / "timing.md"
+    code = report.main([str(path), "--proof", str(path), "--signoff", str(path), "--out", str(out)])
+    assert code == 1 and message in capsys.readouterr().err and not out.exists()
 
 
 def test_readback_refuses_a_written_cell_whose_arcs_were_skipped(tmp_path):

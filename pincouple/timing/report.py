@@ -9,6 +9,7 @@ from pathlib import Path
 
 from pincouple import kit
 from pincouple.cli import read_json, write_text
+from pincouple.liberty.writer import characterised
 from pincouple.timing.arcrun import ERROR_PCT, ERROR_PS
 
 TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "Instances"),
@@ -521,7 +522,7 @@ def main(argv) -> int:
     try:
         results = [read_report_input(path, "arc result") for path in options.results]
         for path, result in zip(options.results, results):
-            if result.get("characterised", True) is not True:
+            if not characterised(result):
                 raise ReportError(f"{path}: the report needs every cell characterised, and make test skipped "
                                   "this one (make lib characterises it)")
         proofs, signoffs = {}, {}
@@ -539,7 +540,7 @@ def main(argv) -> int:
     except (KeyError, TypeError, IndexError, AttributeError) as error:
         print(f"timingreport: garbled input, {type(error).__name__} {error}", file=sys.stderr)
         return 1
-    except (ReportError, kit.KitError) as error:
+    except (ReportError, kit.KitError, ValueError) as error:
         print(f"timingreport: {error}", file=sys.stderr)
         return 1
     write_text(options.out, text)
