@@ -8,6 +8,8 @@ STAMP := $(VENV)/.installed
 LIBRARY := sky130_fd_sc_hd
 # every built cell; netlists, the model subset and LVS cover them all
 ALL_CELLS := clkinv_8 a2bb2oi_1 mux4_2 fa_2 ebufn_4 sdfrtp_1
+# kit inverters that drive the pins in the direct-run proof, built in both columns like the cells
+DRIVER_CELLS := inv_1 inv_2 inv_4 inv_8 inv_16
 # the cells measured, characterised and merged: all for make lib, the CI sample for make test
 CELLS := $(ALL_CELLS)
 SAMPLE := .ci/sample
@@ -28,7 +30,7 @@ TECH := build/magic/sky130A.tech
 # cells and timing groups that a signoff accuracy check fails, which the merged library leaves out
 LEFT_OUT := signoff/left-out
 
-.PHONY: FORCE all venv tech netlists models lib samples ci-sample ci-lib ci-readback report plots lvs readback test pytest signoff clean
+.PHONY: FORCE all venv tech netlists models lib samples ci-sample ci-lib ci-readback ci-direct report plots lvs readback directgate test pytest signoff clean
 .DELETE_ON_ERROR:
 # measurements and arcs are kept, though only the cell groups name them
 .SECONDARY:
@@ -55,11 +57,11 @@ build/netlists/extracted/%.spice build/netlists/connectivity/%.spice build/netli
 build/netlists/plain/%.spice: $(NETLIST_SOURCES) | $(STAMP)
 	$(PY) -m pincouple plain $* --out build/netlists
 
-netlists: $(foreach column,$(COLUMNS) connectivity conly,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS))))
+netlists: $(foreach column,$(COLUMNS) connectivity conly,$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS) $(DRIVER_CELLS))))
 
 # device-model subset of the kit library
 MODELS := build/models/$(CORNER)/sky130_subset.lib.spice
-MODEL_NETLISTS := $(foreach column,$(COLUMNS),$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS))))
+MODEL_NETLISTS := $(foreach column,$(COLUMNS),$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(ALL_CELLS) $(DRIVER_CELLS))))
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice \
 	$(PDK_ROOT)/sky130A/libs.tech/combined/corners/$(CORNER).spice $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_*__$(CORNER).pm3.spice \
 	$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_*__mismatch.corner.spice)
@@ -81,14 +83,16 @@ build/arcs/plan.txt: $(MODEL_NETLISTS) $(MODELS) $(SOURCES) $(CELL_LIST) | $(STA
 	mv $@.part $@
 	cat $@
 
-# ARC_CELLS=kept (make test) characterises no arc of a cell that its pin capacitance already leaves
-# out of the column; make lib characterises every cell, and so remakes the results that make test skipped.
+# ARC_CELLS=kept (make test) characterises no arc and runs no direct-run proof of a cell that its pin
+# capacitance already leaves out of the column; make lib does both for every cell, and so remakes the
+# results that make test skipped.
 ARC_CELLS := all
 ARC_OPTIONS_all :=
 ARC_OPTIONS_kept := --skip-left-out
 $(if $(filter-out 1,$(words $(filter all kept,$(ARC_CELLS)))),$(error ARC_CELLS is '$(ARC_CELLS)', not all or kept))
 ifeq ($(ARC_CELLS),all)
-SKIPPED_ARCS := $(shell grep -l -s '"characterised": false' $(wildcard build/arcs/*/$(CORNER)/*.json) </dev/null)
+SKIPPED_ARCS := $(shell grep -l -s -e '"characterised": false' -e '"proved": false' \
+	$(wildcard build/arcs/*/$(CORNER)/*.json build/proof/*/$(CORNER)/direct/*.json) </dev/null)
 $(SKIPPED_ARCS): FORCE
 endif
 FORCE:
@@ -116,8 +120,22 @@ build/proof/$(1)/$(CORNER)/timing.json: $(patsubst %,build/arcs/$(1)/$(CORNER)/%
 build/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) $(CELL_LIST)
 	$(PY) -m pincouple kitproof $$(filter %.json,$$^) --column $(1) --out $$@
 
-build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/written/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json $(CELL_LIST) $(LEFT_OUT)
+# direct-run proof at the written slew, which gates the library, and the fixed drivers' reference data
+build/proof/$(1)/$(CORNER)/direct/%.json: build/meas/$(1)/$(CORNER)/%.json build/netlists/$(1)/%.spice $(patsubst %,build/netlists/$(1)/%.spice,$(call full,$(DRIVER_CELLS))) $(MODELS) $(SOURCES) | $(STAMP) build/proof/plan.txt
+	$(PY) -m pincouple direct $$* --column $(1) --corner $(CORNER) --models $(MODELS) --measurement $$< $(ARC_OPTIONS_$(ARC_CELLS)) --out $$@
+
+build/proof/$(1)/$(CORNER)/fixed/%.json: build/meas/$(1)/$(CORNER)/%.json build/netlists/$(1)/%.spice $(patsubst %,build/netlists/$(1)/%.spice,$(call full,$(DRIVER_CELLS))) $(MODELS) $(SOURCES) | $(STAMP) build/proof/plan.txt
+	$(PY) -m pincouple direct $$* --column $(1) --corner $(CORNER) --models $(MODELS) --measurement $$< --fixed --out $$@
+
+build/proof/$(1)/$(CORNER)/direct.json: $(patsubst %,build/proof/$(1)/$(CORNER)/direct/%.json,$(call full,$(CELLS))) $(CELL_LIST) $(SOURCES)
+	$(PY) -m pincouple directproof $$(filter %.json,$$^) --measurements $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --column $(1) --out $$@
+
+build/proof/$(1)/$(CORNER)/fixed.json: $(patsubst %,build/proof/$(1)/$(CORNER)/fixed/%.json,$(call full,$(CELLS))) $(CELL_LIST) $(SOURCES)
+	$(PY) -m pincouple directproof $$(filter %.json,$$^) --measurements $(patsubst %,build/meas/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --column $(1) --reference --out $$@
+
+build/lib/$(1)/$(CORNER)/pincouple_$(1)__$(CORNER_NAME).lib: $(patsubst %,build/lib/$(1)/$(CORNER)/written/%.lib,$(call full,$(CELLS))) build/proof/$(1)/$(CORNER)/kit.json build/proof/$(1)/$(CORNER)/timing.json build/proof/$(1)/$(CORNER)/direct.json $(CELL_LIST) $(LEFT_OUT)
 	$(PY) -m pincouple merge $$(filter %.lib,$$^) --proof build/proof/$(1)/$(CORNER)/kit.json --timing-proof build/proof/$(1)/$(CORNER)/timing.json \
+		--direct-proof build/proof/$(1)/$(CORNER)/direct.json \
 		--arcs $(patsubst %,build/arcs/$(1)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) --column $(1) --corner $(CORNER) --out $$@
 endef
 $(foreach column,$(COLUMNS),$(eval $(call column_rules,$(column))))
@@ -127,6 +145,19 @@ MEASUREMENTS := $(foreach column,$(COLUMNS),$(patsubst %,build/meas/$(column)/$(
 
 ARCS := $(foreach column,$(COLUMNS),$(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))))
 TIMING_PROOFS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/timing.json)
+DIRECT_PROOFS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/direct.json)
+FIXED_DRIVERS := $(foreach column,$(COLUMNS),build/proof/$(column)/$(CORNER)/fixed.json)
+
+# run list of the direct-run proof, printed before any of its decks runs
+build/proof/plan.txt: $(MODEL_NETLISTS) $(MODELS) $(MEASUREMENTS) $(SOURCES) $(CELL_LIST) | $(STAMP)
+	mkdir -p build/proof
+	$(PY) -m pincouple directplan $(call full,$(CELLS)) --columns $(COLUMNS) --models $(MODELS) $(ARC_OPTIONS_$(ARC_CELLS)) > $@.part
+	mv $@.part $@
+	cat $@
+
+# every cell that the direct-run proof leaves out must stand on pending with its worst case
+directgate: $(DIRECT_PROOFS)
+	$(PY) -m pincouple directgate $(DIRECT_PROOFS) --pending signoff/pending
 
 # the written states of the sampled cells must be those the CI sample lists
 SAMPLE_CHECK := build/lib/sample-check.txt
@@ -166,16 +197,18 @@ $(PLOTS) &: $(PROOFS) $(SOURCES) | $(STAMP)
 
 plots: $(PLOTS)
 
-reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(PLOTS) $(SOURCES)
-	$(PY) -m pincouple report $(MEASUREMENTS) $(addprefix --proof ,$(PROOFS)) --histograms $(HISTOGRAM_SECTION) --out $@
+reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(DIRECT_PROOFS) $(FIXED_DRIVERS) $(PLOTS) $(SOURCES)
+	$(PY) -m pincouple report $(MEASUREMENTS) $(addprefix --proof ,$(PROOFS)) $(addprefix --direct ,$(DIRECT_PROOFS)) \
+		$(addprefix --fixed ,$(FIXED_DRIVERS)) --histograms $(HISTOGRAM_SECTION) --out $@
 
 # checks
 lvs: netlists
-	$(PY) -m pincouple lvs $(call full,$(ALL_CELLS)) --out build/netlists
+	$(PY) -m pincouple lvs $(call full,$(ALL_CELLS) $(DRIVER_CELLS)) --out build/netlists
 
 readback: lib
 	$(foreach column,$(COLUMNS),$(PY) -m pincouple readback build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib \
 		$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --proof build/proof/$(column)/$(CORNER)/kit.json --timing-proof build/proof/$(column)/$(CORNER)/timing.json \
+		--direct-proof build/proof/$(column)/$(CORNER)/direct.json \
 		--arcs $(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) &&) true
 
 # pytest runs one worker per core that this make may use (taskset limits count); each worker's
@@ -199,14 +232,15 @@ signoff: lib
 	for column in $(COLUMNS); do cat build/signoff/$$column.txt; done; exit $$status
 
 # the tests build the CI sample's cells whole, and draw the kit error histograms of them; make lib
-# builds every cell. ci-lib and ci-readback
-# are the sample's build and readback alone, which signoff's fault copies run.
-test ci-lib ci-readback:
+# builds every cell. ci-lib, ci-readback and ci-direct are the sample's build, readback and
+# direct-run gate alone, which signoff's fault copies run.
+test ci-lib ci-readback ci-direct:
 	test -n "$(SAMPLE_CELLS)" || { echo "$(SAMPLE) lists no cell" >&2; false; }
 	$(MAKE) CELLS="$(SAMPLE_CELLS)" ARC_CELLS=kept $(TEST_GOALS_$@)
-TEST_GOALS_test := lib lvs readback plots pytest signoff
+TEST_GOALS_test := lib lvs readback directgate plots pytest signoff
 TEST_GOALS_ci-lib := lib
 TEST_GOALS_ci-readback := readback
+TEST_GOALS_ci-direct := directgate
 
 clean:
 	rm -rf build

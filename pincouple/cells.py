@@ -224,7 +224,10 @@ CELLS: dict[str, Cell] = {
             power=dict(_POWER),
         ),
         _inverter("inv_1"),
+        _inverter("inv_2"),
         _inverter("inv_4"),
+        _inverter("inv_8"),
+        _inverter("inv_16"),
         Cell(
             name=f"{LIBRARY}__mux4_2",
             ports=("A0", "A1", "A2", "A3", "S0", "S1", "VGND", "VNB", "VPB", "VPWR", "X"),

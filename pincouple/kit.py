@@ -504,6 +504,15 @@ def read_liberty(path: Path) -> _Group:
     """Parse a whole Liberty file; meant for our own small libraries, not the 13 MB shipped ones."""
     with _open(Path(path)) as handle:
         root = _parse_liberty(enumerate(handle, 1), Path(path))
+    return _one_library(root, path)
+
+
+def read_liberty_text(text: str, name: str) -> _Group:
+    """Parse Liberty text that holds one library group, such as a cell group under a header of its own."""
+    return _one_library(_parse_liberty(enumerate(text.splitlines(keepends=True), 1), Path(name)), name)
+
+
+def _one_library(root: _Group, path) -> _Group:
     if len(root.groups) != 1 or root.groups[0].name != "library":
         raise KitError(f"{path}: expected exactly one library group")
     return root.groups[0]

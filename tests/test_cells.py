@@ -93,7 +93,10 @@ def test_described_cells():
         "sky130_fd_sc_hd__ebufn_4",
         "sky130_fd_sc_hd__fa_2",
         "sky130_fd_sc_hd__inv_1",
+        "sky130_fd_sc_hd__inv_16",
+        "sky130_fd_sc_hd__inv_2",
         "sky130_fd_sc_hd__inv_4",
+        "sky130_fd_sc_hd__inv_8",
         "sky130_fd_sc_hd__mux4_2",
         "sky130_fd_sc_hd__sdfrtp_1",
     ]

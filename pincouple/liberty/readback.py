@@ -26,7 +26,20 @@ def _float(text: str, where: str) -> float:
 
 def library_pins(path: Path) -> tuple[float, dict]:
     """Capacitance unit in farads, and cell -> pin -> written values in that unit."""
-    library = kit.read_liberty(path)
+    return pins_of(kit.read_liberty(path), path)
+
+
+def group_pins(group_text: str, cap_unit: tuple[float, str], name: str) -> dict:
+    """Pin -> written values in the given unit, of one cell group as the writer gives it."""
+    scale, unit = cap_unit
+    text = f'library ("{name}") {{\n    capacitive_load_unit ({scale:g}, {unit});\n{group_text}}}\n'
+    _, pins = pins_of(kit.read_liberty_text(text, name), name)
+    if len(pins) != 1:
+        raise ReadbackError(f"{name}: expected one cell group with pins, found {len(pins)}")
+    return next(iter(pins.values()))
+
+
+def pins_of(library, path) -> tuple[float, dict]:
     units = [args for name, args, _ in library.complex if name == "capacitive_load_unit"]
     if len(units) != 1 or len(units[0]) != 2 or units[0][1].lower() not in kit.CAP_SCALE:
         raise ReadbackError(f"{path}: capacitive_load_unit is missing or garbled")
@@ -279,11 +292,14 @@ def compare_timing(library: Path, results: list[dict], left_out: list[str], list
     return problems
 
 
-def left_out_cells(proof: dict, timing_proof: dict, results: list[dict], listed: LeftOut | None = None) -> list[str]:
-    """The cells that merge leaves out: those either kit proof leaves out, those with an arc that
-    misses the check between grid points, and those the left-out list names whole. A group row
-    leaves its cell in."""
+def left_out_cells(proof: dict, timing_proof: dict, results: list[dict], listed: LeftOut | None = None,
+                   direct_proof: dict | None = None) -> list[str]:
+    """The cells that merge leaves out: those either kit proof leaves out, those that the direct-run
+    proof leaves out or did not run on, those with an arc that misses the check between grid points,
+    and those the left-out list names whole. A group row leaves its cell in."""
     left_out = set(proof["left_out"]) | set(timing_proof["left_out"]) | set(listed.cells if listed else ())
+    if direct_proof is not None:
+        left_out |= set(direct_proof["left_out"]) | set(direct_proof["not_proved"])
     left_out |= {result["cell"] for result in results if arcs_missing(result)}
     return sorted(left_out)
 
@@ -294,6 +310,7 @@ def main(argv) -> int:
     parser.add_argument("measurements", type=Path, nargs="+")
     parser.add_argument("--proof", type=Path, required=True)
     parser.add_argument("--timing-proof", type=Path, required=True)
+    parser.add_argument("--direct-proof", type=Path, required=True)
     parser.add_argument("--arcs", type=Path, nargs="+", required=True)
     parser.add_argument("--left-out", type=Path, required=True)
     options = parser.parse_args(argv)
@@ -302,7 +319,10 @@ def main(argv) -> int:
         results = [json.loads(path.read_text()) for path in options.arcs]
         proof = json.loads(options.proof.read_text())
         listed = read_left_out(options.left_out, proof["column"])
-        left_out = left_out_cells(proof, json.loads(options.timing_proof.read_text()), results, listed)
+        direct_proof = json.loads(options.direct_proof.read_text())
+        if direct_proof["column"] != proof["column"]:
+            raise ReadbackError(f"{options.direct_proof} is the proof of column {direct_proof['column']}")
+        left_out = left_out_cells(proof, json.loads(options.timing_proof.read_text()), results, listed, direct_proof)
         problems = compare(options.library, measurements, left_out)
         problems += compare_timing(options.library, results, left_out, listed)
     except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:

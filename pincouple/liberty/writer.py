@@ -452,6 +452,7 @@ def main_merge(argv) -> int:
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--proof", type=Path, required=True)
     parser.add_argument("--timing-proof", type=Path, required=True)
+    parser.add_argument("--direct-proof", type=Path, required=True)
     parser.add_argument("--arcs", type=Path, nargs="+", required=True)
     parser.add_argument("--left-out", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
@@ -460,13 +461,24 @@ def main_merge(argv) -> int:
         proof = json.loads(options.proof.read_text())
         by_signoff = read_left_out(options.left_out, options.column)
         timing = json.loads(options.timing_proof.read_text())
-        for path, found in ((options.proof, proof), (options.timing_proof, timing)):
+        direct = json.loads(options.direct_proof.read_text())
+        for path, found in ((options.proof, proof), (options.timing_proof, timing), (options.direct_proof, direct)):
             if found["column"] != options.column:
                 raise KeyError(f"{path} is the proof of column {found['column']}")
         written = [cell for cell in proof["written"] if cell in timing["written"]]
         for cell in sorted(set(proof["written"]) - set(written)):
             print(f"merge: {cell} ({options.column}) is left out, its timing tables miss the kit median "
                   f"({timing['cells'][cell]['both_median_pct']:.1f}% against {timing['limit_pct']:g}%)")
+        for cell in [cell for cell in written if cell not in direct["written"]]:
+            written.remove(cell)
+            entry = direct["cells"].get(cell)
+            if entry is None or not entry["proved"]:
+                raise ValueError(f"{cell} ({options.column}) is written by the kit proofs, but the direct-run proof "
+                                 "did not run on it")
+            worst = entry["worst"]
+            print(f"merge: {cell} ({options.column}) is left out, {entry['misses']} of {len(entry['cases'])} cases "
+                  f"miss the direct-run proof, the worst {worst['pin']} {worst['edge']} with {worst['driver']}"
+                  + (f" at {worst['error_pct']:+.2f}%" if worst["error_pct"] is not None else f" ({worst['reason']})"))
         for path in options.arcs:
             arcs = json.loads(path.read_text())
             if arcs["column"] != options.column:
