@@ -106,9 +106,10 @@ def files(tmp_path, left_out_text):
         paths[f"{name}_measurement"].write_text(json.dumps(measurement))
         paths[f"{name}_arcs"] = folder / f"{measurement['cell']}.arcs.json"
         paths[f"{name}_arcs"].write_text(json.dumps(arcs))
-    for name in ("proof", "timing_proof"):
+    for name in ("proof", "timing_proof", "direct_proof"):
         paths[name] = folder / f"{name}.json"
-        paths[name].write_text(json.dumps({"column": "extracted", "written": [EBUFN, FLOP], "left_out": []}))
+        paths[name].write_text(json.dumps({"column": "extracted", "written": [EBUFN, FLOP], "left_out": [],
+                                           "not_proved": []}))
     return paths
 
 
@@ -127,7 +128,7 @@ def test_merge_and_readback_of_a_listed_group_and_cell(tmp_path, capsys):
     merged = tmp_path / "merged.lib"
     arcs = [str(paths["buffer_arcs"]), str(paths["flop_arcs"])]
     assert writer.main_merge([*map(str, groups), "--column", "extracted", "--proof", str(paths["proof"]),
-                              "--timing-proof", str(paths["timing_proof"]), "--arcs", *arcs,
+                              "--timing-proof", str(paths["timing_proof"]), "--direct-proof", str(paths["direct_proof"]), "--arcs", *arcs,
                               "--left-out", str(paths["left_out"]), "--out", str(merged)]) == 0
     out = capsys.readouterr().out
     assert f"merge: {FLOP} (extracted) is left out, {paths['left_out']} says: another check" in out
@@ -136,13 +137,13 @@ def test_merge_and_readback_of_a_listed_group_and_cell(tmp_path, capsys):
     assert timing_of(pin_of(merged, EBUFN, "Z")) == []
 
     command = [str(merged), str(paths["buffer_measurement"]), str(paths["flop_measurement"]), "--proof",
-               str(paths["proof"]), "--timing-proof", str(paths["timing_proof"]), "--arcs", *arcs,
+               str(paths["proof"]), "--timing-proof", str(paths["timing_proof"]), "--direct-proof", str(paths["direct_proof"]), "--arcs", *arcs,
                "--left-out", str(paths["left_out"])]
     assert readback.main(command) == 0
     # the whole groups hold Z's timing, so a library merged from them fails the readback
     whole = cellgroups(tmp_path, paths, "cells", left_out=False)
     assert writer.main_merge([*map(str, whole), "--column", "extracted", "--proof", str(paths["proof"]),
-                              "--timing-proof", str(paths["timing_proof"]), "--arcs", *arcs,
+                              "--timing-proof", str(paths["timing_proof"]), "--direct-proof", str(paths["direct_proof"]), "--arcs", *arcs,
                               "--left-out", str(paths["left_out"]), "--out", str(merged)]) == 0
     capsys.readouterr()
     assert readback.main(command) == 1
@@ -161,3 +162,64 @@ def test_cellgroup_needs_the_list_and_its_column_together(tmp_path, capsys):
     assert writer.main_cellgroup([*base, "--left-out", str(tmp_path / "missing"), "--column", "extracted"]) == 1
     assert "cannot read" in capsys.readouterr().err
     assert not (tmp_path / "z.lib").exists()
+
+
+# the direct-run proof's verdicts in merge and readback
+
+def direct_entry(error_pct):
+    worst = {"pin": "A", "edge": "rise", "driver": "inv_4", "role": "strong", "status": "proved",
+             "error_pct": error_pct, "reason": ""}
+    return {"proved": True, "passes": False, "misses": 1, "cases": [worst] * 4, "worst": worst}
+
+
+def test_merge_leaves_out_a_cell_that_misses_the_direct_proof(tmp_path, capsys):
+    paths = files(tmp_path, "")
+    paths["direct_proof"].write_text(json.dumps({"column": "extracted", "written": [EBUFN], "left_out": [FLOP],
+                                                 "not_proved": [], "cells": {FLOP: direct_entry(6.25)}}))
+    groups = cellgroups(tmp_path, paths, "written")
+    merged = tmp_path / "merged.lib"
+    arcs = [str(paths["buffer_arcs"]), str(paths["flop_arcs"])]
+    common = ["--proof", str(paths["proof"]), "--timing-proof", str(paths["timing_proof"]),
+              "--direct-proof", str(paths["direct_proof"]), "--arcs", *arcs, "--left-out", str(paths["left_out"])]
+    assert writer.main_merge([*map(str, groups), "--column", "extracted", *common, "--out", str(merged)]) == 0
+    assert (f"merge: {FLOP} (extracted) is left out, 1 of 4 cases miss the direct-run proof, the worst A rise "
+            "with inv_4 at +6.25%") in capsys.readouterr().out
+    assert [group.args[0] for group in kit.read_liberty(merged).groups if group.name == "cell"] == [EBUFN]
+    readback_command = [str(merged), str(paths["buffer_measurement"]), str(paths["flop_measurement"]), *common]
+    assert readback.main(readback_command) == 0
+
+    # the readback wants the cell out, so a library that holds it fails
+    paths["direct_proof"].write_text(json.dumps({"column": "extracted", "written": [EBUFN, FLOP], "left_out": [],
+                                                 "not_proved": [], "cells": {}}))
+    assert writer.main_merge([*map(str, groups), "--column", "extracted", *common, "--out", str(merged)]) == 0
+    paths["direct_proof"].write_text(json.dumps({"column": "extracted", "written": [EBUFN], "left_out": [FLOP],
+                                                 "not_proved": [], "cells": {FLOP: direct_entry(6.25)}}))
+    capsys.readouterr()
+    assert readback.main(readback_command) == 1
+    assert f"{FLOP} is left out" in capsys.readouterr().err
+
+
+def test_merge_refuses_a_written_cell_that_was_not_proved(tmp_path, capsys):
+    paths = files(tmp_path, "")
+    paths["direct_proof"].write_text(json.dumps({"column": "extracted", "written": [EBUFN], "left_out": [],
+                                                 "not_proved": [FLOP], "cells": {FLOP: {"proved": False}}}))
+    groups = cellgroups(tmp_path, paths, "written")
+    merged = tmp_path / "merged.lib"
+    code = writer.main_merge([*map(str, groups), "--column", "extracted", "--proof", str(paths["proof"]),
+                              "--timing-proof", str(paths["timing_proof"]), "--direct-proof", str(paths["direct_proof"]),
+                              "--arcs", str(paths["buffer_arcs"]), str(paths["flop_arcs"]),
+                              "--left-out", str(paths["left_out"]), "--out", str(merged)])
+    assert code == 1 and not merged.exists()
+    assert "but the direct-run proof did not run on it" in capsys.readouterr().err
+
+
+def test_merge_refuses_a_direct_proof_of_another_column(tmp_path, capsys):
+    paths = files(tmp_path, "")
+    paths["direct_proof"].write_text(json.dumps({"column": "plain", "written": [EBUFN, FLOP], "left_out": [],
+                                                 "not_proved": []}))
+    groups = cellgroups(tmp_path, paths, "written")
+    code = writer.main_merge([*map(str, groups), "--column", "extracted", "--proof", str(paths["proof"]),
+                              "--timing-proof", str(paths["timing_proof"]), "--direct-proof", str(paths["direct_proof"]),
+                              "--arcs", str(paths["buffer_arcs"]), str(paths["flop_arcs"]),
+                              "--left-out", str(paths["left_out"]), "--out", str(tmp_path / "merged.lib")])
+    assert code == 1 and "is the proof of column plain" in capsys.readouterr().err

@@ -142,6 +142,15 @@ def test_readback_leaves_out_what_merge_leaves_out():
         readback.left_out_cells({}, proofs[1], [arcs()])
 
 
+def test_readback_leaves_out_what_the_direct_proof_leaves_out_or_did_not_prove():
+    proofs = {"left_out": []}, {"left_out": []}
+    direct = {"left_out": ["sky130_fd_sc_hd__fa_2"], "not_proved": ["sky130_fd_sc_hd__ebufn_4"]}
+    assert readback.left_out_cells(*proofs, [arcs()], None, direct) == ["sky130_fd_sc_hd__ebufn_4",
+                                                                       "sky130_fd_sc_hd__fa_2"]
+    with pytest.raises(KeyError):
+        readback.left_out_cells(*proofs, [arcs()], None, {"left_out": []})
+
+
 def test_readback_of_a_cell_left_out_by_a_missed_arc(tmp_path):
     path = written_library(tmp_path)
     missed = dict(arcs(passes=False), cell="sky130_fd_sc_hd__fa_2")
@@ -150,4 +159,4 @@ def test_readback_of_a_cell_left_out_by_a_missed_arc(tmp_path):
     # a cell written though its arc missed: the capacitance readback names it
     left_out = readback.left_out_cells({"left_out": []}, {"left_out": []}, [arcs(passes=False)])
     problems = readback.compare(path, [measurement()], left_out)
-    assert f"sky130_fd_sc_hd__clkinv_8 is left out (by a kit proof or a missed arc) but stands in {path}" in problems
+    assert f"sky130_fd_sc_hd__clkinv_8 is left out (by a kit proof, the direct-run proof or a missed arc) but stands in {path}" in problems

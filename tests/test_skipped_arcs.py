@@ -178,13 +178,15 @@ def test_merge_refuses_a_written_cell_whose_arcs_were_skipped(tmp_path, capsys):
     cell = CELL
     files = {"proof.json": {"column": "extracted", "written": [cell], "left_out": []},
              "timing.json": {"column": "extracted", "written": [cell], "left_out": [], "cells": {}},
+             "direct.json": {"column": "extracted", "written": [cell], "left_out": [], "not_proved": [], "cells": {}},
              "arcs.json": skipped_result(cell)}
     for name, data in files.items():
         (tmp_path / name).write_text(json.dumps(data))
     (tmp_path / "left-out").write_text("")
     (tmp_path / "group.lib").write_text("")
     code = writer.main_merge([str(tmp_path / "group.lib"), "--column", "extracted", "--proof", str(tmp_path / "proof.json"),
-                              "--timing-proof", str(tmp_path / "timing.json"), "--arcs", str(tmp_path / "arcs.json"),
+                              "--timing-proof", str(tmp_path / "timing.json"), "--direct-proof", str(tmp_path / "direct.json"),
+                              "--arcs", str(tmp_path / "arcs.json"),
                               "--left-out", str(tmp_path / "left-out"), "--out", str(tmp_path / "merged.lib")])
     assert code == 1
     assert "is written by the kit proofs, but its arcs were not characterised" in capsys.readouterr().err

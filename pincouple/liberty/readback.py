@@ -110,7 +110,7 @@ def compare(library: Path, measurements: list[dict], left_out: list[str]) -> lis
         cell = measurement["cell"]
         if cell in left_out:
             if cell in written:
-                problems.append(f"{cell} is left out (by a kit proof or a missed arc) but stands in {library}")
+                problems.append(f"{cell} is left out (by a kit proof, the direct-run proof or a missed arc) but stands in {library}")
             continue
         if cell not in written:
             problems.append(f"{cell} is measured but not in {library}")

@@ -6,10 +6,10 @@ pincouple gives EDA developers reference data on receiver pin capacitance in sky
 
 ```
 make lib     # netlists, measurements and the Liberty library of each column at tt, every cell
-make test    # the CI sample's cells: lib, LVS, the Liberty readback, the histograms, pytest and signoff on both columns
+make test    # the CI sample's cells: lib, LVS, the Liberty readback, the direct-run gate, the histograms, pytest and signoff on both columns
 ```
 
-`make test` is what CI runs (.ci/run). It builds the cells of the CI sample (.ci/sample) whole, with every side state, slew and arc, because the full build takes longer than CI's budget on two cores. The one exception is a cell whose pin capacitance already misses the kit median of its column: it is left out of that library before its arcs could matter, so `make test` runs none of its arcs and prints one line with its median and limit (`make ... ARC_CELLS=kept`). Its row on signoff/pending then gives the table median of the last full `make lib`, which characterises every cell and remakes any result that `make test` skipped. The sample also lists the side state that the full `make lib` chose for each written pin and edge, and `make lib` fails when a sampled cell chooses another one (`make ci-sample` renews the list after a full build). Netlists, the model subset and LVS always cover every cell.
+`make test` is what CI runs (.ci/run). It builds the cells of the CI sample (.ci/sample) whole, with every side state, slew and arc, because the full build takes longer than CI's budget on two cores. The one exception is a cell whose pin capacitance already misses the kit median of its column: it is left out of that library before its arcs could matter, so `make test` runs none of its arcs and no direct-run proof of it, and prints one line with its median and limit (`make ... ARC_CELLS=kept`). Its row on signoff/pending then gives the table median of the last full `make lib`, which characterises every cell and remakes any result that `make test` skipped. The sample also lists the side state that the full `make lib` chose for each written pin and edge, and `make lib` fails when a sampled cell chooses another one (`make ci-sample` renews the list after a full build). Netlists, the model subset and LVS always cover every cell.
 
 One cell can be built alone, with both columns, its netlists, measurements, arcs and a library that holds it:
 
@@ -39,6 +39,14 @@ Two cells need more than a side state. ebufn_4's Z is measured with its driver o
 
 Every deck loads a subset of the kit's device models (`make models`): the tt section's parameters, models_global, and only those subcircuits of models_fet.spice that the built netlists instantiate. mux4_2's pass devices are sky130_fd_pr__special_nfet_01v8, which models_fet.spice lacks; the section's legacy corner file includes that device's own model and mismatch files, and the subset copies both whole. tests/test_models.py runs one deck of each cell with the subset and with the kit's whole library and requires equal results. signoff keeps simulating with the whole library.
 
+## How a value is proved
+
+A written value is a charge taken at one slew, and a receiver's charge to its 50% point grows with the slew at its input (clkinv_8 A from 18.5 fF at 0.01 ns to 25.9 fF at 1.5 ns), so the direct-run proof puts the written slew on the pin. Each pin and edge is driven through two kit inverters of the column (extracted or plain), each behind a 0.07 ns ramp. The weak one is the first of inv_1, inv_2 and inv_4 whose edge at the bare pin is under 0.15 ns, and the strong one is four times its size. A wire capacitor C_w on the inverter's output sets the real pin's 20% to 80% edge to 0.15 ns: seven real copies with C_w from 0.4 to 2.2 times a first guess give C_w by interpolation, at most two wider searches follow, and the proof deck must see the edge within 1%. The proof deck holds the real receiver, in the state that gives the written value, and seven lumped loads from 0.7 to 1.3 times the measured value on copies of the same driver and wire. C_eq is the load that gives the real 50% delay, interpolated between them, and one more deck confirms it beside the real receiver within a tenth of the delay change that the limit stands for (at least 0.01 ps). A bracket that misses C_eq, or whose delays span under 1 ps and so can't resolve the limit, is run again wider (0.4 to 1.9, then 0.1 to 3.1 times), and then the case fails. The maximum step is 0.1 ps in the proof decks and 1 ps in the searches, and every vector is saved at every simulator point.
+
+The error is the value that the Liberty writer prints, read back, less C_eq, and the limit is the larger of 5% of C_eq and 0.05 fF. A cell with a pin that misses, or a case that can't be proved, is left out of that column's library, and `make directgate` (part of `make test`) fails unless its present row on signoff/pending names the worst case (`A fall with inv_4 (strong) +6.2%`). ebufn_4's Z is proved with its driver off and sdfrtp_1's pins with the stored state set as in their pin-capacitance decks. `make test` proves every cell of the sample that its kit median keeps, and `make lib` every cell. `make lib` prints the proof's run list (build/proof/plan.txt) before its first deck.
+
+The fixed-driver runs (`make report`) are reference data and gate nothing: inv_1 and inv_4 behind the same ramp with nothing else on the net, so each pin sees its own edge. reports/pincap_tt.md gives each pin's edge, C_eq, the written value's error, and the errors of the written state's slew curve read at that edge and of the range's two bounds. OpenSTA loads a net with the range's larger bound in max analysis and its smaller bound in min analysis, never with the written value where a range is written, so the bound columns are what setup and hold checks meet.
+
 ## How a timing arc is made
 
 The arcs follow from each cell's function, one for every input that an output depends on, with the timing sense from the function. The input is a straight ramp whose 0 to 100% time is the table's slew over 0.6, the output carries the table's load, and the delay runs from the input's 50% crossing to the output's, the transition from 20% to 80%, as the kit's tt header gives them. The step is a fiftieth of the ramp and at most 5 ps. Every output must end within 1% of its rail, or the point runs again with its window doubled, at most five times, and then fails.
@@ -52,11 +60,12 @@ What one of signoff's accuracy checks fails on is listed in signoff/left-out wit
 | Make target | Output |
 |---|---|
 | `make tech` | build/magic/sky130A.tech, the kit's technology file without diffusion resistance |
-| `make netlists` | build/netlists/{extracted,conly,connectivity,plain}/CELL.spice |
+| `make netlists` | build/netlists/{extracted,conly,connectivity,plain}/CELL.spice, for the cells and the proof's driving inverters |
 | `make models` | build/models/tt/sky130_subset.lib.spice, the device-model subset |
 | `make lib` | build/lib/COLUMN/tt/pincouple_COLUMN__tt_025C_1v80.lib, with build/meas, build/arcs and build/proof |
 | `make lvs` | build/lvs/CELL.txt, netgen and the R+C device comparison |
 | `make readback` | every written capacitance and timing table against the measurement it stands for |
+| `make directgate` | fails when a cell that the direct-run proof leaves out has no pending row naming its worst case |
 | `make plots` | build/plots/kit_error_COLUMN_tt.png, the kit error of pin capacitance per pin class, and the same counts as a section of reports/pincap_tt.md |
 | `make report` | reports/pincap_tt.md and reports/timing_tt.md |
 | `make samples` | liberty/*.lib, the committed samples that signoff compares with the rebuild |
