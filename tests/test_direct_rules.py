@@ -270,9 +270,9 @@ def test_pin_short_of_its_rail_is_not_settled(edge):
         direct.pin_timing(time, voltage, rc_copy(edge), LEVELS, "rc")
 
 
-def test_pin_that_moved_before_the_ramp_never_crosses():
+def test_pin_that_moved_before_the_ramp_fails():
     time, voltage = waveform("rise", start_s=0.0, rc_s=1e-12)
-    with pytest.raises(ProofError, match="never crosses") as caught:
+    with pytest.raises(ProofError, match="stands at 1.8000 V as the ramp starts") as caught:
         direct.pin_timing(time, voltage, rc_copy("rise"), LEVELS, "rc")
     assert not isinstance(caught.value, direct.NotSettled)
 

@@ -46,6 +46,9 @@ RAIL_FRACTION = 0.01
 STEP_RAMP_S = 1e-15
 SAVED_BEFORE_S = 0.1e-9
 RAMP_START_S = 20e-12
+# A flop's pin reaches its start level through the driver and its wire, which takes far longer than
+# through the ideal source of the pin-capacitance deck, so its ramp starts 2 ns later than there.
+FLOP_DELAY_S = 2e-9
 
 
 class ProofError(MeasurementError):
@@ -233,11 +236,11 @@ class Pin:
 
     @property
     def ramp_start_s(self) -> float:
-        return self.bench.ramp_start_s if self.bench.cell.ff else RAMP_START_S
+        return self.bench.ramp_start_s + FLOP_DELAY_S if self.bench.cell.ff else RAMP_START_S
 
     @property
     def saved_from_s(self) -> float:
-        return self.bench.ramp_start_s - SAVED_BEFORE_S if self.bench.cell.ff else 0.0
+        return self.ramp_start_s - SAVED_BEFORE_S if self.bench.cell.ff else 0.0
 
     def node(self, instance: str) -> str:
         return f"{instance}_{self.spec.pin}".lower()
@@ -372,13 +375,18 @@ class Timing:
 
 def pin_timing(time, voltage, copy: Copy, levels: Levels, what: str) -> Timing:
     """Delay from the driver input's threshold crossing to the pin's, and the pin's edge between the
-    slew thresholds. The pin must end within 1% of its rail."""
+    slew thresholds. The pin must start and end within 1% of its rails."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     rail = levels.vdd if copy.edge == "rise" else 0.0
     if abs(float(voltage[-1]) - rail) > RAIL_FRACTION * levels.vdd:
         raise NotSettled(f"{what}: the pin ends at {float(voltage[-1]):.4f} V, not within 1% of {rail:g} V")
     after = copy.receiver.ramp_start_s
+    start = levels.vdd - rail
+    standing = float(np.interp(after, time, voltage))
+    if abs(standing - start) > RAIL_FRACTION * levels.vdd:
+        raise ProofError(f"{what}: the pin stands at {standing:.4f} V as the ramp starts, not within 1% of "
+                         f"{start:g} V, so the driver has not finished setting the receiver up")
 
     def crossing(fraction: float) -> float:
         level = fraction * levels.vdd
@@ -447,9 +455,9 @@ def job(setting: Setting, copies: list[Copy], roles: list[str], step: float, set
 
 
 def run_groups(setting: Setting, groups: list[list[Copy]], step: float, first_settle_s: float, cache: Path, workers,
-               tally: dict, phase: str) -> list[list[Timing]]:
-    """Timing of every copy of every group. A group with a copy that has not settled runs again, whole,
-    with the window doubled, at most three times."""
+               tally: dict, phase: str) -> list[list[Timing] | ProofError]:
+    """Timing of every copy of every group, or the error that one of its copies gave. A group with a
+    copy that has not settled runs again, whole, with the window doubled, at most three times."""
     found: dict[int, list[Timing]] = {}
     waiting = list(range(len(groups)))
     settle = first_settle_s
@@ -488,6 +496,8 @@ def run_groups(setting: Setting, groups: list[list[Copy]], step: float, first_se
                     found[waiting[member]] = timings
                 except NotSettled as error:
                     unsettled.append((waiting[member], error))
+                except ProofError as error:
+                    found[waiting[member]] = error
         if not unsettled:
             break
         if attempt == WINDOW_DOUBLINGS:
@@ -543,8 +553,11 @@ def find_wires(cases: list[Case], receivers: dict, drivers: dict, setting: Setti
                   for driver in every for wire in (0.0, PROBE_WIRE_FF)]
         groups.append(group)
     timings = run_groups(setting, groups, SEARCH_STEP_S, SEARCH_SETTLE_S, cache, workers, tally, "driver choice")
-    bare, lines = {}, {}
+    bare, lines, broken = {}, {}, {}
     for key, found in zip(keys, timings):
+        if isinstance(found, ProofError):
+            broken[key] = found
+            continue
         for position, driver in enumerate(WEAK_DRIVERS):
             bare[key, driver] = found[position].edge_ns
         lumped = found[len(WEAK_DRIVERS):]
@@ -553,6 +566,10 @@ def find_wires(cases: list[Case], receivers: dict, drivers: dict, setting: Setti
 
     for case in cases:
         key = (case.pin, case.edge)
+        if key in broken:
+            case.driver = "none"
+            case.fail(f"driver choice: {broken[key]}")
+            continue
         weak = choose_weak({driver: bare[key, driver] for driver in WEAK_DRIVERS}, target_ns)
         if weak is None:
             edges = ", ".join(f"{driver} {bare[key, driver] * 1e3:.1f} ps" for driver in WEAK_DRIVERS)
@@ -580,6 +597,9 @@ def find_wires(cases: list[Case], receivers: dict, drivers: dict, setting: Setti
         timings = run_groups(setting, groups, SEARCH_STEP_S, SEARCH_SETTLE_S, cache, workers, tally, "wire search")
         again = []
         for case, group, found in zip(open_cases, groups, timings):
+            if isinstance(found, ProofError):
+                case.fail(f"wire search: {found}")
+                continue
             wires = [copy.wire_ff for copy in group]
             edges_found = [timing.edge_ns for timing in found]
             case.wire_search.append({"wire_ff": wires, "edge_ns": edges_found})
@@ -614,6 +634,9 @@ def prove_loads(cases: list[Case], receivers: dict, drivers: dict, setting: Sett
         again = []
         for case, group, found in zip(open_cases, groups, timings):
             case.brackets_run += 1
+            if isinstance(found, ProofError):
+                case.fail(f"bracket: {found}")
+                continue
             real, lumped = found[0], found[1:]
             case.edge_ns, case.delay_ps = real.edge_ns, real.delay_ps
             case.bracket_ff = [copy.load_ff for copy in group[1:]]
@@ -651,7 +674,11 @@ def prove_loads(cases: list[Case], receivers: dict, drivers: dict, setting: Sett
         copy = Copy(drivers[case.driver], case.wire_ff, receivers[case.pin, case.edge], case.edge)
         groups.append([copy, replace(copy, load_ff=case.ceq_ff)])
     timings = run_groups(setting, groups, PROOF_STEP_S, PROOF_SETTLE_S, cache, workers, tally, "confirmation")
-    for case, (real, lumped) in zip(confirming, timings):
+    for case, found in zip(confirming, timings):
+        if isinstance(found, ProofError):
+            case.fail(f"confirmation: {found}")
+            continue
+        real, lumped = found
         limit = confirmation_limit_ps(case.slope_ps_per_ff, case.ceq_ff)
         off = lumped.delay_ps - real.delay_ps
         case.confirm = {"real_delay_ps": real.delay_ps, "lumped_delay_ps": lumped.delay_ps, "off_ps": off,
