@@ -1,10 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pincouple.pincap import direct
 from pincouple.pincap.direct import OutsideBracket, ProofError
+from pincouple.spice import runner
 
 # sky130_fd_sc_hd tt header
 THRESHOLDS = {
@@ -110,6 +112,10 @@ def test_strong_driver_is_four_times_the_weak(weak, strong):
 def test_wire_guess_needs_a_bare_edge_under_the_target():
     with pytest.raises(ProofError, match="no wire can bring it there"):
         direct.wire_guess_ff(0.16, 0.25, 20.0, 0.15)
+
+
+def test_wire_guess_starts_from_the_real_bare_edge():
+    assert direct.wire_guess_ff(0.155, 0.255, 20.0, 0.15, start_ns=0.145) == pytest.approx(1.0)
 
 
 def test_wire_guess_by_hand():
@@ -293,3 +299,63 @@ def test_plan_gives_each_group_a_deck():
 def test_plan_refuses_a_group_over_32(sizes):
     with pytest.raises(ProofError, match="group of 33"):
         direct.plan(groups_of(sizes), direct.SEARCH_STEP_S, direct.SEARCH_SETTLE_S, LEVELS)
+
+
+# run_groups with the runner replaced
+
+class FakeRunner:
+    """Each deck's pin waveforms: settled, unsettled in windows under unsettled_below_s, or moved
+    before the ramp for the groups named in early."""
+
+    def __init__(self, unsettled_below_s=0.0, early=()):
+        self.unsettled_below_s = unsettled_below_s
+        self.early = set(early)
+        self.jobs = []
+
+    def run_all(self, jobs, cache, workers):
+        results = []
+        for job in jobs:
+            self.jobs.append(job)
+            stop = float(job.deck.split("\ntran ")[1].split()[1])
+            group = int(job.deck.split("group ")[1].split()[0])
+            time, voltage = waveform("rise", start_s=0.0 if group in self.early else START_S)
+            if stop < self.unsettled_below_s:
+                voltage = voltage * 0.5
+            vectors = {"time": time, **{name: voltage for name in job.vectors}}
+            results.append(runner.Result("key", vectors, 1000, False, Path("."), 1.0))
+        return results
+
+
+def run_fake(monkeypatch, fake, groups):
+    monkeypatch.setattr(runner, "run_all", fake.run_all)
+    setting = direct.Setting(Path("/models.lib"), "tt", LEVELS, "test")
+    monkeypatch.setattr(runner, "deck_models_name", lambda models: "models.lib")
+    monkeypatch.setattr(runner.Job, "__post_init__", lambda self: None)
+    tally = {}
+    found = direct.run_groups(setting, groups, direct.PROOF_STEP_S, direct.PROOF_SETTLE_S, None, 1, tally, "bracket 0")
+    return found, tally
+
+
+def test_run_groups_times_every_copy(monkeypatch):
+    found, tally = run_fake(monkeypatch, FakeRunner(), [[rc_copy("rise")] * 2, [rc_copy("rise")]])
+    assert [len(group) for group in found] == [2, 1]
+    assert found[0][0].edge_ns == pytest.approx(RC_S * math.log(4) * 1e9, rel=1e-3)
+    assert tally["bracket 0"]["decks"] == 2 and tally["bracket 0"]["copies"] == 3
+
+
+def test_run_groups_doubles_the_window_of_an_unsettled_group(monkeypatch):
+    fake = FakeRunner(unsettled_below_s=1.0e-9)
+    found, tally = run_fake(monkeypatch, fake, [[rc_copy("rise")]])
+    assert len(found[0]) == 1 and tally["rerun_longer"] == 1
+    assert len(fake.jobs) == 2
+
+
+def test_run_groups_gives_up_after_three_doublings(monkeypatch):
+    with pytest.raises(direct.NotSettled, match="still after 3 doublings"):
+        run_fake(monkeypatch, FakeRunner(unsettled_below_s=1.0), [[rc_copy("rise")]])
+
+
+def test_run_groups_keeps_one_group_failure_to_itself(monkeypatch):
+    found, _ = run_fake(monkeypatch, FakeRunner(early={1}), [[rc_copy("rise")], [rc_copy("rise")]])
+    assert len(found[0]) == 1
+    assert isinstance(found[1], ProofError) and "as the ramp starts" in str(found[1])

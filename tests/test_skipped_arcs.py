@@ -196,6 +196,7 @@ def test_merge_refuses_a_written_cell_whose_arcs_were_skipped(tmp_path, capsys):
 # make
 
 ARCS = "build/arcs/plain/tt/sky130_fd_sc_hd__clkinv_8.json"
+DIRECT = "build/proof/plain/tt/direct/sky130_fd_sc_hd__clkinv_8.json"
 
 
 def make_environment():
@@ -229,9 +230,10 @@ def project(tmp_path):
     made = [".venv/.installed", "build/magic/sky130A.tech"]
     made += [f"build/netlists/{column}/sky130_fd_sc_hd__{cell}.spice"
              for column in ("extracted", "conly", "connectivity", "plain")
-             for cell in ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1")]
-    made += ["build/models/tt/sky130_subset.lib.spice", "build/arcs/plan.txt",
-             "build/meas/plain/tt/sky130_fd_sc_hd__clkinv_8.json", ARCS]
+             for cell in ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1",
+                          "inv_1", "inv_2", "inv_4", "inv_8", "inv_16")]
+    made += ["build/models/tt/sky130_subset.lib.spice", "build/arcs/plan.txt", "build/proof/plan.txt",
+             "build/meas/plain/tt/sky130_fd_sc_hd__clkinv_8.json", ARCS, DIRECT]
     for number, name in enumerate(made):
         path = tmp_path / name
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -266,6 +268,33 @@ def test_make_lib_remakes_a_skipped_result(project):
 def test_make_lib_keeps_a_whole_result(project):
     write_result(project, True)
     assert arcs_commands(make(project, "-n", ARCS)) == []
+
+
+def direct_commands(output):
+    return [line for line in output.splitlines() if "-m pincouple direct " in line]
+
+
+def write_proof(folder, proved_flag):
+    path = folder / DIRECT
+    stamp = path.stat().st_mtime
+    path.write_text(json.dumps({"generator": "python -m pincouple direct", "proved": proved_flag}, indent=1))
+    os.utime(path, (stamp, stamp))
+
+
+def test_make_test_asks_the_proof_to_skip_left_out_cells(project):
+    write_proof(project, True)
+    os.utime(project / "build/meas/plain/tt/sky130_fd_sc_hd__clkinv_8.json")
+    assert [line for line in direct_commands(make(project, "-n", DIRECT, "ARC_CELLS=kept")) if "--skip-left-out" in line]
+    assert direct_commands(make(project, "-n", DIRECT))
+    assert not [line for line in direct_commands(make(project, "-n", DIRECT)) if "--skip-left-out" in line]
+
+
+def test_make_lib_remakes_a_proof_that_make_test_skipped(project):
+    write_proof(project, False)
+    assert direct_commands(make(project, "-n", DIRECT)), "make lib keeps a proof that make test skipped"
+    assert direct_commands(make(project, "-n", DIRECT, "ARC_CELLS=kept")) == []
+    write_proof(project, True)
+    assert direct_commands(make(project, "-n", DIRECT)) == []
 
 
 def test_make_refuses_another_arc_mode(project):

@@ -99,16 +99,19 @@ def choose_weak(bare_edges_ns: dict, target_ns: float) -> str | None:
     return None
 
 
-def wire_guess_ff(bare_ns: float, probe_ns: float, probe_ff: float, target_ns: float) -> float:
-    """The wire that the line through the bare and probe-loaded edges puts at the target."""
+def wire_guess_ff(bare_ns: float, probe_ns: float, probe_ff: float, target_ns: float,
+                  start_ns: float | None = None) -> float:
+    """The wire that puts the target edge on the pin: the slope of the line through the lumped bare and
+    probe-loaded edges, from the real bare edge start_ns where there is one, else from the lumped one."""
     slope = (probe_ns - bare_ns) / probe_ff
     if not slope > 0:
         raise ProofError(f"the edge does not grow with the wire ({bare_ns:.4g} ns bare, {probe_ns:.4g} ns "
                          f"with {probe_ff:g} fF)")
-    if not bare_ns < target_ns:
-        raise ProofError(f"the edge is {bare_ns * 1e3:.1f} ps with no wire, past the target of {target_ns * 1e3:g} ps, "
+    start = bare_ns if start_ns is None else start_ns
+    if not start < target_ns:
+        raise ProofError(f"the edge is {start * 1e3:.1f} ps with no wire, past the target of {target_ns * 1e3:g} ps, "
                          "so no wire can bring it there")
-    return (target_ns - bare_ns) / slope
+    return (target_ns - start) / slope
 
 
 def interpolate(xs, ys, target: float, what: str) -> float:
@@ -584,9 +587,9 @@ def find_wires(cases: list[Case], receivers: dict, drivers: dict, setting: Setti
     for case in open_cases:
         lumped_bare, probed = lines[(case.pin, case.edge), case.driver]
         try:
-            guesses[id(case)] = wire_guess_ff(lumped_bare, probed, PROBE_WIRE_FF, target_ns)
+            guesses[id(case)] = wire_guess_ff(lumped_bare, probed, PROBE_WIRE_FF, target_ns, case.bare_edge_ns)
         except ProofError as error:
-            case.fail(str(error))
+            case.fail(f"wire guess: {error}")
     open_cases = [case for case in open_cases if case.status == "open"]
 
     for attempt in range(WIRE_WIDENINGS + 1):
