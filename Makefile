@@ -209,7 +209,8 @@ readback: lib
 	$(foreach column,$(COLUMNS),$(PY) -m pincouple readback build/lib/$(column)/$(CORNER)/pincouple_$(column)__$(CORNER_NAME).lib \
 		$(patsubst %,build/meas/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --proof build/proof/$(column)/$(CORNER)/kit.json --timing-proof build/proof/$(column)/$(CORNER)/timing.json \
 		--direct-proof build/proof/$(column)/$(CORNER)/direct.json \
-		--arcs $(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) &&) true
+		--arcs $(patsubst %,build/arcs/$(column)/$(CORNER)/%.json,$(call full,$(CELLS))) --left-out $(LEFT_OUT) \
+		--groups $(patsubst %,build/lib/$(column)/$(CORNER)/cells/%.lib,$(call full,$(CELLS))) &&) true
 
 # pytest runs one worker per core that this make may use (taskset limits count); each worker's
 # ngspice runs stay one thread each. nproc would follow OMP_NUM_THREADS, which CI sets to 1.

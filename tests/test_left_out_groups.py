@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -136,12 +137,12 @@ def test_merge_and_readback_of_a_listed_group_and_cell(tmp_path, capsys):
     assert [group.args[0] for group in kit.read_liberty(merged).groups if group.name == "cell"] == [EBUFN]
     assert timing_of(pin_of(merged, EBUFN, "Z")) == []
 
-    command = [str(merged), str(paths["buffer_measurement"]), str(paths["flop_measurement"]), "--proof",
+    whole = cellgroups(tmp_path, paths, "cells", left_out=False)
+    command = [str(merged), str(paths["buffer_measurement"]), str(paths["flop_measurement"]), "--groups", *map(str, whole), "--proof",
                str(paths["proof"]), "--timing-proof", str(paths["timing_proof"]), "--direct-proof", str(paths["direct_proof"]), "--arcs", *arcs,
                "--left-out", str(paths["left_out"])]
     assert readback.main(command) == 0
     # the whole groups hold Z's timing, so a library merged from them fails the readback
-    whole = cellgroups(tmp_path, paths, "cells", left_out=False)
     assert writer.main_merge([*map(str, whole), "--column", "extracted", "--proof", str(paths["proof"]),
                               "--timing-proof", str(paths["timing_proof"]), "--direct-proof", str(paths["direct_proof"]), "--arcs", *arcs,
                               "--left-out", str(paths["left_out"]), "--out", str(merged)]) == 0
@@ -185,7 +186,9 @@ def test_merge_leaves_out_a_cell_that_misses_the_direct_proof(tmp_path, capsys):
     assert (f"merge: {FLOP} (extracted) is left out, 1 of 4 cases miss the direct-run proof, the worst A rise "
             "with inv_4 at +6.25%") in capsys.readouterr().out
     assert [group.args[0] for group in kit.read_liberty(merged).groups if group.name == "cell"] == [EBUFN]
-    readback_command = [str(merged), str(paths["buffer_measurement"]), str(paths["flop_measurement"]), *common]
+    whole = cellgroups(tmp_path, paths, "cells", left_out=False)
+    readback_command = [str(merged), str(paths["buffer_measurement"]), str(paths["flop_measurement"]), *common,
+                        "--groups", *map(str, whole)]
     assert readback.main(readback_command) == 0
 
     # the readback wants the cell out, so a library that holds it fails
@@ -223,3 +226,44 @@ def test_merge_refuses_a_direct_proof_of_another_column(tmp_path, capsys):
                               "--arcs", str(paths["buffer_arcs"]), str(paths["flop_arcs"]),
                               "--left-out", str(paths["left_out"]), "--out", str(tmp_path / "merged.lib")])
     assert code == 1 and "is the proof of column plain" in capsys.readouterr().err
+
+
+# the readback of every cell group, merged or not
+
+def test_readback_of_the_cell_groups_finds_a_writer_fault_in_a_cell_left_out(tmp_path):
+    paths = files(tmp_path, "")
+    whole = cellgroups(tmp_path, paths, "cells", left_out=False)
+    measurements = [json.loads(paths[f"{name}_measurement"].read_text()) for name in ("buffer", "flop")]
+    assert readback.compare_groups(whole, measurements) == []
+
+    # rise and fall swapped in one group, whatever the merged library holds
+    flop_group = next(path for path in whole if path.stem == FLOP)
+    text = flop_group.read_text()
+    swapped = text.replace("rise_capacitance :", "swap_mark :").replace("fall_capacitance :", "rise_capacitance :")
+    flop_group.write_text(swapped.replace("swap_mark :", "fall_capacitance :"))
+    problems = readback.compare_groups(whole, measurements)
+    assert problems and all(problem.startswith(f"{FLOP} ") for problem in problems)
+    assert any("rise_capacitance" in problem for problem in problems)
+
+
+def test_readback_of_the_cell_groups_needs_every_group(tmp_path):
+    paths = files(tmp_path, "")
+    whole = cellgroups(tmp_path, paths, "cells", left_out=False)
+    measurements = [json.loads(paths[f"{name}_measurement"].read_text()) for name in ("buffer", "flop")]
+    assert readback.compare_groups(whole[:1], measurements) == [f"no cell group of {whole[1].stem}"]
+    stray = tmp_path / "sky130_fd_sc_hd__nokit_1.lib"
+    stray.write_text(whole[0].read_text())
+    assert f"{stray} has no measurement" in readback.compare_groups([*whole, stray], measurements)
+
+
+def test_readback_of_a_garbled_cell_group_fails(tmp_path):
+    paths = files(tmp_path, "")
+    whole = cellgroups(tmp_path, paths, "cells", left_out=False)
+    measurements = [json.loads(paths[f"{name}_measurement"].read_text()) for name in ("buffer", "flop")]
+    text = whole[0].read_text()
+    whole[0].write_text(text.replace("rise_capacitance :", "rise_capacitance : x", 1))
+    with pytest.raises(kit.KitError, match="line fits no Liberty form"):
+        readback.compare_groups(whole, measurements)
+    whole[0].write_text(re.sub(r"rise_capacitance : [0-9.]+;", 'rise_capacitance : "x";', text, count=1))
+    with pytest.raises(readback.ReadbackError, match="is not a number"):
+        readback.compare_groups(whole, measurements)

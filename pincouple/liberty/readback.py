@@ -7,6 +7,7 @@ from pathlib import Path
 
 from pincouple import kit
 from pincouple.liberty.writer import LeftOut, arc_pin, arcs_missing, characterised, read_left_out
+from pincouple.pincap.measure import CORNERS
 from pincouple.pincap.method import EDGES, MeasurementError
 from pincouple.pincap.summary import index_records, lookup
 
@@ -101,9 +102,30 @@ def expected_values(measurement: dict) -> dict:
     return expected
 
 
+def pin_problems(cell: str, written: dict, measurement: dict, unit: float, where) -> list[str]:
+    """Every figure of one cell's pins, as written in the given unit, against its measurement."""
+    tolerance = 0.5 * 10 ** -PRINTED_DECIMALS * (1 + 1e-9)
+    try:
+        expected = expected_values(measurement)
+    except (ReadbackError, MeasurementError) as error:
+        return [str(error)]
+    if set(expected) != set(written):
+        return [f"{cell}: pins in {where} {sorted(written)}, measured {sorted(expected)}"]
+    problems = []
+    for pin, values in expected.items():
+        for key, value in values.items():
+            ours = written[pin][key]
+            pairs = zip(ours, value) if isinstance(value, list) else [(ours, value)]
+            for printed, measured in pairs:
+                in_unit = measured * 1e-15 / unit
+                if abs(printed - in_unit) > tolerance:
+                    problems.append(f"{cell} {pin} {key}: {where} holds {printed:.7f}, the free measurement "
+                                    f"gives {in_unit:.7f}")
+    return problems
+
+
 def compare(library: Path, measurements: list[dict], left_out: list[str]) -> list[str]:
     unit, written = library_pins(library)
-    tolerance = 0.5 * 10 ** -PRINTED_DECIMALS * (1 + 1e-9)
     problems = []
     seen = set()
     for measurement in measurements:
@@ -116,26 +138,28 @@ def compare(library: Path, measurements: list[dict], left_out: list[str]) -> lis
             problems.append(f"{cell} is measured but not in {library}")
             continue
         seen.add(cell)
-        try:
-            expected = expected_values(measurement)
-        except (ReadbackError, MeasurementError) as error:
-            problems.append(str(error))
-            continue
-        if set(expected) != set(written[cell]):
-            problems.append(f"{cell}: pins in Liberty {sorted(written[cell])}, measured {sorted(expected)}")
-            continue
-        for pin, values in expected.items():
-            for key, value in values.items():
-                ours = written[cell][pin][key]
-                pairs = zip(ours, value) if isinstance(value, list) else [(ours, value)]
-                for printed, measured in pairs:
-                    in_unit = measured * 1e-15 / unit
-                    if abs(printed - in_unit) > tolerance:
-                        problems.append(
-                            f"{cell} {pin} {key}: Liberty holds {printed:.7f}, the free measurement gives {in_unit:.7f}"
-                        )
+        problems += pin_problems(cell, written[cell], measurement, unit, "Liberty")
     for cell in set(written) - seen:
         problems.append(f"{cell} is in {library} but has no measurement")
+    return problems
+
+
+def compare_groups(groups: list[Path], measurements: list[dict]) -> list[str]:
+    """Every cell group, written or left out of the merged library, against its measurement, so that
+    a writer fault is found even where a proof has left its cell out."""
+    by_cell = {measurement["cell"]: measurement for measurement in measurements}
+    problems = []
+    for path in groups:
+        cell = Path(path).stem
+        if cell not in by_cell:
+            problems.append(f"{path} has no measurement")
+            continue
+        header = kit.read_header(kit.shipped_liberty(CORNERS[by_cell[cell]["corner"]]["liberty"]))
+        written = group_pins(Path(path).read_text(), header.capacitive_load_unit, str(path))
+        problems += pin_problems(cell, written, by_cell[cell], header.cap_unit_farads, f"the cell group {path}")
+    missing = sorted(set(by_cell) - {Path(path).stem for path in groups})
+    if missing:
+        problems.append(f"no cell group of {', '.join(missing)}")
     return problems
 
 
@@ -313,6 +337,8 @@ def main(argv) -> int:
     parser.add_argument("--direct-proof", type=Path, required=True)
     parser.add_argument("--arcs", type=Path, nargs="+", required=True)
     parser.add_argument("--left-out", type=Path, required=True)
+    parser.add_argument("--groups", type=Path, nargs="+", required=True,
+                        help="every cell group, written or not (build/lib/COLUMN/CORNER/cells)")
     options = parser.parse_args(argv)
     try:
         measurements = [json.loads(path.read_text()) for path in options.measurements]
@@ -324,6 +350,7 @@ def main(argv) -> int:
             raise ReadbackError(f"{options.direct_proof} is the proof of column {direct_proof['column']}")
         left_out = left_out_cells(proof, json.loads(options.timing_proof.read_text()), results, listed, direct_proof)
         problems = compare(options.library, measurements, left_out)
+        problems += compare_groups(options.groups, measurements)
         problems += compare_timing(options.library, results, left_out, listed)
     except (OSError, ValueError, KeyError, kit.KitError, ReadbackError) as error:
         print(f"readback: {error}", file=sys.stderr)
