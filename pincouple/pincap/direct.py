@@ -812,6 +812,11 @@ def main(argv) -> int:
 
 # run list
 
+# CPU of one step of one transistor and of one parasitic R or C in the proof's decks, fitted to the
+# proofs of the full make lib of 2026-12-21, whose CPU they give within 0.85 to 1.16 times
+SECONDS_PER_DEVICE_STEP = 8.0e-6
+SECONDS_PER_PARASITIC_STEP = 0.35e-6
+
 def predict(cell_name: str, column: str, corner: str, netlist_dir: Path, models: Path) -> dict:
     """Decks, copies and CPU of one cell's proof at the written slew, with inv_1 and inv_4 as its
     drivers and every bracket and wire found at the first try, at the maximum step."""
@@ -823,7 +828,7 @@ def predict(cell_name: str, column: str, corner: str, netlist_dir: Path, models:
     cost = {}
     for name, path in [(bench.cell.name, bench.netlist)] + [(name, driver.netlist) for name, driver in drivers.items()]:
         devices, parasitics = arc_plan.netlist_elements(path)
-        cost[name] = devices * arc_plan.SECONDS_PER_DEVICE_STEP + parasitics * arc_plan.SECONDS_PER_PARASITIC_STEP
+        cost[name] = (devices, parasitics)
     receivers = []
     for pin in cells.measured_pins(bench.cell):
         for edge in EDGES:
@@ -850,17 +855,22 @@ def predict(cell_name: str, column: str, corner: str, netlist_dir: Path, models:
                           for receiver in receivers for driver in (weak, strong)]),
     }
     decks = copies = 0
-    seconds = 0.0
+    device_steps = parasitic_steps = 0.0
     for step, settle, groups in phases.values():
         planned = plan(groups, step, settle, levels)
         decks += len(planned)
         for chosen in planned:
             members = [copy for index in chosen for copy in groups[index]]
             steps = (stop_s(members, settle, levels)) / step
-            per_step = sum(cost[copy.driver.name] + (cost[bench.cell.name] if copy.real else 0.0) for copy in members)
-            seconds += arc_plan.SECONDS_PER_DECK + steps * per_step
+            for copy in members:
+                for name in (copy.driver.name, bench.cell.name) if copy.real else (copy.driver.name,):
+                    device_steps += steps * cost[name][0]
+                    parasitic_steps += steps * cost[name][1]
             copies += len(members)
-    return {"cases": 2 * len(receivers), "decks": decks, "copies": copies, "cpu_s": seconds}
+    seconds = (decks * arc_plan.SECONDS_PER_DECK + device_steps * SECONDS_PER_DEVICE_STEP
+               + parasitic_steps * SECONDS_PER_PARASITIC_STEP)
+    return {"cases": 2 * len(receivers), "decks": decks, "copies": copies, "device_steps": device_steps,
+            "parasitic_steps": parasitic_steps, "cpu_s": seconds}
 
 
 def main_plan(argv) -> int:
