@@ -40,12 +40,12 @@ First review of the plan
        the whole-swing value is reported beside it. signoff's rough comparison is declared
        ``differs`` with the measured numbers.
      - tests/test_pincap_reference.py: a linear 10 fF capacitor measures 10 fF within 0.1% by both
-       definitions through the real bench. The direct-run proof on clkinv_8 with inv_1 and inv_4
-       is not on main (plan:R1:direct-run-proof). The proof of branch direct-run-proof (commit
-       92905bd), run on the full make lib of 2026-12-20, gives C_eq of clkinv_8 A (extracted)
-       22.395 and 20.448 fF rising and 15.586 and 14.929 fF falling with inv_1 and inv_4, against
-       written values of 21.527 and 15.794 fF, so inv_4 misses by +5.28% and +5.79%, and the plain
-       A rise misses by +6.50% with inv_4.
+       definitions through the real bench. The direct-run proof at the written slew (R20) gives
+       clkinv_8 A (extracted) C_eq of 21.450 and 21.473 fF rising with inv_2 and inv_8 and 15.766
+       and 15.820 fF falling with inv_1 and inv_4, against written values of 21.527 and 15.794 fF,
+       every error within 0.4% (make test, both columns). The fixed drivers of the first proof stay
+       as reference data in reports/pincap_tt.md: there inv_4 puts a 78 ps edge on the same pin
+       and misses by +5.3% rising.
    * - R3
      - With whole-swing values the direct-run proof misses the receiver's Miller charge, so the clean
        library fails and the held-value fault passes.
@@ -53,11 +53,14 @@ First review of the plan
      - The threshold definition of R2. The held-value fault is planted on the pin with the largest
        Miller share (clkinv_8 A fall, 19.6% of the whole-swing charge and -0.7% of the threshold
        value in the runs of reports/pincap_tt.md).
-     - signoff fault liberty_held_as_free, caught by the Liberty readback (make readback). Its catch
-       by the direct-run proof is not on main. In the run of branch direct-run-proof named under R2
-       the clean clkinv_8 already misses with inv_4, and the held value moves A fall's written
-       value by 0.7% of the threshold value (reports/pincap_tt.md), well inside the 5% margin, so
-       the catch by the limit is out of reach and stays a listed miss.
+     - signoff fault liberty_held_as_free, caught by the Liberty readback (make readback), which
+       also reads every cell group, so a cell that a proof leaves out is still compared. Against the
+       direct-run proof the held value lies +0.52% to +0.87% (extracted) and -0.62% to +0.17%
+       (plain) from C_eq over both edges and drivers of clkinv_8 A, well inside the 5% limit, so
+       that catch is out of reach: tests/test_direct_faults.py applies the patch to a copy of the
+       package and holds the miss as a strict xfail, and signoff/pending lists it
+       (plan:R1:held-fault-by-proof). The rise and fall swap on the same pin is caught by the proof
+       (signoff fault liberty_rise_fall_swap_direct, and the same test on both columns).
    * - R4
      - Single-input cells and fa_2 had no held value, so the Miller report had holes.
      - medium
@@ -83,11 +86,14 @@ First review of the plan
      - high
      - One deck per cell and column with a bracket of lumped loads, interpolation and one confirming
        deck. Every budget counts decks.
-     - The build prints decks and ngspice runs per cell (make lib); the issue's closing note gives
-       the CI time. The direct-run decks are not on main; on branch direct-run-proof the full
-       make lib of 2026-12-20 ran them as 31 decks and 1,219.3 ngspice CPU s (extracted) and 27
-       decks and 436.9 s (plain), with the first bracket and the confirmation run beside the
-       real receivers.
+     - The build prints decks and ngspice runs per cell (make lib), and make's run list prices the
+       proof before its first deck. The proof at the written slew takes a deck per group (one pin
+       and edge in the driver choice, one case in each later phase), because loading the model
+       subset costs about 0.2 s and the 0.1 ps step dominates. In the full make lib of 2026-12-21
+       it ran 318 decks and 5,406.1 ngspice CPU s (extracted, sdfrtp_1 3,967.4 s of it) and 323
+       decks and 1,767.2 s (plain), and the fixed drivers 179 and 177 decks and 2,970.3 and
+       912.3 s. In CI the proof of the sample took 164 s of wall time on two cores from an empty
+       cache (R22).
    * - R7
      - A Co and Cm swap in the SPEF writer moves the middle line of a met1 bundle by 0.5%, far
        inside the 10% path gate.
@@ -261,6 +267,68 @@ Review of the timing-arc plan
      - Arcs are derived from each cell's function, one for every input that an output depends on.
      - tests/test_arcs.py: for clkinv_8, a2bb2oi_1, mux4_2, fa_2, ebufn_4 and sdfrtp_1 the derived
        (related pin, pin, timing type) set and every timing sense equal the shipped tt file's.
+
+Review of the direct-run proof
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - A fixed driver puts another slew on each pin than the written value's. With inv_1 and inv_4
+       behind a 0.07 ns ramp the edges at the pins ran from 12 to 274 ps, and 51 of 88 extracted
+       results missed, while the written state's slew curve read at each driver's edge agreed with
+       C_eq within about 1%.
+     - high
+     - The proof puts the written slew on the pin: a weak kit inverter (the first of inv_1, inv_2
+       and inv_4 whose bare-pin edge is under 0.15 ns) and one four times stronger, each with a
+       wire capacitor C_w found by seven real copies and interpolation, so that the real pin's
+       20% to 80% edge is 0.15 ns within 1%. The proof gates the library, and the fixed drivers
+       stay as reference data.
+     - tests/test_direct_rules.py and tests/test_direct_searches.py (every rule on both sides of
+       its limit, the searches with a stand-in for ngspice), tests/test_direct_reference.py (an
+       ideal step through 10 kOhm into 5 to 10 fF gives 0.693 RC and an edge of RC ln 4, and a
+       10 fF capacitor driven by inv_1 gives C_eq of 10.000 fF), and make test, which proves every
+       written pin of the CI sample in both columns. In the full make lib of 2026-12-21 all 176
+       cases of the six cells met the limit in both columns (C_w from 1.08 to 138.8 fF, edges from
+       149.97 to 150.10 ps); the worst were mux4_2 S0 rise with inv_1, +1.51% (extracted), and
+       ebufn_4 Z rise with inv_4, +0.46% (plain). With the fixed drivers 48 of 88 extracted and
+       38 of 88 plain cases miss (worst ebufn_4 Z fall with inv_4, +43.3% and +30.0%), and the slew
+       curve read at the pin's own edge comes within 2.3% (extracted) and 1.7% (plain) of C_eq at
+       the median (reports/pincap_tt.md).
+   * - R21
+     - A relative confirmation limit can't be met where the delay is near zero, and slowing the
+       driver's input ramp to reach 0.15 ns gives delays near zero or negative.
+     - high
+     - The driver's input ramp stays at 0.07 ns and C_w sets the edge, so delays stay positive. The
+       confirmation limit is absolute: a tenth of the bracket's slope times the error limit, at
+       least 0.01 ps. A bracket whose delays span under 1 ps can't resolve the limit, so it is run
+       wider like one that misses C_eq, at most twice, and the case fails if the widest still
+       spans under 1 ps.
+     - tests/test_direct_rules.py and tests/test_direct_searches.py: the confirmation limit just
+       inside and just past, where the slope term wins and where the floor wins; a bracket of 0.999
+       and 1.001 ps. reports/pincap_tt.md gives each case's delay (116.0 to 155.6 ps in the full
+       make lib), slope (0.80 to 7.52 ps/fF) and confirmation. The strong inv_4 on the 2 fF pins of
+       a2bb2oi_1 (C_w about 131 fF) spans 0.97 ps over the first bracket, so 9 extracted and 14
+       plain cases ran a wider one.
+   * - R22
+     - The proof and Release 3 would overrun CI's two-core budget at a 0.1 ps step and 4.5 ns
+       windows.
+     - high
+     - A budget of 4 minutes of CI on two cores for the proof of the sample, windows that end 0.6 ns
+       after the driver's ramp (run again doubled if a pin has not settled), a 1 ps step in the
+       searches, the proof in make's run list, and no proof of a cell that make test leaves out
+       by its kit median.
+     - A clean make of the sample's proof on two cores from an empty cache took 164 s of wall time
+       and 286 ngspice CPU s (clkinv_8 and a2bb2oi_1 extracted, clkinv_8 plain; the other three
+       cells are left out by their kit medians). The closing note of the issue gives CI's wall time.
+       The Release 3 line is not built yet (plan:R3:quiet-paths).
 
 Review of the extraction and mapping change
 -------------------------------------------
