@@ -202,8 +202,8 @@ def test_summary_by_role_and_cells(text):
     assert "| extracted | strong | 2 | 1 | clkinv_8 A rise inv_8, -0.250 fF (-10.42%) | 77.501 to 109.704 |" in part
     # decks and CPU from the tally's phases alone: 2 + 4 and 14.5 + 20.2
     assert "| extracted | 0 | 1 | 1 | 6 | 34.7 (1 without a record) |" in part
-    assert "| clkinv_8 | extracted | 4 | 2 | left out | 6 | 34.7 (1 without a record) |" in part
-    assert "| ebufn_4 | extracted | 0 | none run | not proved | 0 | 0.0 |" in part
+    assert "| clkinv_8 | extracted | 4 | 2 | left out | written (3.0%) | 6 | 34.7 (1 without a record) |" in part
+    assert "| ebufn_4 | extracted | 0 | none run | not proved | left out (20.0%) | 0 | 0.0 |" in part
 
 
 def test_cell_that_meets_every_case_is_written(inputs):
@@ -211,7 +211,7 @@ def test_cell_that_meets_every_case_is_written(inputs):
     cases = [MEETS, gated_case("rise", "strong", "inv_8", ceq_ff=2.12, wire_ff=77.501),
              gated_case("fall", "weak", "inv_1", ceq_ff=1.63, wire_ff=8.795), FALL_STRONG]
     text = report.render(measurements, proofs, None, {"extracted": gated(measurements, cases)}, fixed)
-    assert "| clkinv_8 | extracted | 4 | 0 | written | 6 | 34.7 (1 without a record) |" in text
+    assert "| clkinv_8 | extracted | 4 | 0 | written | written (3.0%) | 6 | 34.7 (1 without a record) |" in text
     assert "| extracted | 1 | 0 | 1 | 6 | 34.7 (1 without a record) |" in text
 
 

@@ -1,5 +1,6 @@
-"""Direct-run proof of the written pin capacitance: a kit inverter drives the real pin at the written slew, and a lumped load that gives the same delay is found beside it."""
+"""Direct-run proof of the written pin capacitance at the written slew, and its run list."""
 
+import argparse
 import sys
 import time as clock
 from dataclasses import asdict, dataclass, field, replace
@@ -12,6 +13,7 @@ from pincouple.pincap import kitproof, measure
 from pincouple.pincap.method import EDGES, MeasurementError, logic_level
 from pincouple.pincap.summary import summarize
 from pincouple.spice import deck, runner
+from pincouple.timing import plan as arc_plan
 
 # drivers: the weak one is the first of these whose edge at the bare pin is under the written slew
 WEAK_DRIVERS = ("inv_1", "inv_2", "inv_4")
@@ -188,7 +190,6 @@ class Inverter:
 class Resistor:
     """An ideal step through a resistor, the second reference for delays and edges."""
     ohms: float
-    netlist: None = None
 
     @property
     def label(self) -> str:
@@ -547,8 +548,8 @@ def find_wires(cases: list[Case], receivers: dict, drivers: dict, setting: Setti
     every = list(dict.fromkeys(WEAK_DRIVERS + tuple(strong_driver(weak) for weak in WEAK_DRIVERS)))
     measured = {(case.pin, case.edge): case.measured_ff for case in cases}
 
-    # The real pin chooses the weak driver. Lumped copies of the measured value, bare and with a
-    # probe wire, give each driver's first guess, because a real copy costs many times more.
+    # The real pin chooses the weak driver and starts each first guess. Lumped copies of the measured
+    # value, bare and with a probe wire, give the guess its slope, because a real copy costs far more.
     groups = []
     for key in keys:
         group = [Copy(drivers[driver], 0.0, receivers[key], key[1]) for driver in WEAK_DRIVERS]
@@ -820,8 +821,6 @@ SECONDS_PER_PARASITIC_STEP = 0.35e-6
 def predict(cell_name: str, column: str, corner: str, netlist_dir: Path, models: Path) -> dict:
     """Decks, copies and CPU of one cell's proof at the written slew, with inv_1 and inv_4 as its
     drivers and every bracket and wire found at the first try, at the maximum step."""
-    from pincouple.timing import plan as arc_plan
-
     levels, _ = header_levels(corner)
     bench = measure.bench_for(cell_name, column, corner, netlist_dir, models)
     drivers = driver_netlists(column, netlist_dir, ("inv_1", "inv_4"))
@@ -874,8 +873,6 @@ def predict(cell_name: str, column: str, corner: str, netlist_dir: Path, models:
 
 
 def main_plan(argv) -> int:
-    import argparse
-
     parser = argparse.ArgumentParser(prog="python -m pincouple directplan")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--columns", nargs="+", required=True)

@@ -1,4 +1,4 @@
-"""The written pin capacitance against the direct runs' C_eq, per column: the gate, and the fixed-driver reference data."""
+"""Written pin capacitance against the direct runs' C_eq: the gate, its pending check and the reference data."""
 
 import argparse
 import re

@@ -169,7 +169,7 @@ def listed(names) -> str:
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
-def direct_lines(pairs: list[tuple[str, str]], columns: list[str], direct: dict) -> list[str]:
+def direct_lines(pairs: list[tuple[str, str]], columns: list[str], direct: dict, proofs: dict) -> list[str]:
     out = ["", "## Direct-run proof at the written slew", "",
            f"Each pin and edge is also run as a design drives it. A kit inverter of the column, behind a "
            f"{direct_run.DRIVER_SLEW_NS:g} ns ramp, drives the real pin through a wire capacitor C_w, which is set "
@@ -227,14 +227,18 @@ def direct_lines(pairs: list[tuple[str, str]], columns: list[str], direct: dict)
                 f"{figure(case['limit_ff'])} | {confirmation} | {verdict(case)} |"
             )
 
-    out += ["", "| Cell | Column | Cases | Misses | This proof | Decks | ngspice CPU (s) |",
-            "|---|---|---|---|---|---|---|"]
+    out += ["", "The cell table gives this proof's verdict and, beside it, that of the kit median of pin capacitance, "
+            "which leaves a cell out of the library on its own. The tables' kit median is in reports/timing_tt.md.", "",
+            "| Cell | Column | Cases | Misses | This proof | Kit median of pin capacitance | Decks | ngspice CPU (s) |",
+            "|---|---|---|---|---|---|---|---|"]
     for cell, column in pairs:
         entry = direct[column]["cells"][cell]
         decks, cpu = tally_totals([entry])
         misses = entry["misses"] if entry["proved"] else "none run"
+        median = proofs[column]["cell_median_pct"][cell]
+        kit_verdict = "written" if cell in proofs[column]["written"] else "left out"
         out.append(f"| {short(cell)} | {column} | {len(entry['cases'])} | {misses} | "
-                   f"{standing(direct[column], cell)} | {decks} | {cpu} |")
+                   f"{standing(direct[column], cell)} | {kit_verdict} ({median:.1f}%) | {decks} | {cpu} |")
     return out
 
 
@@ -352,7 +356,7 @@ def render(measurements: list[dict], proofs: dict, histograms: list[str] | None,
             raise ValueError("the histogram section is empty or has no heading")
         out += ["", *histograms]
 
-    out += direct_lines(sorted(summaries), columns, direct)
+    out += direct_lines(sorted(summaries), columns, direct, proofs)
     out += fixed_lines(sorted(summaries), columns, fixed)
 
     out += ["", "## Written values and range over slew", "",
