@@ -148,13 +148,15 @@ def compare_groups(groups: list[Path], measurements: list[dict]) -> list[str]:
     """Every cell group, written or left out of the merged library, against its measurement, so that
     a writer fault is found even where a proof has left its cell out."""
     by_cell = {measurement["cell"]: measurement for measurement in measurements}
+    headers = {corner: kit.read_header(kit.shipped_liberty(CORNERS[corner]["liberty"]))
+               for corner in {measurement["corner"] for measurement in measurements}}
     problems = []
     for path in groups:
         cell = Path(path).stem
         if cell not in by_cell:
             problems.append(f"{path} has no measurement")
             continue
-        header = kit.read_header(kit.shipped_liberty(CORNERS[by_cell[cell]["corner"]]["liberty"]))
+        header = headers[by_cell[cell]["corner"]]
         written = group_pins(Path(path).read_text(), header.capacitive_load_unit, str(path))
         problems += pin_problems(cell, written, by_cell[cell], header.cap_unit_farads, f"the cell group {path}")
     missing = sorted(set(by_cell) - {Path(path).stem for path in groups})

@@ -10,7 +10,7 @@ import numpy as np
 
 from pincouple import cells, cli, kit
 from pincouple.pincap import kitproof, measure
-from pincouple.pincap.method import EDGES, MeasurementError, logic_level
+from pincouple.pincap.method import EDGES, MeasurementError, first_crossing, logic_level
 from pincouple.pincap.summary import summarize
 from pincouple.spice import deck, runner
 from pincouple.timing import plan as arc_plan
@@ -393,16 +393,10 @@ def pin_timing(time, voltage, copy: Copy, levels: Levels, what: str) -> Timing:
                          f"{start:g} V, so the driver has not finished setting the receiver up")
 
     def crossing(fraction: float) -> float:
-        level = fraction * levels.vdd
-        offset = voltage - level
-        start = int(np.searchsorted(time, after))
-        above = offset[start:] >= 0
-        index = np.nonzero(above[1:] != above[:-1])[0]
-        if index.size == 0:
-            raise ProofError(f"{what}: the pin never crosses {level:.4g} V after the ramp starts")
-        index = start + int(index[0])
-        v0, v1 = offset[index], offset[index + 1]
-        return float(time[index] + (time[index + 1] - time[index]) * (-v0) / (v1 - v0))
+        try:
+            return first_crossing(time, voltage, fraction * levels.vdd, after)
+        except MeasurementError as error:
+            raise ProofError(f"{what}: {error}") from None
 
     lower, upper = levels.slew_levels(copy.edge)
     t_lower, t_upper = crossing(lower), crossing(upper)
