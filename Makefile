@@ -6,8 +6,13 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
 LIBRARY := sky130_fd_sc_hd
+# the buffer and two-input gate for Yosys's mapping, chosen per column by make candidates
+# (reports/candidates_tt.md): buf_2 and nand2_1 in the extracted column, clkbuf_8 and nand2_1 in the plain one
+MAPPING_CELLS := buf_2 clkbuf_8 nand2_1
 # every built cell; netlists, the model subset and LVS cover them all
-ALL_CELLS := clkinv_8 a2bb2oi_1 mux4_2 fa_2 ebufn_4 sdfrtp_1
+ALL_CELLS := clkinv_8 a2bb2oi_1 mux4_2 fa_2 ebufn_4 sdfrtp_1 $(MAPPING_CELLS)
+# candidates for the mapping cells, measured for pin capacitance alone (architecture, Cells for mapping)
+CANDIDATE_CELLS := buf_1 buf_2 buf_4 buf_8 clkbuf_4 clkbuf_8 nand2_1 nor2_1 and2_1
 # kit inverters that drive the pins in the direct-run proof, built in both columns like the cells
 DRIVER_CELLS := inv_1 inv_2 inv_4 inv_8 inv_16
 # the cells measured, characterised and merged: all for make lib, the CI sample for make test
@@ -30,7 +35,7 @@ TECH := build/magic/sky130A.tech
 # cells and timing groups that a signoff accuracy check fails, which the merged library leaves out
 LEFT_OUT := signoff/left-out
 
-.PHONY: FORCE all venv tech netlists models lib samples ci-sample ci-lib ci-readback ci-direct report plots lvs readback directgate test pytest signoff clean
+.PHONY: FORCE all venv tech candidates netlists models lib samples ci-sample ci-lib ci-readback ci-direct report plots lvs readback directgate test pytest signoff clean
 .DELETE_ON_ERROR:
 # measurements and arcs are kept, though only the cell groups name them
 .SECONDARY:
@@ -200,6 +205,30 @@ plots: $(PLOTS)
 reports/pincap_$(CORNER).md: $(MEASUREMENTS) $(PROOFS) $(DIRECT_PROOFS) $(FIXED_DRIVERS) $(PLOTS) $(SOURCES)
 	$(PY) -m pincouple report $(MEASUREMENTS) $(addprefix --proof ,$(PROOFS)) $(addprefix --direct ,$(DIRECT_PROOFS)) \
 		$(addprefix --fixed ,$(FIXED_DRIVERS)) --histograms $(HISTOGRAM_SECTION) --out $@
+
+# candidates for the mapping cells: pin capacitance, kit medians and the arcs' run-list price, each
+# column's cheapest passing buffer and two-input gate. They have a model subset and folders of their own,
+# so that a candidate costs the sample's build nothing.
+CANDIDATE_NETLISTS := $(foreach column,$(COLUMNS),$(patsubst %,build/netlists/$(column)/%.spice,$(call full,$(CANDIDATE_CELLS))))
+CANDIDATE_MODELS := build/candidates/models/$(CORNER)/sky130_subset.lib.spice
+$(CANDIDATE_MODELS): $(CANDIDATE_NETLISTS) $(KIT_MODELS) pincouple/spice/models.py | $(STAMP)
+	$(PY) -m pincouple models --corner $(CORNER) --out $@ $(CANDIDATE_NETLISTS)
+
+define candidate_rules
+build/candidates/meas/$(1)/$(CORNER)/%.json: build/netlists/$(1)/%.spice $(CANDIDATE_MODELS) $(SOURCES) | $(STAMP)
+	$(PY) -m pincouple measure $$* --column $(1) --corner $(CORNER) --models $(CANDIDATE_MODELS) --out $$@
+
+build/candidates/proof/$(1)/$(CORNER)/kit.json: $(patsubst %,build/candidates/meas/$(1)/$(CORNER)/%.json,$(call full,$(CANDIDATE_CELLS)))
+	$(PY) -m pincouple kitproof $$^ --column $(1) --out $$@
+endef
+$(foreach column,$(COLUMNS),$(eval $(call candidate_rules,$(column))))
+CANDIDATE_PROOFS := $(foreach column,$(COLUMNS),build/candidates/proof/$(column)/$(CORNER)/kit.json)
+
+reports/candidates_$(CORNER).md: $(CANDIDATE_PROOFS) $(CANDIDATE_NETLISTS) $(CANDIDATE_MODELS) $(SOURCES)
+	$(PY) -m pincouple candidates $(CANDIDATE_PROOFS) --buffers $(filter %buf_%,$(CANDIDATE_CELLS)) \
+		--gates $(filter-out %buf_%,$(CANDIDATE_CELLS)) --models $(CANDIDATE_MODELS) --corner $(CORNER) --out $@
+
+candidates: reports/candidates_$(CORNER).md
 
 # checks
 lvs: netlists

@@ -210,6 +210,35 @@ def _inverter(base: str) -> Cell:
     )
 
 
+def _buffer(base: str) -> Cell:
+    return Cell(
+        name=f"{LIBRARY}__{base}",
+        ports=("A", "VGND", "VNB", "VPB", "VPWR", "X"),
+        inputs=("A",),
+        outputs=("X",),
+        functions={"X": "A"},
+        pin_class={"A": "data"},
+        power=dict(_POWER),
+    )
+
+
+def _two_input(base: str, output: str, function: str) -> Cell:
+    return Cell(
+        name=f"{LIBRARY}__{base}",
+        ports=("A", "B", "VGND", "VNB", "VPB", "VPWR", output),
+        inputs=("A", "B"),
+        outputs=(output,),
+        functions={output: function},
+        pin_class={"A": "data", "B": "data"},
+        power=dict(_POWER),
+    )
+
+
+# Candidates for the mapping cells (architecture, Cells for mapping): ABC needs a buffer and a
+# two-input gate besides an inverter, and they are chosen by their measured pin capacitance.
+BUFFER_CANDIDATES = ("buf_1", "buf_2", "buf_4", "buf_8", "clkbuf_4", "clkbuf_8")
+GATE_CANDIDATES = ("nand2_1", "nor2_1", "and2_1")
+
 CELLS: dict[str, Cell] = {
     entry.name: entry
     for entry in (
@@ -228,6 +257,10 @@ CELLS: dict[str, Cell] = {
         _inverter("inv_4"),
         _inverter("inv_8"),
         _inverter("inv_16"),
+        *(_buffer(base) for base in BUFFER_CANDIDATES),
+        _two_input("nand2_1", "Y", "!(A & B)"),
+        _two_input("nor2_1", "Y", "!(A | B)"),
+        _two_input("and2_1", "X", "A & B"),
         Cell(
             name=f"{LIBRARY}__mux4_2",
             ports=("A0", "A1", "A2", "A3", "S0", "S1", "VGND", "VNB", "VPB", "VPWR", "X"),

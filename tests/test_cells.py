@@ -89,6 +89,13 @@ def test_evaluate_rejects_values_other_than_bits():
 def test_described_cells():
     assert sorted(CELLS) == [
         "sky130_fd_sc_hd__a2bb2oi_1",
+        "sky130_fd_sc_hd__and2_1",
+        "sky130_fd_sc_hd__buf_1",
+        "sky130_fd_sc_hd__buf_2",
+        "sky130_fd_sc_hd__buf_4",
+        "sky130_fd_sc_hd__buf_8",
+        "sky130_fd_sc_hd__clkbuf_4",
+        "sky130_fd_sc_hd__clkbuf_8",
         "sky130_fd_sc_hd__clkinv_8",
         "sky130_fd_sc_hd__ebufn_4",
         "sky130_fd_sc_hd__fa_2",
@@ -98,6 +105,8 @@ def test_described_cells():
         "sky130_fd_sc_hd__inv_4",
         "sky130_fd_sc_hd__inv_8",
         "sky130_fd_sc_hd__mux4_2",
+        "sky130_fd_sc_hd__nand2_1",
+        "sky130_fd_sc_hd__nor2_1",
         "sky130_fd_sc_hd__sdfrtp_1",
     ]
 
