@@ -12,7 +12,9 @@ MAPPING_CELLS := buf_2 clkbuf_8 nand2_1
 # every built cell; netlists, the model subset and LVS cover them all
 ALL_CELLS := clkinv_8 a2bb2oi_1 mux4_2 fa_2 ebufn_4 sdfrtp_1 $(MAPPING_CELLS)
 # candidates for the mapping cells, measured for pin capacitance alone (architecture, Cells for mapping)
-CANDIDATE_CELLS := buf_1 buf_2 buf_4 buf_8 clkbuf_4 clkbuf_8 nand2_1 nor2_1 and2_1
+BUFFER_CANDIDATES := buf_1 buf_2 buf_4 buf_8 clkbuf_4 clkbuf_8
+GATE_CANDIDATES := nand2_1 nor2_1 and2_1
+CANDIDATE_CELLS := $(BUFFER_CANDIDATES) $(GATE_CANDIDATES)
 # kit inverters that drive the pins in the direct-run proof, built in both columns like the cells
 DRIVER_CELLS := inv_1 inv_2 inv_4 inv_8 inv_16
 # the cells measured, characterised and merged: all for make lib, the CI sample for make test
@@ -225,8 +227,7 @@ $(foreach column,$(COLUMNS),$(eval $(call candidate_rules,$(column))))
 CANDIDATE_PROOFS := $(foreach column,$(COLUMNS),build/candidates/proof/$(column)/$(CORNER)/kit.json)
 
 reports/candidates_$(CORNER).md: $(CANDIDATE_PROOFS) $(CANDIDATE_NETLISTS) $(CANDIDATE_MODELS) $(SOURCES)
-	$(PY) -m pincouple candidates $(CANDIDATE_PROOFS) --buffers $(filter %buf_%,$(CANDIDATE_CELLS)) \
-		--gates $(filter-out %buf_%,$(CANDIDATE_CELLS)) --models $(CANDIDATE_MODELS) --corner $(CORNER) --out $@
+	$(PY) -m pincouple candidates $(CANDIDATE_PROOFS) --buffers $(BUFFER_CANDIDATES) --gates $(GATE_CANDIDATES) --models $(CANDIDATE_MODELS) --corner $(CORNER) --out $@
 
 candidates: reports/candidates_$(CORNER).md
 

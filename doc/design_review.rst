@@ -227,9 +227,10 @@ Review of the timing-arc plan
      - The CI sample keeps at least three combinational classes per library where the library
        holds them, priced on two cores before it is fixed. A library of fewer classes keeps the
        Yosys row with its measured reason.
-     - tests/test_gates.py maps a small design with each library and holds plan:landing:yosys-map
-       while ABC refuses the libraries. make lib with all four built cells writes clkinv_8 alone in
-       each column (a2bb2oi_1, mux4_2 and fa_2 miss kit medians, signoff/pending), so no library
+     - tests/test_mapping.py maps a small design with each library, and holds
+       plan:landing:yosys-map on the pending list while ABC refuses one with its class count. Since
+       the mapping cells (R17) both libraries of the CI sample map. Before them, make lib with all
+       four built cells wrote clkinv_8 alone in each column (a2bb2oi_1, mux4_2 and fa_2 miss kit medians, signoff/pending), so no library
        holds three classes and the CI sample (.ci/sample) is clkinv_8 and a2bb2oi_1. .ci/run with
        that sample on a clean clone of commit 0bf5f47, held to two cores (taskset -c 0,1), took
        1044 s; the full make lib of the four cells took 33,074 CPU s of arcs and 2,966 CPU s of pin

@@ -19,6 +19,7 @@ STEPS = {
     "directproof": ("pincouple.pincap.directproof", "main"),
     "directgate": ("pincouple.pincap.directproof", "main_gate"),
     "directplan": ("pincouple.pincap.direct", "main_plan"),
+    "candidates": ("pincouple.pincap.candidates", "main"),
     "pending": ("pincouple.pending", "main"),
     "arcs": ("pincouple.timing.characterise", "main"),
     "arcplan": ("pincouple.timing.plan", "main"),
@@ -26,6 +27,7 @@ STEPS = {
     "timingreport": ("pincouple.timing.report", "main"),
     "sample": ("pincouple.sample", "main"),
     "techfile": ("pincouple.magictech", "main"),
+    "map": ("pincouple.mapping", "main"),
 }
 
 

@@ -8,7 +8,7 @@ import pytest
 
 from pincouple import magictech, netlists
 
-EXTRACTED_CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1")
+EXTRACTED_CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1", "buf_2", "clkbuf_8", "nand2_1")
 
 
 @pytest.fixture(scope="session")

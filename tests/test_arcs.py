@@ -6,7 +6,7 @@ from pincouple.cells import cell
 from pincouple.timing.arcs import Arc, State, derive_arcs, differences_from_kit, sensitising_states, timing_sense_of
 from pincouple.timing.kittables import kit_arc_senses
 
-TIMED = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1")
+TIMED = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1", "buf_2", "clkbuf_8", "nand2_1")
 
 
 def arc_keys(arcs):

@@ -11,7 +11,7 @@ from pincouple import netlists
 from pincouple.netlists import NetlistError
 
 REPAIR = Path(__file__).parent / "cases" / "netlists" / "repair"
-CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1")
+CELLS = ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1", "buf_2", "clkbuf_8", "nand2_1")
 CASE = "case_repair"
 CASE_PORTS = ["A", "Y", "VGND", "VNB"]
 

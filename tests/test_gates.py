@@ -1,15 +1,13 @@
 import itertools
 import json
 import re
-import shutil
 import statistics
-import subprocess
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from pincouple import cells, kit
+from pincouple import kit
 from pincouple.liberty.writer import read_left_out
 from pincouple.liberty.readback import library_pins
 from pincouple.pending import read_pending
@@ -148,60 +146,6 @@ def test_left_out_groups_are_absent_from_the_written_library(column):
         for related, pin, kind, _ in groups:
             row = listed.group_row(cell, pin, related)
             assert row is None, f"{path}: {cell} {related} to {pin} {kind} is written, but {row} is left out"
-
-
-# Yosys maps each cell's own function with each written library. ABC refuses a library of
-# fewer cell classes than it needs, and its mapper stops on some libraries of three; while it does,
-# the miss stands on signoff/pending as plan:landing:yosys-map, and this test holds it there.
-
-YOSYS_ROW = "plan:landing:yosys-map"
-# ABC's two known refusals: too few cell classes, and an ABC run that stops with an error status.
-# A library made of the kit's own tables of clkinv_8, mux4_2 and fa_2 stopped it with status B in a
-# one-off run (not a test); no library of ours has held those three cells.
-REFUSALS = r"Library with only \d+ cell classes cannot be used|ERROR: ABC failed with status \w+"
-
-
-def verilog_expression(function: str) -> str:
-    return function.replace("!", "~")
-
-
-def map_with_yosys(name, path, folder):
-    cell = cells.cell(name)
-    ports = ", ".join([*(f"input {pin}" for pin in cell.inputs), *(f"output {pin}" for pin in cell.outputs)])
-    body = "\n".join(f"  assign {output} = {verilog_expression(cell.functions[output])};" for output in cell.outputs)
-    design = folder / f"{kit.short_name(name)}.v"
-    design.write_text(f"module small ({ports});\n{body}\nendmodule\n")
-    script = f"read_verilog {design}; read_liberty -lib {path}; synth -top small; abc -liberty {path}; opt_clean; stat"
-    return subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300)
-
-
-def test_yosys_maps_a_small_design(tmp_path):
-    assert shutil.which("yosys"), "yosys is not on PATH"
-    refused = []
-    for column in COLUMNS:
-        path = library(column)
-        _, written = library_pins(path)
-        # ABC maps combinational cells alone and skips three-state and sequential ones, so only a
-        # combinational cell's function makes a small design (architecture, Cells for mapping).
-        combinational = [name for name in written if cells.cell(name).ff is None and not cells.cell(name).three_state]
-        for name in combinational:
-            process = map_with_yosys(name, path, tmp_path)
-            output = process.stdout + process.stderr
-            if process.returncode != 0:
-                assert re.search(REFUSALS, output), (
-                    f"{column} {name}: yosys failed for another reason\n{output[-2000:]}"
-                )
-                refused.append(f"{column} {kit.short_name(name)}")
-                continue
-            report = output.split("Printing statistics")[-1]
-            used = set(re.findall(r"(sky130_fd_sc_hd__\w+)", report))
-            assert used and used <= set(written), f"{column} {name}: mapped to {used}"
-            assert not re.findall(r"\$_\w+_", report), f"{column} {name}: unmapped gates left"
-    rows = {row.key for row in read_pending(ROOT / "signoff" / "pending")}
-    if refused:
-        assert YOSYS_ROW in rows, f"ABC refused {refused} and {YOSYS_ROW} is not on the pending list"
-    else:
-        assert YOSYS_ROW not in rows, f"every library maps, so {YOSYS_ROW} must leave the pending list"
 
 
 # delay and transition tables against the kit, read from the written library

@@ -199,7 +199,7 @@ def test_left_out_list_is_read_by_column(tmp_path):
     ("extracted ebufn_4 reason", "expected a cell, CELL/PIN or CELL/PIN/RELATED"),
     (f"extracted {EBUFN}/Z/TE_B/A reason", "expected a cell, CELL/PIN or CELL/PIN/RELATED"),
     (f"extracted {EBUFN}//TE_B reason", "expected a cell, CELL/PIN or CELL/PIN/RELATED"),
-    ("extracted sky130_fd_sc_hd__nand2_1/Y reason", "sky130_fd_sc_hd__nand2_1 has no cell description"),
+    ("extracted sky130_fd_sc_hd__nor3_1/Y reason", "sky130_fd_sc_hd__nor3_1 has no cell description"),
     (f"extracted {EBUFN}/Y reason", f"Y is not a pin of {EBUFN}"),
     (f"extracted {EBUFN}/Z/Z reason", f"Z is not an input of {EBUFN}"),
     (f"extracted {EBUFN} one\nextracted {EBUFN} two", "listed twice for extracted .first on line 2"),

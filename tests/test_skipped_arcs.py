@@ -230,8 +230,8 @@ def project(tmp_path):
     made = [".venv/.installed", "build/magic/sky130A.tech"]
     made += [f"build/netlists/{column}/sky130_fd_sc_hd__{cell}.spice"
              for column in ("extracted", "conly", "connectivity", "plain")
-             for cell in ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1",
-                          "inv_1", "inv_2", "inv_4", "inv_8", "inv_16")]
+             for cell in ("clkinv_8", "a2bb2oi_1", "mux4_2", "fa_2", "ebufn_4", "sdfrtp_1", "buf_2", "clkbuf_8",
+                          "nand2_1", "inv_1", "inv_2", "inv_4", "inv_8", "inv_16")]
     made += ["build/models/tt/sky130_subset.lib.spice", "build/arcs/plan.txt", "build/proof/plan.txt",
              "build/meas/plain/tt/sky130_fd_sc_hd__clkinv_8.json", ARCS, DIRECT]
     for number, name in enumerate(made):

@@ -57,6 +57,19 @@ ebufn_4's enable arc starts Z at the rail opposite to the one it is driven to. I
 
 What one of signoff's accuracy checks fails on is listed in signoff/left-out with the figures of that run, because such a check can't stand on the pending list. A row names a column and either a cell, which is then left out of that column's library whole, or a pin of a cell (`sky130_fd_sc_hd__ebufn_4/Z`, or `sky130_fd_sc_hd__ebufn_4/Z/TE_B` for the groups from one related pin), whose timing groups alone are left out while the cell and its pin capacitance stay. The merged library is built from the groups in build/lib/COLUMN/tt/written, which lack the listed timing groups, while build/lib/COLUMN/tt/cells keeps every cell group whole, and `make readback` fails if a listed group is written or an unlisted one is missing. The extracted ebufn_4 has such a row for Z, because signoff's arcs check attaches the whole table load to Z, where our tables (like the kit's) attach the load less Z's own capacitance, and its reason stands on signoff/pending as `project:z-timing:sky130_fd_sc_hd__ebufn_4`.
 
+## Cells for mapping
+
+Yosys maps through ABC, which uses a library's combinational cells alone and refuses a library of fewer than three cell classes. An inverter and a2bb2oi_1 are not enough, and on sets without a buffer and a two-input gate ABC's `&nf` mapper was seen to crash, so we also build one buffer and one two-input gate of the kit in both columns. They are chosen by measurement, because a cell that misses its column's kit median is left out like any other. `make candidates` measures the pin capacitance of nine candidates in both columns and writes reports/candidates_tt.md. In each column the passing buffer and the passing gate with the least predicted CPU for their arcs (make's run list) are chosen. The make candidates of 2026-12-21 chose these, with their kit medians:
+
+| Column | Buffer | Two-input gate |
+|---|---|---|
+| extracted | buf_2 (9.1%) | nand2_1 (7.9%) |
+| plain | clkbuf_8 (24.0%) | nand2_1 (22.5%) |
+
+The three chosen cells are built whole, like the six cells of the specification, and the CI sample holds them. buf_2 misses the plain median (33.3% against 25%), so the plain library leaves it out and signoff/pending says so. clkbuf_8 passes in both columns and is written in both.
+
+tests/test_mapping.py maps a small design of our own (tests/cases/mapping, a 4-bit adder with a comparator) with each written library through `abc -liberty`. `stat -liberty` must show our cells only, and Icarus Verilog runs every input vector through the design and the mapped netlist, with the kit's functional models of the mapped cells, and requires equal outputs. A library of fewer than three classes must be refused by ABC with that count, and it keeps `plan:landing:yosys-map` on signoff/pending.
+
 | Make target | Output |
 |---|---|
 | `make tech` | build/magic/sky130A.tech, the kit's technology file without diffusion resistance |
@@ -68,6 +81,7 @@ What one of signoff's accuracy checks fails on is listed in signoff/left-out wit
 | `make directgate` | fails when a cell that the direct-run proof leaves out has no pending row naming its worst case |
 | `make plots` | build/plots/kit_error_COLUMN_tt.png, the kit error of pin capacitance per pin class, and the same counts as a section of reports/pincap_tt.md |
 | `make report` | reports/pincap_tt.md and reports/timing_tt.md |
+| `make candidates` | reports/candidates_tt.md, the mapping candidates' kit medians in both columns and the cells chosen |
 | `make samples` | liberty/*.lib, the committed samples that signoff compares with the rebuild |
 
 The Python packages are NumPy, SciPy, SymPy, matplotlib, pytest and pytest-xdist. `make test` runs pytest with one worker per core that it may use (`nproc`, so taskset counts) and the two columns' signoff runs side by side, each into build/signoff/COLUMN.txt, which it prints when both have ended. The table of the design reviews, with the test that covers each case, is doc/design_review.rst.
