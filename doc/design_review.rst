@@ -266,8 +266,9 @@ Review of the timing-arc plan
      - The plan listed fa_2 CIN to COUT but not A and B to COUT.
      - medium
      - Arcs are derived from each cell's function, one for every input that an output depends on.
-     - tests/test_arcs.py: for clkinv_8, a2bb2oi_1, mux4_2, fa_2, ebufn_4 and sdfrtp_1 the derived
-       (related pin, pin, timing type) set and every timing sense equal the shipped tt file's.
+     - tests/test_arcs.py: for clkinv_8, a2bb2oi_1, mux4_2, fa_2, ebufn_4 and sdfrtp_1, and the
+       mapping cells buf_2, clkbuf_8 and nand2_1, the derived (related pin, pin, timing type) set and
+       every timing sense equal the shipped tt file's.
 
 Review of the direct-run proof
 ------------------------------
@@ -334,8 +335,6 @@ Review of the direct-run proof
 Review of the extraction and mapping change
 -------------------------------------------
 
-The rows of the mapping cells (R17 and R19) stand with the issue that builds those cells.
-
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
@@ -362,6 +361,33 @@ The rows of the mapping cells (R17 and R19) stand with the issue that builds tho
        medians (pin capacitance 16.1%, tables 17.2%, signoff/pending), so it was left out whole and
        the written file shows no run of this rule on the kit's layout; the CI sample does not build
        ebufn_4.
+   * - R17
+     - With the repaired capacitance every extracted pin falls, and a probe put buf_1 at 13.6%
+       (extracted) and 31.9% (plain) against medians of 10% and 25%. A mapping buffer fixed in
+       advance would have been left out, and the libraries would hold two classes, which ABC
+       refuses.
+     - high
+     - make candidates measures the pin capacitance of buf_1, buf_2, buf_4, buf_8, clkbuf_4,
+       clkbuf_8, nand2_1, nor2_1 and and2_1 in both columns, and each column takes the passing
+       buffer and two-input gate with the least predicted arc CPU (make's run list). The chosen
+       cells are built whole like the six cells. A column in which no buffer passes keeps the Yosys
+       row with that measurement.
+     - The make candidates of 2026-12-21 (reports/candidates_tt.md) gave these medians, extracted
+       then plain: buf_1 13.6% and 32.0%, buf_2 9.1% and 33.3%, buf_4 11.8% and 25.9%, buf_8 12.9%
+       and 23.7%, clkbuf_4 10.1% and 29.3%, clkbuf_8 8.5% and 24.0%, nand2_1 7.9% and 22.5%, nor2_1
+       10.7% and 25.2%, and2_1 7.1% and 36.7%. It chose buf_2 and nand2_1 (extracted) and clkbuf_8
+       and nand2_1 (plain). In make lib CELLS='buf_2 clkbuf_8 nand2_1' of the same day every arc
+       of the three closed the check between points, their table medians were 8.6%, 4.8% and 9.9%
+       (extracted) and 8.5%, 19.1% and 8.0% (plain), and the direct-run proof met the limit on all
+       32 cases. buf_2 misses the plain pin-capacitance median, so the plain library leaves it out
+       (signoff/pending). tests/test_candidates.py holds the choice (cheapest passing, unequal
+       values in both orders, the limit and just past it, a missing or garbled proof), and requires
+       the report's chosen cells to be the Makefile's and the sample's, with the medians of CI's
+       own kit proof. tests/test_mapping.py maps a 4-bit adder with a comparator with both of CI's
+       libraries. Each gives "67 576.803 cells" (26 clkinv_8 and 41 nand2_1), and all 512 input
+       vectors match the design in Icarus Verilog. A library cut to one or two classes is refused
+       with ABC's count, one of three classes maps, and the mapped netlist with one nand2_1 turned
+       into a nor2_1 fails the vector comparison.
    * - R18
      - Where the slowest side state changes across the grid, a transition table taken from the
        slowest delay's state jumps (fa_2 B and CIN to SUM could not close the check between points),
@@ -386,6 +412,14 @@ The rows of the mapping cells (R17 and R19) stand with the issue that builds tho
        413 of 413 items on that extracted library (clkinv_8, a2bb2oi_1, mux4_2, fa_2, sdfrtp_1) and
        its reference check passed. make's run list priced the plain mux4_2 arcs at 2,523 CPU seconds
        against 8,895 measured, so its prices run about three times low.
+   * - R19
+     - A sample of clkinv_8, buf_1 and nand2_1 would leave out a2bb2oi_1, Release 3's weak driver,
+       and ebufn_4, the only three-state cell, so neither the timed-path gate nor Z's capacitance
+       and load rule would run on a landing.
+     - medium
+     - The sample keeps clkinv_8, a2bb2oi_1 and ebufn_4 and adds the mapping cells whole, measured
+       on two cores.
+     - .ci/sample lists clkinv_8, a2bb2oi_1, ebufn_4, buf_2, clkbuf_8 and nand2_1. CI_TIME_PLACEHOLDER
    * - Taps
      - The kit's technology file lists tap types on the same lines as diffusion (``contact
        ndc,nsc 185000``, ``contact pdc,psc 585000`` and the two diffusion ``resist`` lines), so

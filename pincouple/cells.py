@@ -564,20 +564,26 @@ def flop_testbench(cell: Cell) -> str:
     return "\n".join(lines)
 
 
-def _printout_rows(cell: Cell, text: str):
+def printout_rows(text: str, error: type[Exception], where: str):
+    """The (number, fields, line) of every line of a testbench printout ahead of its end marker. A
+    missing marker or a line after it raises error, with where ahead of the message."""
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         if ended:
-            raise VerilogCheckError(f"{cell.name} line {number}: output after the end marker: {line!r}")
+            raise error(f"{where} line {number}: output after the end marker: {line!r}")
         if fields == ["end"]:
             ended = True
             continue
         yield number, fields, line
     if not ended:
-        raise VerilogCheckError(f"{cell.name}: printout has no end marker")
+        raise error(f"{where}: no end marker")
+
+
+def _printout_rows(cell: Cell, text: str):
+    return printout_rows(text, VerilogCheckError, cell.name)
 
 
 def _printed_levels(cell: Cell, vector: str, levels: list[str], number: int, line: str) -> dict[str, int | None]:

@@ -16,6 +16,7 @@ from pincouple import cells, kit
 PROGRAM = "python -m pincouple map"
 LEAST_CLASSES = 3
 TIMEOUT_SECONDS = 300
+SCREEN_COLUMNS = 4096
 CPU_SECONDS = 120
 MOST_INPUT_BITS = 16
 MAPPED_SUFFIX = "_mapped"
@@ -233,12 +234,6 @@ def map_design(design: Path, top: str, library: Path, folder: Path, timeout: flo
     if UNSAFE_PATH.search(str(folder)):
         raise MappingError(f"folder {folder}: a path with spaces, quotes, ';' or '#' cannot go in a Yosys script")
 
-    # Yosys 0.69 caches each library's SCL form in $TMPDIR under a name made from the library's path,
-    # and reuses it while it is no older than the file by whole seconds. A library rewritten in
-    # the same second would be read stale, and a cached SCL skips ABC's class check, so every run
-    # gets a cache of its own.
-    scratch = folder / "tmp"
-    scratch.mkdir(exist_ok=True)
     script = folder / "map.ys"
     script.write_text("\n".join([
         f"read_verilog {design}",
@@ -249,7 +244,18 @@ def map_design(design: Path, top: str, library: Path, folder: Path, timeout: flo
         f"stat -liberty {library}",
         f"write_verilog -noattr {netlist}",
     ]) + "\n")
-    result = _run(["yosys", "-s", str(script)], folder, timeout, cpu_seconds, env={**os.environ, "TMPDIR": str(scratch)})
+
+    # Yosys 0.69 caches each library's SCL form in $TMPDIR under a name made from the library's path,
+    # and reuses it while it is no older than the file by whole seconds. A library rewritten in
+    # the same second would be read stale, and a cached SCL skips ABC's class check, so every run
+    # gets a cache of its own.
+    # Yosys feeds ABC its commands through readline on a pipe, and ABC hangs at 0% CPU once the
+    # echoed "source <abc-temp-dir>/abc.script" line passes the screen width (80 columns without
+    # a terminal): a TMPDIR of 58 characters hung every run, one of 30 none. So the scratch folder
+    # sits directly in the system's temporary folder and COLUMNS widens the screen.
+    with tempfile.TemporaryDirectory(prefix="pincouple-abc-") as scratch:
+        environment = {**os.environ, "TMPDIR": scratch, "COLUMNS": str(SCREEN_COLUMNS)}
+        result = _run(["yosys", "-s", str(script)], folder, timeout, cpu_seconds, env=environment)
     log = result.stdout + result.stderr
     log_path.write_text(log)
 
@@ -380,16 +386,7 @@ def compare_printout(text: str, inputs: list[Port], outputs: list[Port]) -> int:
     names = [f"{port.name}[{index}]" if port.range else port.name
              for port in outputs for index in reversed(range(port.width))]
     seen = set()
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if ended:
-            raise MappingError(f"printout line {number}: output after the end marker: {line!r}")
-        if fields == ["end"]:
-            ended = True
-            continue
+    for number, fields, line in cells.printout_rows(text, MappingError, "printout"):
         if len(fields) != 6 or (fields[0], fields[2], fields[4]) != ("vector", "reference", "mapped"):
             raise MappingError(f"printout line {number}: cannot parse {line!r}")
         vector = _bits_of(fields[1], input_bits, number, line)
@@ -402,8 +399,6 @@ def compare_printout(text: str, inputs: list[Port], outputs: list[Port]) -> int:
             wrong = [name for name, ours, theirs in zip(names, reference, mapped) if ours != theirs]
             raise MappingError(f"printout line {number}: vector {vector} gives {reference} in the design and "
                                f"{mapped} in the mapped netlist ({', '.join(wrong)} differ)")
-    if not ended:
-        raise MappingError("the printout has no end marker")
     if len(seen) != 2 ** input_bits:
         raise MappingError(f"{len(seen)} vectors printed, {2 ** input_bits} expected")
     return len(seen)

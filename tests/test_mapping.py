@@ -1,4 +1,5 @@
 import re
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -118,6 +119,19 @@ def test_the_design_maps_with_each_written_library(column, tmp_path):
     result = mapping.map_design(DESIGN, TOP, path, tmp_path)
     assert set(result.cells) <= set(mapping.library_cells(path))
     assert mapping.compare_vectors(DESIGN, TOP, result.netlist, tmp_path) == VECTORS
+
+
+def test_a_long_temporary_folder_still_maps(tmp_path, monkeypatch):
+    # ABC's readline hung on a source line wider than the screen, which a long TMPDIR gives
+    long_folder = tmp_path / ("deep_" * 12) / ("deeper_" * 6)
+    long_folder.mkdir(parents=True)
+    assert len(str(long_folder)) > 120
+    monkeypatch.setattr(tempfile, "tempdir", str(long_folder))
+    monkeypatch.setenv("TMPDIR", str(long_folder))
+    for name in ("TERM", "COLUMNS", "LINES"):
+        monkeypatch.delenv(name, raising=False)
+    result = mapping.map_design(DESIGN, TOP, library("extracted"), tmp_path / "run", timeout=60)
+    assert result.cells
 
 
 # A NOR2 has the NAND2's pins, so one instance can change type and nothing else.

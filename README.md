@@ -17,7 +17,7 @@ One cell can be built alone, with both columns, its netlists, measurements, arcs
 make lib CELLS=clkinv_8
 ```
 
-The full build is long. The last full `make lib`, on 2026-12-20 on an 8-core Xeon at 2.0 GHz with 23 GiB, rests on 25.0 hours of ngspice CPU (10,934.8 s for the pin capacitances and 79,075.0 s for the arcs of both columns, from the tallies in build/meas and build/arcs), so it needs at least 3.1 hours of wall time on those 8 cores. Its wall time was not taken as one run, because that build was made over several make invocations while the extraction was being repaired. A rerun that finds every deck in the cache took 70 s on the same machine (`PINCOUPLE_JOBS=2 make -j4 lib plots`, 2026-12-20). The arcs of a cell print a line every 50 decks with the decks and points done and the ngspice CPU so far, because one cell's arcs can run for an hour.
+The full build is long. The last full `make lib`, on 2026-12-20 on an 8-core Xeon at 2.0 GHz with 23 GiB, rests on 25.0 hours of ngspice CPU (10,934.8 s for the pin capacitances and 79,075.0 s for the arcs of both columns, from the tallies in build/meas and build/arcs), so it needs at least 3.1 hours of wall time on those 8 cores. Its wall time was not taken as one run, because that build was made over several make invocations while the extraction was being repaired. A rerun that finds every deck in the cache took 70 s on the same machine (`PINCOUPLE_JOBS=2 make -j4 lib plots`, 2026-12-20). The mapping cells (buf_2, clkbuf_8 and nand2_1) came later and add 34.6 s of pin capacitance, 287.0 s of arcs and 253.6 s of direct-run proof over both columns (`make lib CELLS='buf_2 clkbuf_8 nand2_1'`, 2026-12-21). The arcs of a cell print a line every 50 decks with the decks and points done and the ngspice CPU so far, because one cell's arcs can run for an hour.
 
 Both commands create the virtual environment `.venv` with the pinned packages of pyproject.toml. They need the process kit in `$PDK_ROOT/sky130A` and these tools on PATH: ngspice 45, Magic, netgen, Yosys, Icarus Verilog and `signoff`.
 
