@@ -330,7 +330,10 @@ Review of the direct-run proof
      - A clean make of the sample's proof on two cores from an empty cache took 164 s of wall time
        and 286 ngspice CPU s (clkinv_8 and a2bb2oi_1 extracted, clkinv_8 plain; the other three
        cells are left out by their kit medians). The closing note of the issue gives CI's wall time.
-       The Release 3 line is not built yet (plan:R3:quiet-paths).
+       With the mapping cells in the sample (R19) the proof took 294 s of wall time and 496.5 ngspice
+       CPU s in the clean-clone CI of commit 193a76f on two cores, past the 4 minutes, and
+       signoff/pending holds plan:budget:ci-proof. The Release 3 line is not built yet
+       (plan:R3:quiet-paths).
 
 Review of the extraction and mapping change
 -------------------------------------------
@@ -419,7 +422,12 @@ Review of the extraction and mapping change
      - medium
      - The sample keeps clkinv_8, a2bb2oi_1 and ebufn_4 and adds the mapping cells whole, measured
        on two cores.
-     - .ci/sample lists clkinv_8, a2bb2oi_1, ebufn_4, buf_2, clkbuf_8 and nand2_1. CI_TIME_PLACEHOLDER
+     - .ci/sample lists clkinv_8, a2bb2oi_1, ebufn_4, buf_2, clkbuf_8 and nand2_1. A clean clone of
+       commit 193a76f ran .ci/run held to two cores (taskset -c 0,1, an empty HOME) in 1,350 s:
+       about 930 s for netlists, make lib with the direct-run proof, LVS and the readback, 169 s
+       for pytest (1,285 passed, 2 strict xfails) and 248 s for the two columns' signoff runs side
+       by side, whose fault copies took 240 s. Both runs ended SIGNOFF OPEN with only liberty
+       present rows open. The sample's proof took 294 s of it (R22).
    * - Taps
      - The kit's technology file lists tap types on the same lines as diffusion (``contact
        ndc,nsc 185000``, ``contact pdc,psc 585000`` and the two diffusion ``resist`` lines), so

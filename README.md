@@ -68,7 +68,9 @@ Yosys maps through ABC, which uses a library's combinational cells alone and ref
 
 The three chosen cells are built whole, like the six cells of the specification, and the CI sample holds them. buf_2 misses the plain median (33.3% against 25%), so the plain library leaves it out and signoff/pending says so. clkbuf_8 passes in both columns and is written in both.
 
-tests/test_mapping.py maps a small design of our own (tests/cases/mapping, a 4-bit adder with a comparator) with each written library through `abc -liberty`. `stat -liberty` must show our cells only, and Icarus Verilog runs every input vector through the design and the mapped netlist, with the kit's functional models of the mapped cells, and requires equal outputs. A library of fewer than three classes must be refused by ABC with that count, and it keeps `plan:landing:yosys-map` on signoff/pending.
+tests/test_mapping.py maps a small design of our own (tests/cases/mapping, a 4-bit adder with a comparator) with each written library through `abc -liberty`. `stat -liberty` must show our cells only, and Icarus Verilog runs every input vector through the design and the mapped netlist, with the kit's functional models of the mapped cells, and requires equal outputs. A library of fewer than three classes must be refused by ABC with that count, and it keeps `plan:landing:yosys-map` on signoff/pending. Yosys 0.69 hands ABC its commands through readline on a pipe, and ABC hung at 0% CPU whenever the echoed `source` line was wider than 80 columns, which a TMPDIR of 58 characters gives without a terminal. The check therefore runs Yosys with a scratch folder directly under the system's temporary folder and a wide COLUMNS.
+
+## Make targets
 
 | Make target | Output |
 |---|---|
