@@ -683,30 +683,38 @@ def compare_flop_printout(cell: Cell, text: str) -> int:
     return trials
 
 
+def functional_sources(error: type[Exception]) -> list[Path]:
+    """The kit's Verilog primitives and cell models, in the order iverilog reads them."""
+    model = verilog_file()
+    primitives = model.with_name("primitives.v")
+    for source in (model, primitives):
+        if not source.is_file():
+            raise error(f"kit Verilog {source} is missing")
+    return [primitives, model]
+
+
+def functional_commands(top: str, image: Path, sources: list[Path]) -> list[list[str]]:
+    # FUNCTIONAL selects the zero-delay models. The sequential models in the
+    # same file expand UNIT_DELAY, so it must be defined for the file to compile.
+    return [
+        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", top, "-o", str(image), *map(str, sources)],
+        ["vvp", "-n", str(image)],
+    ]
+
+
 def check_verilog(cell: Cell, folder: Path, timeout: float = 120) -> int:
     """Runs every input vector (every data vector from both states for a flop) and returns the count."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise VerilogCheckError(f"{tool} is not on PATH")
-    model = verilog_file()
-    primitives = model.with_name("primitives.v")
-    for source in (model, primitives):
-        if not source.is_file():
-            raise VerilogCheckError(f"kit Verilog {source} is missing")
+    models = functional_sources(VerilogCheckError)
 
     folder = Path(folder)
     bench = folder / f"{short_name(cell.name)}_tb.v"
     image = folder / f"{short_name(cell.name)}.vvp"
     bench.write_text(flop_testbench(cell) if cell.ff else testbench(cell))
 
-    # FUNCTIONAL selects the zero-delay models. The sequential models in the
-    # same file expand UNIT_DELAY, so it must be defined for the file to compile.
-    commands = [
-        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "pincouple_tb", "-o", str(image),
-         str(primitives), str(model), str(bench)],
-        ["vvp", "-n", str(image)],
-    ]
-    for command in commands:
+    for command in functional_commands("pincouple_tb", image, [*models, bench]):
         try:
             result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
         except subprocess.TimeoutExpired:

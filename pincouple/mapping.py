@@ -409,13 +409,9 @@ def compare_vectors(design: Path, top: str, netlist: Path, folder: Path, timeout
     """Runs every input vector through the design and its mapped netlist, on the kit's functional
     models of the cells, and returns the number of vectors that match."""
     try:
-        model = kit.verilog_file()
+        models = cells.functional_sources(MappingError)
     except kit.KitError as error:
         raise MappingError(str(error)) from None
-    primitives = model.with_name("primitives.v")
-    for source in (model, primitives):
-        if not source.is_file():
-            raise MappingError(f"kit Verilog {source} is missing")
     design = Path(design).resolve()
     if not design.is_file():
         raise MappingError(f"design {design} is missing")
@@ -431,14 +427,7 @@ def compare_vectors(design: Path, top: str, netlist: Path, folder: Path, timeout
     renamed.write_text(rename_module(text, top))
     bench.write_text(testbench(top, ports))
 
-    # FUNCTIONAL selects the zero-delay models, and the sequential models in the same file need
-    # UNIT_DELAY defined to compile
-    commands = [
-        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", TESTBENCH, "-o", str(image),
-         str(primitives), str(model), str(design), str(renamed), str(bench)],
-        ["vvp", "-n", str(image)],
-    ]
-    for command in commands:
+    for command in cells.functional_commands(TESTBENCH, image, [*models, design, renamed, bench]):
         result = _run(command, folder, timeout, cpu_seconds)
         if result.returncode != 0:
             output = (result.stderr + result.stdout)[-3000:]

@@ -9,6 +9,8 @@ from pincouple import cli, kit
 from pincouple.pincap import kitproof
 from pincouple.pincap.method import MeasurementError
 from pincouple.spice import runner
+from pincouple.timing import bench as benches
+from pincouple.timing import plan
 
 PROGRAM = "python -m pincouple candidates"
 KINDS = ("buffer", "two-input gate")
@@ -61,9 +63,6 @@ def read_proof(path: Path, cells: list[str]) -> dict:
 
 def arc_price(cell: str, column: str, corner: str, netlists: Path, models: Path) -> float:
     """The arcs' first pass as make's run list prices it, with one state per sense."""
-    from pincouple.timing import bench as benches
-    from pincouple.timing import plan
-
     bench = benches.bench_for(cell, column, corner, netlists, models)
     _, one, _ = plan.run_list(bench, corner)
     return one["cpu_s"]
