@@ -269,6 +269,12 @@ Review of the timing-arc plan
      - tests/test_arcs.py: for clkinv_8, a2bb2oi_1, mux4_2, fa_2, ebufn_4 and sdfrtp_1, and the
        mapping cells buf_2, clkbuf_8 and nand2_1, the derived (related pin, pin, timing type) set and
        every timing sense equal the shipped tt file's.
+   * - R23
+     - The check between points simulated only grid-cell centres; clkinv_8 cell_fall peaked past 5%
+       a third into its last load interval.
+     - medium
+     - Middles along grid lines, and a peak search where one reaches 0.8 of the bound.
+     - tests/test_unseen_points.py, tests/test_characterise.py
 
 Review of the direct-run proof
 ------------------------------
@@ -410,7 +416,7 @@ Review of the extraction and mapping change
        A library of the plain fa_2 alone (14 groups, 10 with ``when``) passed signoff's arcs check
        (112 of 112 items) and its reference check at 18.9% over 2,772 entries, every group set
        against the kit's table; our kit proof of the same tables gives 17.8%. In the full make lib of
-       2026-12-20 every arc of fa_2 closed the check between points in both columns, mux4_2 extracted
+       2026-12-20 every arc of fa_2 closed that build's check at grid-cell centres in both columns, mux4_2 extracted
        wrote 26 groups and left 17 out as slowest at no grid point, and signoff's arcs check passed
        413 of 413 items on that extracted library (clkinv_8, a2bb2oi_1, mux4_2, fa_2, sdfrtp_1) and
        its reference check passed. make's run list priced the plain mux4_2 arcs at 2,523 CPU seconds

@@ -1,15 +1,23 @@
+import math
+
+import numpy as np
 import pytest
 
 from pincouple import cells
 from pincouple.timing.arcrun import (
     Candidate,
     CharacterisationError,
+    CheckPoint,
     candidates,
+    check_points,
     error_figures,
     five_points,
     interpolate,
+    line_point,
     midpoint_error,
+    peak_points,
     slowest,
+    split_intervals,
     within,
 )
 
@@ -131,3 +139,171 @@ def test_five_points_on_the_shipped_axes():
     axis = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
     assert five_points(axis, axis) == [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]
     assert five_points(axis, axis[:5]) == [(0, 0), (0, 4), (6, 0), (6, 4), (3, 2)]
+
+
+# points of the check between grid points, on the 3 x 4 axes above
+
+def test_check_points_count_centres_and_the_middle_of_every_interval_on_every_grid_line():
+    points = check_points(SLEWS, LOADS)
+    kinds = [point.off for point in points]
+    # 2 x 3 centres, 2 slew intervals on 4 grid loads, 3 load intervals on 3 grid slews
+    assert (kinds.count("both"), kinds.count("slew"), kinds.count("load")) == (6, 8, 9)
+    assert len(set((point.slew, point.load) for point in points)) == 23
+
+
+def test_check_points_lie_in_the_middle_of_the_last_intervals():
+    points = check_points(SLEWS, LOADS)
+    # the last load interval (0.05 to 0.25) along the last grid slew
+    assert [point.load for point in points if point.off == "load" and point.slew == 1.0 and point.j == 2] == (
+        pytest.approx([0.15], rel=1e-12))
+    # the last slew interval (0.1 to 1.0) along the first and the last grid load
+    for load, j in ((0.001, 0), (0.25, 3)):
+        found = [point for point in points if point.off == "slew" and point.load == load and point.i == 1]
+        assert [point.slew for point in found] == pytest.approx([0.55], rel=1e-12) and found[0].j == j
+    (centre,) = [point for point in points if point.off == "both" and (point.i, point.j) == (1, 2)]
+    assert (centre.slew, centre.load, centre.fraction) == pytest.approx((0.55, 0.15, 0.5), rel=1e-12)
+
+
+def test_no_check_point_lies_on_a_grid_point():
+    grid = {(slew, load) for slew in SLEWS for load in LOADS}
+    assert not grid & {(point.slew, point.load) for point in check_points(SLEWS, LOADS)}
+
+
+@pytest.mark.parametrize("slews, loads", [((0.1,), LOADS), (SLEWS, (0.01,)), ((), ())])
+def test_check_points_of_an_axis_without_an_interval_fail(slews, loads):
+    with pytest.raises(CharacterisationError, match="leave no point between"):
+        check_points(slews, loads)
+
+
+# where a miss adds a point
+
+# bends along the slews only (quadratic in slew, linear in load), and its transpose in shape
+BENDS_IN_SLEW = np.array([[slew * slew * 10 + load for load in LOADS] for slew in SLEWS])
+BENDS_IN_LOAD = np.array([[slew + load * load * 100 for load in LOADS] for slew in SLEWS])
+
+
+def test_a_miss_along_a_grid_slew_splits_its_load_interval():
+    miss = CheckPoint(1.0, 0.05 + 0.2 / 3, "load", 2, 2)
+    assert split_intervals(SLEWS, LOADS, [(miss, BENDS_IN_SLEW)]) == (
+        {}, {0.15: "interpolation between loads missed along a grid slew"})
+
+
+def test_a_miss_along_a_grid_load_splits_its_slew_interval():
+    miss = CheckPoint(0.4, 0.25, "slew", 1, 3)
+    assert split_intervals(SLEWS, LOADS, [(miss, BENDS_IN_LOAD)]) == (
+        {0.55: "interpolation between input slews missed along a grid load"}, {})
+
+
+@pytest.mark.parametrize("values, expected", [
+    (BENDS_IN_SLEW, ({0.55: "interpolation between input slews missed at the centre of a grid cell"}, {})),
+    (BENDS_IN_LOAD, ({}, {0.15: "interpolation between loads missed at the centre of a grid cell"})),
+])
+def test_a_miss_at_a_centre_splits_the_axis_that_bends_more(values, expected):
+    # the centre of the last grid cell
+    miss = CheckPoint(0.55, 0.15, "both", 1, 2)
+    assert split_intervals(SLEWS, LOADS, [(miss, values)]) == expected
+
+
+def test_two_misses_in_one_interval_add_one_point_with_the_first_reason():
+    misses = [(CheckPoint(0.55, 0.15, "both", 1, 2), BENDS_IN_LOAD),
+              (CheckPoint(1.0, 0.05 + 0.2 / 3, "load", 2, 2), BENDS_IN_LOAD)]
+    assert split_intervals(SLEWS, LOADS, misses) == (
+        {}, {0.15: "interpolation between loads missed at the centre of a grid cell"})
+
+
+def test_a_check_point_off_the_grid_in_no_known_axis_fails():
+    with pytest.raises(CharacterisationError, match="'index_3'"):
+        split_intervals(SLEWS, LOADS, [(CheckPoint(0.55, 0.15, "index_3", 1, 2), BENDS_IN_LOAD)])
+
+
+def test_a_centre_miss_on_a_table_that_bends_equally_splits_the_slews():
+    flat = np.array([[slew + load for load in LOADS] for slew in SLEWS])
+    assert split_intervals(SLEWS, LOADS, [(CheckPoint(0.55, 0.15, "both", 1, 2), flat)]) == (
+        {0.55: "interpolation between input slews missed at the centre of a grid cell"}, {})
+
+
+# the search for an interval's peak along a grid line
+
+def skewed(fraction, height=1.1, peak=0.3):
+    """A share that is zero at both grid points and peaks at `peak`: v (1 - v) exp(-k v), a bend that
+    fades along the interval. Peaked at 0.31 with a height of 1.003 it lies 0.836 at the middle
+    and 0.9997 at a third, near the extracted clkinv_8 cell_fall along 1.5 ns (0.843, 1.0000)."""
+    k = (1 - 2 * peak) / (peak * (1 - peak))
+
+    def shape(v):
+        return v * (1 - v) * math.exp(-k * v)
+
+    return height * shape(fraction) / shape(peak)
+
+
+def run_search(shares_of_line):
+    """peak_points on the 3 x 4 axes with a share given per line (0.1 on every other line),
+    keeping the batches measured."""
+    sampled = check_points(SLEWS, LOADS)
+    batches = []
+
+    def share(point):
+        return shares_of_line.get(point.line, lambda fraction: 0.1)(point.fraction) if point.off != "both" else 9.0
+
+    return peak_points(SLEWS, LOADS, sampled, share, batches.append), batches, share
+
+
+LAST_LOADS = ("load", 2, 2)     # the last load interval along the last grid slew
+
+
+def test_the_search_finds_a_peak_that_the_middle_misses_in_the_last_interval():
+    # shaped like the extracted clkinv_8 cell_fall along 1.5 ns: the middle and a third pass, the peak does not
+    def line(fraction):
+        return skewed(fraction, height=1.003, peak=0.31)
+
+    assert 0.8 < line(1 / 2) < line(1 / 3) < 1.0 < line(0.31)
+    added, batches, share = run_search({LAST_LOADS: line})
+    assert {point.line for point in added} == {LAST_LOADS}
+    # two points a round; the third round's 0.3125 misses, so the fourth tries nothing
+    assert [len(batch) for batch in batches] == [2, 2, 2, 0]
+    best = max(added, key=share)
+    assert abs(best.fraction - 0.31) <= 1 / 64 and share(best) > 1.0
+    assert best.slew == 1.0 and best.load == pytest.approx(0.05 + best.fraction * 0.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("peak", [0.35, 0.65])
+def test_the_search_follows_the_peak_to_either_side(peak):
+    added, _, share = run_search({LAST_LOADS: lambda fraction: skewed(fraction, height=0.95, peak=peak)})
+    assert abs(max(added, key=share).fraction - peak) <= 1 / 64
+
+
+def test_the_search_stops_on_a_line_once_a_point_misses():
+    added, batches, _ = run_search({LAST_LOADS: lambda fraction: skewed(fraction, height=2.0, peak=0.3)})
+    # the middle already misses, so nothing is searched
+    assert added == [] and all(batch == [] for batch in batches)
+
+
+def test_a_slew_interval_along_a_grid_load_is_searched_at_its_grid_load():
+    line = ("slew", 1, 3)       # the last slew interval along the last grid load
+    added, _, _ = run_search({line: lambda fraction: skewed(fraction, height=0.95, peak=0.35)})
+    assert added and all(point.load == 0.25 and 0.1 < point.slew < 1.0 for point in added)
+
+
+@pytest.mark.parametrize("middle, searched", [(0.8001, True), (0.7999, False)])
+def test_an_interval_is_searched_from_four_fifths_of_the_bound(middle, searched):
+    # scaled so that the middle lies just over or just under 0.8 of the bound; centres never start a search
+    height = middle / skewed(0.5, height=1.0)
+    added, _, _ = run_search({LAST_LOADS: lambda fraction: skewed(fraction, height=height)})
+    assert bool(added) is searched
+
+
+def test_a_line_point_off_the_grid_in_no_known_axis_fails():
+    with pytest.raises(CharacterisationError, match="'both'"):
+        line_point(SLEWS, LOADS, "both", 1, 2, 0.5)
+
+
+@pytest.mark.parametrize("low, high, second", [
+    (0.90, 0.95, [0.625, 0.875]),     # the worse side is searched next, in either order
+    (0.95, 0.90, [0.125, 0.375]),
+    (0.90, 0.90, [0.125, 0.375]),     # a tie keeps the lower fraction
+])
+def test_the_second_round_searches_around_the_worse_first_point(low, high, second):
+    shares = {0.5: 0.85, 0.25: low, 0.75: high}
+    _, batches, _ = run_search({LAST_LOADS: lambda fraction: shares.get(fraction, 0.0)})
+    assert [point.fraction for point in batches[0]] == [0.25, 0.75]
+    assert [point.fraction for point in batches[1]] == second

@@ -135,11 +135,124 @@ def midpoint_error(axis, values_along, k: int) -> float:
     return abs(np.polyval(coefficients, middle) - linear)
 
 
+# Along a grid line the bilinear table is linear in the other axis alone. So each interval is
+# checked at its middle along every grid line of the other axis, and each grid cell at its centre,
+# where both axes' errors add. The error along a line can peak away from the middle (clkinv_8's
+# delay bends near the lower end of its widest load interval, so its error peaks about 0.31 of the
+# way in, 1.19 times its value at the middle). An interval whose middle reaches SEARCH_SHARE of the
+# bound is therefore searched along its line: each round tries both sides of the worst point so
+# far, a quarter of the interval away in the first round and half as far in each next one, so the
+# last round's points lie 1/32 of the interval apart. A cubic error curve that keeps its sign
+# between the grid points peaks at most 4/27 / (1/8) = 1.185 times its middle, within the 1.25
+# that SEARCH_SHARE allows.
+SEARCH_SHARE = 0.8
+SEARCH_FIRST_SPACING = 1 / 4
+SEARCH_ROUNDS = 4
+
+
+@dataclass(frozen=True)
+class CheckPoint:
+    """A point between grid points. off is the axis that it lies off the grid in: "slew" or "load"
+    on a grid line (the other axis then holds a grid value), "both" at a grid cell's centre. i and j
+    are the slew and load intervals it lies in; on a grid line, the grid index of the other axis.
+    fraction is how far into its interval it lies (0.5 at a centre)."""
+
+    slew: float
+    load: float
+    off: str
+    i: int
+    j: int
+    fraction: float = 0.5
+
+    @property
+    def line(self) -> tuple[str, int, int]:
+        return self.off, self.i, self.j
+
+
+def line_point(index_1, index_2, off: str, i: int, j: int, fraction: float) -> CheckPoint:
+    """The point a fraction into slew interval i along grid load j (off "slew"), or into load
+    interval j along grid slew i (off "load")."""
+    if off == "slew":
+        return CheckPoint(index_1[i] + fraction * (index_1[i + 1] - index_1[i]), index_2[j], off, i, j, fraction)
+    if off == "load":
+        return CheckPoint(index_1[i], index_2[j] + fraction * (index_2[j + 1] - index_2[j]), off, i, j, fraction)
+    raise CharacterisationError(f"a check point lies off the grid in {off!r}")
+
+
+def check_points(index_1, index_2) -> list[CheckPoint]:
+    """Every grid cell's centre, then the middle of each slew interval along every grid load and of
+    each load interval along every grid slew."""
+    index_1, index_2 = [float(value) for value in index_1], [float(value) for value in index_2]
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise CharacterisationError(f"axes of {len(index_1)} and {len(index_2)} points leave no point between")
+    points = [CheckPoint((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, "both", i, j)
+              for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+    points += [line_point(index_1, index_2, "slew", i, j, 0.5)
+               for j in range(len(index_2)) for i in range(len(index_1) - 1)]
+    points += [line_point(index_1, index_2, "load", i, j, 0.5)
+               for i in range(len(index_1)) for j in range(len(index_2) - 1)]
+    return points
+
+
+def peak_points(index_1, index_2, sampled: list[CheckPoint], share, measure) -> list[CheckPoint]:
+    """Points that search each grid-line interval whose sampled points reach SEARCH_SHARE of the
+    bound, until one of its points misses. share(point) gives the point's error as a share of its
+    bound (its largest over the tables), after measure(points) has simulated them; each round is
+    measured as one batch."""
+    found = {}
+    for point in sampled:
+        if point.off != "both":
+            found.setdefault(point.line, {})[point.fraction] = share(point)
+    searched = {line: shares for line, shares in found.items() if max(shares.values()) >= SEARCH_SHARE}
+    added, spacing = [], SEARCH_FIRST_SPACING
+    for _ in range(SEARCH_ROUNDS):
+        batch = []
+        for line, shares in searched.items():
+            if max(shares.values()) > 1:
+                continue        # a miss already splits the interval
+            best = max(shares, key=lambda fraction: (shares[fraction], -fraction))
+            for fraction in (best - spacing, best + spacing):
+                if 0 < fraction < 1 and not any(abs(fraction - seen) < 1e-9 for seen in shares):
+                    batch.append(line_point(index_1, index_2, *line, fraction))
+        measure(batch)
+        for point in batch:
+            searched[point.line][point.fraction] = share(point)
+        added += batch
+        spacing /= 2
+    return added
+
+
 def worst_check(checks: list[dict]) -> dict:
     """The check furthest past (or nearest to) its bound; a tie keeps the first."""
     if not checks:
         raise CharacterisationError("no check between points to rank")
     return max(checks, key=lambda entry: abs(entry["error_ps"]) / bound_ps(entry["ngspice_ns"]))
+
+
+REASONS = {
+    ("both", "slew"): "interpolation between input slews missed at the centre of a grid cell",
+    ("both", "load"): "interpolation between loads missed at the centre of a grid cell",
+    ("slew", "slew"): "interpolation between input slews missed along a grid load",
+    ("load", "load"): "interpolation between loads missed along a grid slew",
+}
+
+
+def split_intervals(index_1, index_2, misses) -> tuple[dict, dict]:
+    """The midpoints to add to each axis, each with its reason, for misses of (CheckPoint, values).
+    A miss on a grid line splits the interval that it lies in; a miss at a grid cell's centre splits
+    the axis whose own grid values bend more across the cell (a tie splits the slew axis)."""
+    added = ({}, {})
+    for spot, values in misses:
+        axis = spot.off
+        if axis == "both":
+            along_slew = midpoint_error(index_1, values[:, spot.j], spot.i)
+            along_load = midpoint_error(index_2, values[spot.i, :], spot.j)
+            axis = "slew" if along_slew >= along_load else "load"
+        elif axis not in ("slew", "load"):
+            raise CharacterisationError(f"a check point lies off the grid in {axis!r}")
+        grid, k, found = (index_1, spot.i, added[0]) if axis == "slew" else (index_2, spot.j, added[1])
+        found.setdefault((grid[k] + grid[k + 1]) / 2, REASONS[spot.off, axis])
+    return added
 
 
 class ArcRun:
@@ -197,6 +310,22 @@ def tables_for(run, chosen, index_1, index_2):
             delay[i, j], transition[i, j] = timing.delay_ns, timing.transition_ns
             source[i][j] = candidate.text
     return delay, transition, source
+
+
+def point_checks(run, group, out_edge: str, tables, index_1, index_2, spot: CheckPoint) -> list[tuple[dict, np.ndarray]]:
+    """The delay and transition check of one output edge of a group at a point between grid
+    points, each with the table it reads: the slowest of the group's states there against the
+    table interpolated bilinearly."""
+    delay, transition, _ = tables
+    candidate, timing = worst_at(run, group.chosen[out_edge], spot.slew, spot.load)
+    found = []
+    for table, values, simulated in ((TABLES[out_edge][0], delay, timing.delay_ns),
+                                     (TABLES[out_edge][1], transition, timing.transition_ns)):
+        table_value = interpolate(index_1, index_2, values, spot.slew, spot.load)
+        found.append(({"table": table, "slew": spot.slew, "load": spot.load, "off": spot.off,
+                       "state": candidate.text, "table_ns": table_value, "ngspice_ns": simulated,
+                       **error_figures(table_value, simulated)}, values))
+    return found
 
 
 def load_offset_check(delay_ns: float, whole_ns: float, slope_ns_per_pf: float, own_pf: float) -> dict:
@@ -351,41 +480,37 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edg
         run.measure([run.point(member, slew, load) for member in everyone for slew in index_1 for load in index_2])
         tables = {group: {out_edge: tables_for(run, members, index_1, index_2)
                           for out_edge, members in group.chosen.items()} for group in groups}
-        centres = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, i, j)
-                   for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
-        run.measure([run.point(member, slew, load) for member in everyone for slew, load, _, _ in centres])
+        between = check_points(index_1, index_2)
+        run.measure([run.point(member, spot.slew, spot.load) for member in everyone for spot in between])
+
+        def share(spot):
+            return max(abs(entry["error_ps"]) / bound_ps(entry["ngspice_ns"])
+                       for group in groups for out_edge in group.chosen
+                       for entry, _ in point_checks(run, group, out_edge, tables[group][out_edge], index_1, index_2,
+                                                    spot))
+
+        def measure(spots):
+            run.measure([run.point(member, spot.slew, spot.load) for member in everyone for spot in spots])
+
+        between += peak_points(index_1, index_2, between, share, measure)
         checks, misses = {group: [] for group in groups}, []
         for group in groups:
-            for out_edge, (delay, transition, _) in tables[group].items():
-                for slew, load, i, j in centres:
-                    candidate, timing = worst_at(run, group.chosen[out_edge], slew, load)
-                    for table, values, simulated in ((names[out_edge][0], delay, timing.delay_ns),
-                                                     (names[out_edge][1], transition, timing.transition_ns)):
-                        table_value = interpolate(index_1, index_2, values, slew, load)
-                        entry = {"table": table, "slew": slew, "load": load, "state": candidate.text,
-                                 "table_ns": table_value, "ngspice_ns": simulated,
-                                 **error_figures(table_value, simulated)}
+            for out_edge in group.chosen:
+                for spot in between:
+                    for entry, values in point_checks(run, group, out_edge, tables[group][out_edge], index_1,
+                                                      index_2, spot):
                         checks[group].append(entry)
                         if not entry["passes"]:
-                            misses.append((i, j, values))
+                            misses.append((spot, values))
         if not misses or round_number == REFINE_ROUNDS:
             break
 
-        # split the axis whose own grid values bend more across the failing interval
-        new_1, new_2 = set(), set()
-        for i, j, values in misses:
-            along_slew = midpoint_error(index_1, values[:, j], i)
-            along_load = midpoint_error(index_2, values[i, :], j)
-            if along_slew >= along_load:
-                new_1.add((index_1[i] + index_1[i + 1]) / 2)
-            else:
-                new_2.add((index_2[j] + index_2[j + 1]) / 2)
-        for value in sorted(new_1):
-            added["index_1"].append({"value": value, "round": round_number + 1,
-                                     "reason": "interpolation between input slews missed at the interval's centre"})
-        for value in sorted(new_2):
-            added["index_2"].append({"value": value, "round": round_number + 1,
-                                     "reason": "interpolation between loads missed at the interval's centre"})
+        reasons_1, reasons_2 = split_intervals(index_1, index_2, misses)
+        for value in sorted(reasons_1):
+            added["index_1"].append({"value": value, "round": round_number + 1, "reason": reasons_1[value]})
+        for value in sorted(reasons_2):
+            added["index_2"].append({"value": value, "round": round_number + 1, "reason": reasons_2[value]})
+        new_1, new_2 = set(reasons_1), set(reasons_2)
         index_1 = sorted(set(index_1) | new_1)
         index_2 = sorted(set(index_2) | new_2)
 
