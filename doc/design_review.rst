@@ -270,10 +270,10 @@ Review of the timing-arc plan
        mapping cells buf_2, clkbuf_8 and nand2_1, the derived (related pin, pin, timing type) set and
        every timing sense equal the shipped tt file's.
    * - R23
-     - The check between points simulated only grid-cell centres; clkinv_8 cell_fall peaked past 5%
-       a third into its last load interval.
+     - Checks simulated only grid-cell centres; clkinv_8 cell_fall peaked past 5% a third into
+       its last load interval, on the table's boundary.
      - medium
-     - Middles along grid lines, and a peak search where one reaches 0.8 of the bound.
+     - Boundary intervals that bend get middles, and a peak search from 0.8 of the bound.
      - tests/test_unseen_points.py, tests/test_characterise.py
 
 Review of the direct-run proof

@@ -202,11 +202,9 @@ def test_run_list_prices_a_group_for_every_state():
     one = plan.first_pass(bench, arc, SLEWS, LOADS)
     every = plan.first_pass(bench, arc, SLEWS, LOADS, per_state=True)
     ranking = 3 * 2 * 5
-    # 3 x 3 grid, 2 x 2 centres, and the middles of 2 intervals on 3 grid lines of either axis
-    first = 9 + 4 + 2 * 3 * 2
     # the five ranking points lie on the grid, so the first state of each edge repeats them
-    assert len(one) == ranking + 2 * first - 2 * 5
-    assert len(every) == 3 * 2 * first
+    assert len(one) == ranking + 2 * (9 + 4) - 2 * 5
+    assert len(every) == 3 * 2 * (9 + 4)
 
 
 def test_groups_slowest_nowhere_are_kept_apart_in_either_order():

@@ -8,6 +8,8 @@ from pincouple.timing.arcrun import (
     Candidate,
     CharacterisationError,
     CheckPoint,
+    bend_share,
+    boundary_lines,
     candidates,
     check_points,
     error_figures,
@@ -16,6 +18,7 @@ from pincouple.timing.arcrun import (
     line_point,
     midpoint_error,
     peak_points,
+    screened_lines,
     slowest,
     split_intervals,
     within,
@@ -143,36 +146,71 @@ def test_five_points_on_the_shipped_axes():
 
 # points of the check between grid points, on the 3 x 4 axes above
 
-def test_check_points_count_centres_and_the_middle_of_every_interval_on_every_grid_line():
+def test_check_points_are_the_centres_of_the_grid_cells():
     points = check_points(SLEWS, LOADS)
-    kinds = [point.off for point in points]
-    # 2 x 3 centres, 2 slew intervals on 4 grid loads, 3 load intervals on 3 grid slews
-    assert (kinds.count("both"), kinds.count("slew"), kinds.count("load")) == (6, 8, 9)
-    assert len(set((point.slew, point.load) for point in points)) == 23
-
-
-def test_check_points_lie_in_the_middle_of_the_last_intervals():
-    points = check_points(SLEWS, LOADS)
-    # the last load interval (0.05 to 0.25) along the last grid slew
-    assert [point.load for point in points if point.off == "load" and point.slew == 1.0 and point.j == 2] == (
-        pytest.approx([0.15], rel=1e-12))
-    # the last slew interval (0.1 to 1.0) along the first and the last grid load
-    for load, j in ((0.001, 0), (0.25, 3)):
-        found = [point for point in points if point.off == "slew" and point.load == load and point.i == 1]
-        assert [point.slew for point in found] == pytest.approx([0.55], rel=1e-12) and found[0].j == j
-    (centre,) = [point for point in points if point.off == "both" and (point.i, point.j) == (1, 2)]
-    assert (centre.slew, centre.load, centre.fraction) == pytest.approx((0.55, 0.15, 0.5), rel=1e-12)
-
-
-def test_no_check_point_lies_on_a_grid_point():
-    grid = {(slew, load) for slew in SLEWS for load in LOADS}
-    assert not grid & {(point.slew, point.load) for point in check_points(SLEWS, LOADS)}
+    assert [(point.i, point.j) for point in points] == [(i, j) for i in range(2) for j in range(3)]
+    assert {point.off for point in points} == {"both"}
+    # the last grid cell, in both axes
+    assert (points[-1].slew, points[-1].load) == pytest.approx((0.55, 0.15), rel=1e-12)
 
 
 @pytest.mark.parametrize("slews, loads", [((0.1,), LOADS), (SLEWS, (0.01,)), ((), ())])
 def test_check_points_of_an_axis_without_an_interval_fail(slews, loads):
     with pytest.raises(CharacterisationError, match="leave no point between"):
         check_points(slews, loads)
+
+
+def test_boundary_lines_are_the_intervals_along_the_first_and_last_grid_lines():
+    assert boundary_lines(SLEWS, LOADS) == [
+        ("load", 0, 0), ("load", 0, 1), ("load", 0, 2), ("load", 2, 0), ("load", 2, 1), ("load", 2, 2),
+        ("slew", 0, 0), ("slew", 1, 0), ("slew", 0, 3), ("slew", 1, 3)]
+
+
+def test_the_middle_of_the_last_boundary_intervals():
+    assert line_point(SLEWS, LOADS, "load", 2, 2, 0.5) == CheckPoint(1.0, 0.05 + 0.5 * 0.2, "load", 2, 2, 0.5)
+    assert line_point(SLEWS, LOADS, "slew", 1, 3, 0.5) == CheckPoint(0.1 + 0.5 * 0.9, 0.25, "slew", 1, 3, 0.5)
+
+
+# 2x^2 + 0.3 in ns along the loads, flat along the slews: the quadratic through any three grid
+# values is the curve itself, and an interval of width h misses its middle by 2 h^2 / 4 ns
+BENDS = [[2.0 * load * load + 0.3 for load in LOADS] for _ in SLEWS]
+
+
+def test_bend_share_of_a_parabola_in_the_last_interval():
+    # 2 x 0.2^2 / 4 = 20 ps at the middle of 0.05 to 0.25 pF, against 5% of the linear middle 0.365 ns
+    assert bend_share(SLEWS, LOADS, BENDS, ("load", 2, 2)) == pytest.approx(20.0 / (0.05 * 365.0), rel=1e-9)
+    assert bend_share(SLEWS, LOADS, BENDS, ("slew", 1, 3)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bend_share_of_a_two_point_axis_is_infinite():
+    assert bend_share((0.01, 1.0), LOADS, [row for row in BENDS[:2]], ("slew", 0, 0)) == float("inf")
+
+
+def test_bend_share_off_the_grid_in_no_known_axis_fails():
+    with pytest.raises(CharacterisationError, match="'both'"):
+        bend_share(SLEWS, LOADS, BENDS, ("both", 1, 2))
+
+
+def test_screened_lines_keep_the_intervals_that_bend_from_half_the_bound():
+    # the last load interval's bend is 1.10 of its bound, the first two far less; no slew interval bends
+    assert bend_share(SLEWS, LOADS, BENDS, ("load", 2, 1)) < 0.5 < bend_share(SLEWS, LOADS, BENDS, ("load", 2, 2))
+    assert screened_lines(SLEWS, LOADS, [BENDS]) == [("load", 0, 2), ("load", 2, 2)]
+
+
+@pytest.mark.parametrize("scale, kept", [(0.5001, True), (0.4999, False)])
+def test_screened_lines_from_just_under_or_over_half_the_bound(scale, kept):
+    # the bend scaled so that the last load interval lies just over or under half the bound
+    share = bend_share(SLEWS, LOADS, BENDS, ("load", 2, 2))
+    offset = 0.3 + (0.05 ** 2 + 0.25 ** 2)      # the linear middle, which stays put when only the bend is scaled
+    table = [[(2.0 * load * load + 0.3 - offset) * scale / share + offset for load in LOADS] for _ in SLEWS]
+    assert (("load", 2, 2) in screened_lines(SLEWS, LOADS, [table])) is kept
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_screened_lines_take_the_largest_bend_over_the_tables(order):
+    flat = [[0.3 + load for load in LOADS] for _ in SLEWS]
+    tables = [flat, BENDS] if order == 0 else [BENDS, flat]
+    assert screened_lines(SLEWS, LOADS, tables) == [("load", 0, 2), ("load", 2, 2)]
 
 
 # where a miss adds a point
@@ -237,9 +275,11 @@ def skewed(fraction, height=1.1, peak=0.3):
 
 
 def run_search(shares_of_line):
-    """peak_points on the 3 x 4 axes with a share given per line (0.1 on every other line),
-    keeping the batches measured."""
-    sampled = check_points(SLEWS, LOADS)
+    """peak_points on the 3 x 4 axes, from the centres (each far past the bound) and the middles of
+    the boundary intervals, with a share given per line (0.1 on every other line), keeping the
+    batches measured."""
+    sampled = check_points(SLEWS, LOADS) + [line_point(SLEWS, LOADS, *line, 0.5)
+                                            for line in boundary_lines(SLEWS, LOADS)]
     batches = []
 
     def share(point):

@@ -222,9 +222,8 @@ def test_run_list_counts_the_three_state_arcs():
         index_1, index_2 = arcrun.axes_of(bench.cell, arc, "tt")
         points = plan.first_pass(bench, arc, index_1, index_2)
         found[arc.timing_type] = {point.kind for point in points}, len(points)
-    # one candidate per output edge: the 7 x 7 grid, 6 x 6 centres, and the middles of 6 intervals
-    # along each of 7 grid lines of either axis, for each
-    assert found == {kind: ({kind}, 2 * (49 + 36 + 2 * 7 * 6)) for kind in ("combinational", ENABLE, DISABLE)}
+    # one candidate per output edge: 7 x 7 grid and 6 x 6 centres for each
+    assert found == {kind: ({kind}, 2 * (49 + 36)) for kind in ("combinational", ENABLE, DISABLE)}
 
 
 def test_clocked_and_constraint_arcs_are_refused():

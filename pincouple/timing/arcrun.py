@@ -135,16 +135,23 @@ def midpoint_error(axis, values_along, k: int) -> float:
     return abs(np.polyval(coefficients, middle) - linear)
 
 
-# Along a grid line the bilinear table is linear in the other axis alone. So each interval is
-# checked at its middle along every grid line of the other axis, and each grid cell at its centre,
-# where both axes' errors add. The error along a line can peak away from the middle (clkinv_8's
-# delay bends near the lower end of its widest load interval, so its error peaks about 0.31 of the
-# way in, 1.19 times its value at the middle). An interval whose middle reaches SEARCH_SHARE of the
-# bound is therefore searched along its line: each round tries both sides of the worst point so
-# far, a quarter of the interval away in the first round and half as far in each next one, so the
-# last round's points lie 1/32 of the interval apart. A cubic error curve that keeps its sign
-# between the grid points peaks at most 4/27 / (1/8) = 1.185 times its middle, within the 1.25
-# that SEARCH_SHARE allows.
+# The check between points simulates the centre of every grid cell, where the errors of both axes
+# add. Along a grid line the table is linear in the other axis alone, and a centre sees each of its
+# cell's edges at half weight. An interior line lies between two cells, and where the bend grows
+# steadily across the table one of them has a worse far edge, so its centre sees at least the
+# line's own error along that axis (less any error of the other axis that cancels it); a line on
+# the table's boundary has no such neighbour (clkinv_8's delay bends most in load at the slowest
+# slew, where its cell's centre erred by 3.56% and the line by up to 5.24%, plain). So the middle
+# of a boundary line's interval is simulated too, where the table's own grid values bend enough
+# across it: the quadratic through three neighbouring grid values puts its error at SCREEN_SHARE
+# of the bound or more. The error along a line can peak away from the middle (on clkinv_8's
+# widest load interval about 0.31 of the way in, 1.19 times its middle, extracted), so an
+# interval whose middle reaches SEARCH_SHARE of the bound is searched along its line: each round
+# tries both sides of the worst point so far, a quarter of the interval away in the first round and
+# half as far in each next one, so the last round's points lie 1/32 of the interval apart. A cubic
+# error curve that keeps its sign between the grid points peaks at most 4/27 / (1/8) = 1.185 times
+# its middle, within the 1.25 that SEARCH_SHARE allows.
+SCREEN_SHARE = 0.5
 SEARCH_SHARE = 0.8
 SEARCH_FIRST_SPACING = 1 / 4
 SEARCH_ROUNDS = 4
@@ -180,18 +187,41 @@ def line_point(index_1, index_2, off: str, i: int, j: int, fraction: float) -> C
 
 
 def check_points(index_1, index_2) -> list[CheckPoint]:
-    """Every grid cell's centre, then the middle of each slew interval along every grid load and of
-    each load interval along every grid slew."""
+    """The centre of every grid cell."""
     index_1, index_2 = [float(value) for value in index_1], [float(value) for value in index_2]
     if len(index_1) < 2 or len(index_2) < 2:
         raise CharacterisationError(f"axes of {len(index_1)} and {len(index_2)} points leave no point between")
-    points = [CheckPoint((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, "both", i, j)
-              for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
-    points += [line_point(index_1, index_2, "slew", i, j, 0.5)
-               for j in range(len(index_2)) for i in range(len(index_1) - 1)]
-    points += [line_point(index_1, index_2, "load", i, j, 0.5)
-               for i in range(len(index_1)) for j in range(len(index_2) - 1)]
-    return points
+    return [CheckPoint((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2, "both", i, j)
+            for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+
+
+def boundary_lines(index_1, index_2) -> list[tuple[str, int, int]]:
+    """The intervals along the table's boundary, as (off, i, j) of line_point: each load interval
+    along the first and last grid slew, and each slew interval along the first and last grid load."""
+    last_1, last_2 = len(index_1) - 1, len(index_2) - 1
+    lines = [("load", i, j) for i in dict.fromkeys((0, last_1)) for j in range(last_2)]
+    return lines + [("slew", i, j) for j in dict.fromkeys((0, last_2)) for i in range(last_1)]
+
+
+def bend_share(index_1, index_2, values, line: tuple[str, int, int]) -> float:
+    """The error at the middle of a line's interval that the quadratic through three neighbouring
+    grid values predicts, as a share of the bound at the interval's linear middle value. An axis of
+    two points can't be estimated, so it gives infinity and its intervals are always simulated."""
+    off, i, j = line
+    if off not in ("slew", "load"):
+        raise CharacterisationError(f"a check point lies off the grid in {off!r}")
+    values = np.asarray(values, float)
+    axis, along, k = (index_2, values[i, :], j) if off == "load" else (index_1, values[:, j], i)
+    if len(axis) < 3:
+        return float("inf")
+    middle_ns = (along[k] + along[k + 1]) / 2
+    return midpoint_error(axis, along, k) * 1e3 / bound_ps(middle_ns)
+
+
+def screened_lines(index_1, index_2, tables) -> list[tuple[str, int, int]]:
+    """The boundary intervals that any of the tables bends across by SCREEN_SHARE of the bound."""
+    return [line for line in boundary_lines(index_1, index_2)
+            if max(bend_share(index_1, index_2, values, line) for values in tables) >= SCREEN_SHARE]
 
 
 def peak_points(index_1, index_2, sampled: list[CheckPoint], share, measure) -> list[CheckPoint]:
@@ -312,7 +342,8 @@ def tables_for(run, chosen, index_1, index_2):
     return delay, transition, source
 
 
-def point_checks(run, group, out_edge: str, tables, index_1, index_2, spot: CheckPoint) -> list[tuple[dict, np.ndarray]]:
+def point_checks(run, group, out_edge: str, tables, index_1, index_2,
+                 spot: CheckPoint) -> list[tuple[dict, np.ndarray]]:
     """The delay and transition check of one output edge of a group at a point between grid
     points, each with the table it reads: the slowest of the group's states there against the
     table interpolated bilinearly."""
@@ -480,7 +511,10 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edg
         run.measure([run.point(member, slew, load) for member in everyone for slew in index_1 for load in index_2])
         tables = {group: {out_edge: tables_for(run, members, index_1, index_2)
                           for out_edge, members in group.chosen.items()} for group in groups}
-        between = check_points(index_1, index_2)
+        arrays = [values for group in groups for delay, transition, _ in tables[group].values()
+                  for values in (delay, transition)]
+        middles = [line_point(index_1, index_2, *line, 0.5) for line in screened_lines(index_1, index_2, arrays)]
+        between = check_points(index_1, index_2) + middles
         run.measure([run.point(member, spot.slew, spot.load) for member in everyone for spot in between])
 
         def share(spot):
@@ -492,7 +526,7 @@ def characterise_arc(bench, arc, index_1, index_2, cache, workers, tally, by_edg
         def measure(spots):
             run.measure([run.point(member, spot.slew, spot.load) for member in everyone for spot in spots])
 
-        between += peak_points(index_1, index_2, between, share, measure)
+        between += peak_points(index_1, index_2, middles, share, measure)
         checks, misses = {group: [] for group in groups}, []
         for group in groups:
             for out_edge in group.chosen:

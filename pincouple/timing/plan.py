@@ -33,10 +33,10 @@ def netlist_elements(path: Path) -> tuple[int, int]:
 
 
 def first_pass(bench, arc, index_1, index_2, per_state: bool = False) -> list[benches.Point]:
-    """Ranking, grid and the check between points on the shipped axes. Each sense of the arc is
-    counted with one state per output edge, or with per_state, with every sensitising state of a
-    sense that has more than one (the price of a group for each state). Points added later, the
-    searches along grid lines and windows run again are not in it."""
+    """Ranking, grid and centres on the shipped axes. Each sense of the arc is counted with one state
+    per output edge, or with per_state, with every sensitising state of a sense that has more than
+    one (the price of a group for each state). Points added later, the middles and searches of
+    boundary intervals and windows run again are not in it."""
     by_edge = arcrun.candidates(bench.cell, arc.related_pin, arc.output, arc.timing_type)
     points = []
     for members in by_edge.values():
@@ -45,14 +45,14 @@ def first_pass(bench, arc, index_1, index_2, per_state: bool = False) -> list[be
                 points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, index_1[i], index_2[j],
                                          arc.timing_type)
                            for member in members]
-    between = [(spot.slew, spot.load) for spot in arcrun.check_points(index_1, index_2)]
+    centres = [(spot.slew, spot.load) for spot in arcrun.check_points(index_1, index_2)]
     grid = [(slew, load) for slew in index_1 for load in index_2]
     for unit in arcrun.sense_units(arc, by_edge).values():
         for members in unit.values():
             chosen = members if per_state and arc.timing_type == "combinational" else members[:1]
             points += [benches.Point(arc.related_pin, arc.output, member.edge, member.state, slew, load,
                                      arc.timing_type)
-                       for member in chosen for slew, load in grid + between]
+                       for member in chosen for slew, load in grid + centres]
     return list(dict.fromkeys(points))
 
 
@@ -92,7 +92,7 @@ def main(argv) -> int:
     parser.add_argument("--models", type=Path, required=True)
     options = parser.parse_args(argv)
     print("Run list of the arcs (first pass on the shipped axes, with one state per sense or with a group for every "
-          "sensitising state; added points, searches along grid lines and longer windows come on top)")
+          "sensitising state; added points, boundary middles and searches, and longer windows come on top)")
     print(f"{'cell':<12} {'column':<10} {'arcs':>4} {'decks':>6} {'instances':>9} {'instance-steps':>14} {'CPU s':>8} "
           f"{'per-state decks':>15} {'instances':>9} {'CPU s':>8}")
     totals = [0.0, 0.0]

@@ -10,7 +10,7 @@ from pathlib import Path
 from pincouple import kit
 from pincouple.cli import read_json, write_text
 from pincouple.liberty.writer import characterised
-from pincouple.timing.arcrun import ERROR_PCT, ERROR_PS, SEARCH_ROUNDS, SEARCH_SHARE
+from pincouple.timing.arcrun import ERROR_PCT, ERROR_PS, SCREEN_SHARE, SEARCH_ROUNDS, SEARCH_SHARE
 
 TALLY = (("decks", "Decks"), ("ngspice_runs", "ngspice runs"), ("instances", "Instances"),
          ("instance_steps", "Instance-steps"), ("seconds", "Seconds"),
@@ -277,10 +277,11 @@ def grid_section(keyed) -> list[str]:
     out = ["## Grid", "",
            f"Each table starts on the shipped axes. A point is added to an axis where the table, interpolated "
            f"bilinearly, misses a simulation between grid points by more than {ERROR_PCT:g}% or {ERROR_PS:g} ps, "
-           f"whichever is larger. Each interval is simulated at its middle along every grid line of the other "
-           f"axis, and each grid cell at its centre. An interval whose middle reaches {SEARCH_SHARE:g} of the bound "
-           f"is searched along its line for the error's peak, in {SEARCH_ROUNDS} rounds of two points. A miss on a "
-           f"grid line splits its interval; at a centre, the axis that bends more across the cell is split.",
+           f"whichever is larger. Each grid cell is simulated at its centre. An interval along the table's "
+           f"boundary is simulated at its middle too where the table's own grid values bend across it by "
+           f"{SCREEN_SHARE:g} of the bound or more, and searched along its line for the error's peak, in "
+           f"{SEARCH_ROUNDS} rounds of two points, where its middle reaches {SEARCH_SHARE:g} of the bound. A miss on "
+           f"the boundary splits its interval; at a centre, the axis that bends more across the cell is split.",
            "",
            "| Cell | Arc | Column | Shipped grid | Written grid | Added slews (ns) | Added loads (pF) |",
            "|---|---|---|---|---|---|---|"]

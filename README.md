@@ -17,7 +17,7 @@ One cell can be built alone, with both columns, its netlists, measurements, arcs
 make lib CELLS=clkinv_8
 ```
 
-The full build is long. The last full `make lib`, on 2026-12-20 on an 8-core Xeon at 2.0 GHz with 23 GiB, rests on 25.0 hours of ngspice CPU (10,934.8 s for the pin capacitances and 79,075.0 s for the arcs of both columns, from the tallies in build/meas and build/arcs), so it needs at least 3.1 hours of wall time on those 8 cores. Its wall time was not taken as one run, because that build was made over several make invocations while the extraction was being repaired. A rerun that finds every deck in the cache took 70 s on the same machine (`PINCOUPLE_JOBS=2 make -j4 lib plots`, 2026-12-20). The mapping cells (buf_2, clkbuf_8 and nand2_1) came later and add 34.6 s of pin capacitance, 287.0 s of arcs and 253.6 s of direct-run proof over both columns (`make lib CELLS='buf_2 clkbuf_8 nand2_1'`, 2026-12-21). These figures come from the check between points at grid-cell centres alone. The present check (middles along grid lines and the searches, below) raised the arcs of the CI sample from 922 s to 2,283 s of ngspice CPU over both columns (two runs of `make lib` of the sample's cells on 2026-12-21, from the tallies in build/arcs). The arcs of a cell print a line every 50 decks with the decks and points done and the ngspice CPU so far, because one cell's arcs can run for an hour.
+The full build is long. The last full `make lib`, on 2026-12-20 on an 8-core Xeon at 2.0 GHz with 23 GiB, rests on 25.0 hours of ngspice CPU (10,934.8 s for the pin capacitances and 79,075.0 s for the arcs of both columns, from the tallies in build/meas and build/arcs), so it needs at least 3.1 hours of wall time on those 8 cores. Its wall time was not taken as one run, because that build was made over several make invocations while the extraction was being repaired. A rerun that finds every deck in the cache took 70 s on the same machine (`PINCOUPLE_JOBS=2 make -j4 lib plots`, 2026-12-20). The mapping cells (buf_2, clkbuf_8 and nand2_1) came later and add 34.6 s of pin capacitance, 287.0 s of arcs and 253.6 s of direct-run proof over both columns (`make lib CELLS='buf_2 clkbuf_8 nand2_1'`, 2026-12-21). These figures come from the check between points at grid-cell centres alone. The present check (boundary middles and searches, below) raised the arcs of the CI sample's written cells from 1,133.9 s to 1,278.7 s of ngspice CPU, from 4.31 to 4.72 million instance-steps and from 87.5 to 95.7 MB of cache entries over both columns, more than half of the rise in clkinv_8, which gained a load point (the arcs step of the code before and after the change, each with an empty cache, side by side on 2026-12-21). The arcs of a cell print a line every 50 decks with the decks and points done and the ngspice CPU so far, because one cell's arcs can run for an hour.
 
 Both commands create the virtual environment `.venv` with the pinned packages of pyproject.toml. They need the process kit in `$PDK_ROOT/sky130A` and these tools on PATH: ngspice 45, Magic, netgen, Yosys, Icarus Verilog and `signoff`.
 
@@ -51,7 +51,7 @@ The fixed-driver runs (`make report`) are reference data and gate nothing: inv_1
 
 The arcs follow from each cell's function, one for every input that an output depends on, with the timing sense from the function. The input is a straight ramp whose 0 to 100% time is the table's slew over 0.6, the output carries the table's load, and the delay runs from the input's 50% crossing to the output's, the transition from 20% to 80%, as the kit's tt header gives them. The step is a fiftieth of the ramp and at most 5 ps. Every output must end within 1% of its rail, or the point runs again with its window doubled, at most five times, and then fails.
 
-Where several side states sensitise an arc, they are ranked at the four corners and the centre of the table, separately for each sense, because the kit writes a non-unate arc as a positive_unate and a negative_unate group and so do we. If one state is slowest at all five points for both output edges, the sense is one timing group without `when`, and every table comes from that state. If the slowest state changes, a single table would jump where it changes, so every sensitising state of that sense is run over the whole grid and written as a group of its own, with `when` and `sdf_cond` naming the side pins (`when : "!A1_N&A2_N&B2"`). With no case set, OpenSTA takes the worst delay and the worst slew over such groups, and the kit comparison takes the pointwise largest value of our groups of one sense. The axes are the shipped table's for the same arc. The table's bilinear interpolation is then compared with simulations between grid points: at the centre of every grid cell, and at the middle of every interval along every grid line of the other axis, where the table is linear in that axis alone. An interval whose middle comes within 0.8 of the bound is searched along its line for the error's peak, in four rounds of two points at halving spacing, because the error can peak away from the middle (clkinv_8's cell_fall along the 1.5 ns slew peaks about 0.31 of the way into the load interval from 0.369 to 1.382 pF). Where a point misses 5% or 2 ps, the interval's midpoint is added: to the axis along which a grid-line point lies off the grid, or at a centre to the axis that bends more, at most four times. A cell whose arcs still miss is left out of its library and stands on signoff/pending with the worst error. `make lib` prints the run list of the arcs (decks, instances and predicted CPU seconds) before it starts, and reports/timing_tt.md gives the states, the added points and the kit medians.
+Where several side states sensitise an arc, they are ranked at the four corners and the centre of the table, separately for each sense, because the kit writes a non-unate arc as a positive_unate and a negative_unate group and so do we. If one state is slowest at all five points for both output edges, the sense is one timing group without `when`, and every table comes from that state. If the slowest state changes, a single table would jump where it changes, so every sensitising state of that sense is run over the whole grid and written as a group of its own, with `when` and `sdf_cond` naming the side pins (`when : "!A1_N&A2_N&B2"`). With no case set, OpenSTA takes the worst delay and the worst slew over such groups, and the kit comparison takes the pointwise largest value of our groups of one sense. The axes are the shipped table's for the same arc. The table's bilinear interpolation is then compared with simulations at the centre of every grid cell. Along a grid line the table is linear in the other axis alone, and a line on the table's boundary is seen by one cell's centre only, so the middle of a boundary interval is simulated too wherever the table's own grid values bend across it by half the bound or more (the quadratic through three neighbouring grid values). A boundary interval whose middle reaches 0.8 of the bound is searched along its line for the error's peak, in four rounds of two points at halving spacing, because the error can peak away from the middle (on clkinv_8's cell_fall along the 1.5 ns slew, before 0.875 pF was added, it peaked about 0.31 of the way into the load interval from 0.369 to 1.382 pF). Where a point misses 5% or 2 ps, the interval's midpoint is added: on the boundary to the axis that the point lies off, at a centre to the axis that bends more, at most four times. A cell whose arcs still miss is left out of its library and stands on signoff/pending with the worst error. `make lib` prints the run list of the arcs (decks, instances and predicted CPU seconds) before it starts, and reports/timing_tt.md gives the states, the added points and the kit medians (the committed report is the full make lib's of 2026-12-20, whose check simulated grid-cell centres alone).
 
 ebufn_4's enable arc starts Z at the rail opposite to the one it is driven to. Its disable arc pulls Z toward the opposite rail through 8.2 kOhm and times it to the moment Z has left its driven level by 10% of the swing; the transitions of that arc are Z's slope through the resistor, which STA needs but which belongs to the bench rather than the cell. Z's tables attach each load less Z's own written capacitance, because OpenSTA adds that capacitance to the net, and kit load points below it give way to one point at the capacitance itself. sdfrtp_1's clock and clear arcs set the stored state by initial conditions on the storage nodes, found in each netlist from the devices around Q, and a short run checks that each state holds. Its setup, hold, recovery, removal and pulse-width tables are found by bisection, with the probes of every open search side by side in one deck per halving.
 
