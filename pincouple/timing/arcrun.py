@@ -203,15 +203,23 @@ def boundary_lines(index_1, index_2) -> list[tuple[str, int, int]]:
     return lines + [("slew", i, j) for j in dict.fromkeys((0, last_2)) for i in range(last_1)]
 
 
+def along_line(index_1, index_2, values, off: str, i: int, j: int) -> tuple:
+    """The grid axis, the grid values along it and the interval index of interval i or j that lies
+    off the grid in off, as line_point names it: slew interval i along grid load j, or load
+    interval j along grid slew i."""
+    values = np.asarray(values, float)
+    if off == "slew":
+        return index_1, values[:, j], i
+    if off == "load":
+        return index_2, values[i, :], j
+    raise CharacterisationError(f"a check point lies off the grid in {off!r}")
+
+
 def bend_share(index_1, index_2, values, line: tuple[str, int, int]) -> float:
     """The error at the middle of a line's interval that the quadratic through three neighbouring
     grid values predicts, as a share of the bound at the interval's linear middle value. An axis of
     two points can't be estimated, so it gives infinity and its intervals are always simulated."""
-    off, i, j = line
-    if off not in ("slew", "load"):
-        raise CharacterisationError(f"a check point lies off the grid in {off!r}")
-    values = np.asarray(values, float)
-    axis, along, k = (index_2, values[i, :], j) if off == "load" else (index_1, values[:, j], i)
+    axis, along, k = along_line(index_1, index_2, values, *line)
     if len(axis) < 3:
         return float("inf")
     middle_ns = (along[k] + along[k + 1]) / 2
@@ -271,18 +279,16 @@ def split_intervals(index_1, index_2, misses) -> tuple[dict, dict]:
     """The midpoints to add to each axis, each with its reason, for misses of (CheckPoint, values).
     A miss on a grid line splits the interval that it lies in; a miss at a grid cell's centre splits
     the axis whose own grid values bend more across the cell (a tie splits the slew axis)."""
-    added = ({}, {})
+    added = {"slew": {}, "load": {}}
     for spot, values in misses:
         axis = spot.off
         if axis == "both":
-            along_slew = midpoint_error(index_1, values[:, spot.j], spot.i)
-            along_load = midpoint_error(index_2, values[spot.i, :], spot.j)
-            axis = "slew" if along_slew >= along_load else "load"
-        elif axis not in ("slew", "load"):
-            raise CharacterisationError(f"a check point lies off the grid in {axis!r}")
-        grid, k, found = (index_1, spot.i, added[0]) if axis == "slew" else (index_2, spot.j, added[1])
-        found.setdefault((grid[k] + grid[k + 1]) / 2, REASONS[spot.off, axis])
-    return added
+            bends = {off: midpoint_error(*along_line(index_1, index_2, values, off, spot.i, spot.j))
+                     for off in ("slew", "load")}
+            axis = "slew" if bends["slew"] >= bends["load"] else "load"
+        grid, _, k = along_line(index_1, index_2, values, axis, spot.i, spot.j)
+        added[axis].setdefault((grid[k] + grid[k + 1]) / 2, REASONS[spot.off, axis])
+    return added["slew"], added["load"]
 
 
 class ArcRun:
