@@ -45,7 +45,7 @@ A written value is a charge taken at one slew, and a receiver's charge to its 50
 
 The error is the value that the Liberty writer prints, read back, less C_eq, and the limit is the larger of 5% of C_eq and 0.05 fF. A cell with a pin that misses, or a case that can't be proved, is left out of that column's library, and `make directgate` (part of `make test`) fails unless its present row on signoff/pending names the worst case (`A fall with inv_4 (strong) +6.2%`). ebufn_4's Z is proved with its driver off and sdfrtp_1's pins with the stored state set as in their pin-capacitance decks. `make test` proves every cell of the sample that its kit median keeps, and `make lib` every cell. `make lib` prints the proof's run list (build/proof/plan.txt) before its first deck.
 
-The fixed-driver runs (`make report`) are reference data and gate nothing: inv_1 and inv_4 behind the same ramp with nothing else on the net, so each pin sees its own edge. reports/pincap_tt.md gives each pin's edge, C_eq, the written value's error, and the errors of the written state's slew curve read at that edge and of the range's two bounds. OpenSTA loads a net with the range's larger bound in max analysis and its smaller bound in min analysis, never with the written value where a range is written, so the bound columns are what setup and hold checks meet.
+The fixed-driver runs (`make report`) are reference data and gate nothing: inv_1 and inv_4 behind the same ramp with nothing else on the net, so each pin sees its own edge. reports/pincap_tt.md gives each pin's edge, C_eq, the written value's error, and the errors of the written state's slew curve read at that edge and of the range's two bounds. OpenSTA loads a net with the range's larger bound in max analysis and its smaller bound in min analysis, never with the written value where a range is written, so in the written side state the bound columns are what setup and hold checks meet. The range is taken over slew in that state alone, and in another side state a pin can load less than its lower bound, so that a min analysis puts more load on the net than the pin gives: in the make report of 2026-12-21, the extracted nand2_1 A fall with B low loads 1.474 fF at 0.15 ns against a lower bound of 1.750 fF. reports/pincap_tt.md counts such side states in each column.
 
 ## How a timing arc is made
 
