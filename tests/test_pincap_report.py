@@ -238,6 +238,74 @@ def test_fixed_summary_gives_the_worst_of_each_error(text):
             "+66.67% (clkinv_8 A rise) |") in part
 
 
+
+# side states against the written range
+
+def ranged(values, low=2.0, high=3.0):
+    """One pin A whose written state's range over slew is low to high on both edges, and one rising arc
+    for each value, each in its own side state B=0, B=1 and so on."""
+    return {"pins": {"A": {edge: {"range_ff": [low, high]} for edge in ("rise", "fall")}},
+            "arcs": [{"pin": "A", "edge": "rise", "state": {"B": number}, "free_ff": value}
+                     for number, value in enumerate(values)]}
+
+
+def test_side_states_just_past_each_bound_by_hand():
+    # 2.0 and 3.0 lie on the bounds; 1.999 and 3.001 lie just past them
+    summaries = {(CLKINV, "extracted"): ranged([2.0, 1.999, 1.6, 3.0, 3.001, 3.6, 2.5])}
+    count, under, over = report.outside_range(summaries, "extracted")
+    assert count == 7
+    assert [entry["value_ff"] for entry in under] == [1.6, 1.999]
+    assert [entry["value_ff"] for entry in over] == [3.6, 3.001]
+    # the bound's error against the pin's value: (2.0 - 1.6) / 1.6 and (3.0 - 3.6) / 3.6
+    assert under[0]["error_pct"] == pytest.approx(25.0)
+    assert over[0]["error_pct"] == pytest.approx(-100 / 6)
+    assert under[0]["state"] == {"B": 2} and under[0]["bound_ff"] == 2.0
+    assert report.range_lines(["extracted"], summaries) == [
+        "Extracted column, 7 arcs and side states at 0.15 ns: 2 under the lower bound, the furthest being clkinv_8 "
+        "A rise with B=2, 1.600 fF against 2.000 fF (the bound's error +25.0%); 2 over the upper bound, the "
+        "furthest being clkinv_8 A rise with B=5, 3.600 fF against 3.000 fF (the bound's error -16.7%)."]
+
+
+@pytest.mark.parametrize("values", [[1.5, 1.9], [1.9, 1.5]])
+def test_furthest_under_the_bound_in_either_order(values):
+    count, under, _ = report.outside_range({(CLKINV, "extracted"): ranged(values)}, "extracted")
+    assert count == 2 and under[0]["value_ff"] == 1.5
+
+
+@pytest.mark.parametrize("far", [CLKINV, EBUFN])
+def test_furthest_over_several_cells_in_either_order(far):
+    near = EBUFN if far == CLKINV else CLKINV
+    summaries = {(far, "extracted"): ranged([4.0]), (near, "extracted"): ranged([3.5]),
+                 (far, "plain"): ranged([9.0])}
+    count, under, over = report.outside_range(summaries, "extracted")
+    assert count == 2 and not under
+    assert [entry["cell"] for entry in over] == [far, near]
+
+
+def test_equal_errors_keep_the_order_of_cells():
+    summaries = {(EBUFN, "extracted"): ranged([1.6]), (CLKINV, "extracted"): ranged([1.6])}
+    _, under, _ = report.outside_range(summaries, "extracted")
+    assert [entry["cell"] for entry in under] == [CLKINV, EBUFN]
+
+
+def test_side_states_within_the_range_say_none(text):
+    part = section(text, "## Fixed drivers (reference data, not gated)")
+    assert ("Extracted column, 8 arcs and side states at 0.15 ns: none under the lower bound; none over the upper "
+            "bound.") in part
+    assert "in the written side state the two bound columns" in part
+
+
+def test_arc_of_a_pin_without_a_range_fails():
+    summary = ranged([1.6])
+    summary["arcs"][0]["pin"] = "B"
+    with pytest.raises(KeyError):
+        report.outside_range({(CLKINV, "extracted"): summary}, "extracted")
+    summary = ranged([1.6])
+    del summary["pins"]["A"]["rise"]["range_ff"]
+    with pytest.raises(KeyError):
+        report.outside_range({(CLKINV, "extracted"): summary}, "extracted")
+
+
 # planted faults
 
 def test_held_value_against_ceq_by_hand(text):

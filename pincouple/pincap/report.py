@@ -242,7 +242,49 @@ def direct_lines(pairs: list[tuple[str, str]], columns: list[str], direct: dict,
     return out
 
 
-def fixed_lines(pairs: list[tuple[str, str]], columns: list[str], fixed: dict) -> list[str]:
+def outside_range(summaries: dict, column: str) -> tuple[int, list[dict], list[dict]]:
+    """Every arc and side state of the column at the written slew, set against the range over slew of
+    the written state of its pin and edge. Gives the count, and those under the lower bound and over the
+    upper bound, each with the bound's error against the pin's value in that state, furthest first
+    (ties in the order of cell, pin, edge and state)."""
+    count, under, over = 0, [], []
+    for (cell, col), summary in sorted(summaries.items()):
+        if col != column:
+            continue
+        for arc in summary["arcs"]:
+            count += 1
+            low, high = summary["pins"][arc["pin"]][arc["edge"]]["range_ff"]
+            for found, bound, beyond in ((under, low, arc["free_ff"] < low), (over, high, arc["free_ff"] > high)):
+                if beyond:
+                    found.append({"cell": cell, "pin": arc["pin"], "edge": arc["edge"], "state": arc["state"],
+                                  "value_ff": arc["free_ff"], "bound_ff": bound,
+                                  "error_pct": 100 * (bound - arc["free_ff"]) / arc["free_ff"]})
+    for found in (under, over):
+        found.sort(key=lambda entry: (-abs(entry["error_pct"]), entry["cell"], entry["pin"], entry["edge"],
+                                      state_text(entry["state"])))
+    return count, under, over
+
+
+def outside_text(found: list[dict], which: str) -> str:
+    if not found:
+        return f"none {which}"
+    far = found[0]
+    return (f"{len(found)} {which}, the furthest being {short(far['cell'])} {far['pin']} {far['edge']} with "
+            f"{state_text(far['state'])}, {far['value_ff']:.3f} fF against {far['bound_ff']:.3f} fF "
+            f"(the bound's error {far['error_pct']:+.1f}%)")
+
+
+def range_lines(columns: list[str], summaries: dict) -> list[str]:
+    out = []
+    for column in columns:
+        count, under, over = outside_range(summaries, column)
+        out.append(f"{column.capitalize()} column, {count} arcs and side states at {WRITTEN_SLEW_NS:g} ns: "
+                   f"{outside_text(under, 'under the lower bound')}; {outside_text(over, 'over the upper bound')}.")
+        out.append("")
+    return out[:-1]
+
+
+def fixed_lines(pairs: list[tuple[str, str]], columns: list[str], fixed: dict, summaries: dict) -> list[str]:
     out = ["", "## Fixed drivers (reference data, not gated)", "",
            f"{listed(direct_run.FIXED_DRIVERS)} of the column, each behind a {direct_run.DRIVER_SLEW_NS:g} ns ramp, "
            "drive the pin with nothing else on the net, so each pin sees the edge that its own load gives it rather "
@@ -251,8 +293,12 @@ def fixed_lines(pairs: list[tuple[str, str]], columns: list[str], fixed: dict) -
            "(off the grid where the edge lies outside the measured slews), and those of the two bounds of the "
            "written range. OpenSTA loads a net with the range's "
            "larger bound in max analysis and its smaller bound in min analysis, and does not use the written value "
-           "where a range is written, so the two bound columns are the errors that an OpenSTA user's setup and "
-           "hold checks meet.", "",
+           "where a range is written, so in the written side state the two bound columns are the errors that an "
+           "OpenSTA user's setup and hold checks meet. The range is taken over slew in that state alone. In another "
+           "side state a pin can load less than the lower bound or more than the upper one, and these columns do "
+           "not give the error there. The counts below set each row of the table of every arc and side state "
+           "against the range of its pin and edge, and name the furthest past each bound with that bound's error "
+           "against the pin's value in its state.", "", *range_lines(columns, summaries), "",
            "| Column | Driver | Cases | Not proved | Written value | Slew curve | Range low bound | Range high bound |",
            "|---|---|---|---|---|---|---|---|"]
     for column in columns:
@@ -357,7 +403,7 @@ def render(measurements: list[dict], proofs: dict, histograms: list[str] | None,
         out += ["", *histograms]
 
     out += direct_lines(sorted(summaries), columns, direct, proofs)
-    out += fixed_lines(sorted(summaries), columns, fixed)
+    out += fixed_lines(sorted(summaries), columns, fixed, summaries)
 
     out += ["", "## Written values and range over slew", "",
             "| Cell | Column | Pin | Edge | Written state | Value | Range over 0.01 to 1.5 ns | Held | Miller share |",
